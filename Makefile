@@ -1,0 +1,48 @@
+# The machine's default kit is sky130A, so every recipe gets the IHP kit here.
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+
+PYTHON_BASE ?= python3.11
+VENV := .venv-hdl21
+PYTHON := $(VENV)/bin/python
+TOOLS := klayout ngspice magic netgen signoff
+DESIGNS := primitives
+
+.PHONY: all setup params params-check netlists layouts signoff test check-layout clean
+
+all: setup netlists layouts signoff
+
+setup: $(VENV)/installed
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-deps -r requirements.txt
+	touch $@
+
+params: setup
+	$(PYTHON) -m modcellkit.sizing.primitives cells/params
+
+params-check: setup
+	$(PYTHON) -m modcellkit.sizing.primitives build/params
+	diff -r cells/params build/params
+
+netlists: setup
+	$(PYTHON) -m modcellkit.circuits.build cells/params build/netlist
+
+layouts:
+	klayout -zz -r modcellkit/layout/build.py -rd root=. -rd params=cells/params -rd out=build/gds
+
+signoff:
+	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status
+
+check-layout: setup
+	$(PYTHON) -m modcellkit.checks.layout --params cells/params --gds build/gds
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory check-layout
+
+clean:
+	rm -rf build

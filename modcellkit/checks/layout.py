@@ -1,0 +1,378 @@
+import argparse
+import itertools
+import json
+import math
+import os
+import sys
+from fractions import Fraction
+
+import klayout.db as db
+
+from modcellkit.layout.rules import kit_rules
+
+KIT = kit_rules("ihp-sg13g2")
+GRID_NM = KIT["grid"]
+LAYERS = {name: KIT["layers"][name] for name in (
+    "Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text",
+    "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell")}
+
+SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
+
+
+class Primitive:
+    def __init__(self, ports, devices):
+        self.ports = ports  # labels every cell of this kind carries
+        self.devices = devices  # (fewest, most) matched devices, None for no limit
+
+
+PRIMITIVES = {
+    "pair": Primitive(("DA", "DB", "GA", "GB", "S", "VSS"), (2, 2)),
+}
+
+
+class CheckError(Exception):
+    pass
+
+
+# EXTRACTION
+
+class Extraction:
+    """Flattened drawn layers of one cell and the nets KLayout extracts from them."""
+
+    def __init__(self, layout, cell):
+        cell.flatten(-1, True)
+        self.dbu = Fraction(str(layout.dbu))
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+        self.l2n.threads = 1
+
+        drawn = {}
+        for name, (number, datatype) in LAYERS.items():
+            index = layout.layer(number, datatype)
+            if name.endswith(".text"):
+                drawn[name] = self.l2n.make_text_layer(index, name)
+            else:
+                drawn[name] = self.l2n.make_polygon_layer(index, name)
+        self.activ = drawn["Activ"]
+        self.poly = drawn["GatPoly"]
+        self.psd = drawn["pSD"]
+        self.nwell = drawn["NWell"]
+
+        self.gates = self.poly & self.activ
+        self.diffusion = self.activ - self.poly
+        self.ptap = (self.activ & self.psd) - self.nwell
+        self.l2n.register(self.gates, "gate")
+        self.l2n.register(self.diffusion, "diffusion")
+        self.l2n.register(self.ptap, "ptap")
+
+        # CONNECTIVITY
+        stack = [self.diffusion, self.poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"],
+                 drawn["Metal2"], drawn["Via2"], drawn["Metal3"]]
+        for layer in stack:
+            self.l2n.connect(layer)
+        for lower, upper in ((self.diffusion, drawn["Cont"]), (self.poly, drawn["Cont"])):
+            self.l2n.connect(lower, upper)
+        for lower, upper in zip(stack[2:], stack[3:]):
+            self.l2n.connect(lower, upper)
+        for metal in ("Metal1", "Metal2", "Metal3"):
+            self.l2n.connect(drawn[metal], drawn[metal + ".text"])
+        self.l2n.extract_netlist()
+
+        self.circuit = self.l2n.netlist().circuit_by_name(cell.name)
+        self.nets = list(self.circuit.each_net()) if self.circuit else []
+        self.diffusion_nets = self.shapes_by_net(self.diffusion)
+        self.poly_nets = self.shapes_by_net(self.poly)
+
+    def shapes_by_net(self, layer):
+        shapes = [(net, self.l2n.shapes_of_net(net, layer, True)) for net in self.nets]
+        return [(net, region) for net, region in shapes if not region.is_empty()]
+
+    def net_over(self, shapes, polygon, what):
+        # Look the net up by overlap rather than probe_net, which also finds shapes 1 dbu away.
+        piece = db.Region(polygon)
+        nets = [net for net, region in shapes if not (region & piece).is_empty()]
+        if len(nets) != 1:
+            raise CheckError(f"{what} at {self.where(polygon.bbox())} lies on {len(nets)} nets")
+        return nets[0]
+
+    def gate_net(self, gate):
+        return self.net_over(self.poly_nets, gate, "gate")
+
+    def diffusion_net(self, piece):
+        return self.net_over(self.diffusion_nets, piece, "diffusion")
+
+    def where(self, box):
+        return f"({float(box.left * self.dbu):.3f}, {float(box.bottom * self.dbu):.3f}) um"
+
+    def nm(self, value):
+        return value * self.dbu * 1000
+
+
+def labels_of(net):
+    return set(net.name.split(",")) if net.name else set()
+
+
+def name_of(net):
+    return net.expanded_name()
+
+
+# READING
+
+def read_cell(gds_path, cell_name):
+    if not os.path.isfile(gds_path):
+        raise CheckError(f"no GDS file {gds_path}")
+    layout = db.Layout()
+    try:
+        layout.read(gds_path)
+    except Exception as error:
+        raise CheckError(f"cannot read {gds_path} ({str(error).strip()})")
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise CheckError(f"no cell {cell_name} in {gds_path}")
+    return layout, cell
+
+
+# PORTS
+
+def check_ports(extraction, ports):
+    failures = []
+    carriers = {port: [net for net in extraction.nets if port in labels_of(net)] for port in ports}
+    for port in ports:
+        if not carriers[port]:
+            failures.append(f"no net labelled {port}")
+        elif len(carriers[port]) > 1:
+            failures.append(f"label {port} is on {len(carriers[port])} separate nets")
+    for net in extraction.nets:
+        shorted = sorted(labels_of(net) & set(ports))
+        if len(shorted) > 1:
+            failures.append(f"ports {' and '.join(shorted)} are shorted")
+    return failures
+
+
+# GUARD RING
+
+def check_ring(extraction):
+    gate_count = extraction.gates.count()
+    ring = None
+    for polygon in extraction.ptap.merged().each():
+        for hole in range(polygon.holes()):
+            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (extraction.gates - inside).is_empty():
+                ring = polygon
+    if ring is None:
+        return [f"no closed ptap ring around the {gate_count} gates"]
+
+    net = extraction.diffusion_net(ring)
+    if "VSS" not in labels_of(net):
+        return [f"ptap ring is on net {name_of(net)}, not VSS"]
+    return []
+
+
+# ROWS AND DEVICES
+
+class Gate:
+    def __init__(self, polygon, net, diffusions):
+        self.net = net
+        self.diffusions = diffusions  # nets on either side, in row order
+        box = polygon.bbox()
+        self.x = Fraction(box.left + box.right, 2)
+        self.y = Fraction(box.bottom + box.top, 2)
+
+    def is_shorted(self):
+        return len(self.diffusions) == 2 and self.diffusions[0].cluster_id == self.diffusions[1].cluster_id
+
+
+def device_type(extraction, row):
+    piece = db.Region(row)
+    if (piece & extraction.psd).is_empty() and (piece & extraction.nwell).is_empty():
+        return "nmos"
+    if (piece - extraction.psd).is_empty() and (piece - extraction.nwell).is_empty():
+        return "pmos"
+    raise CheckError(f"row at {extraction.where(row.bbox())} is neither NMOS nor PMOS")
+
+
+def read_row(extraction, row):
+    """Gates of one Activ piece in row order, and the names of the row's two ends."""
+    box = row.bbox()
+    along_x = box.width() >= box.height()
+    position = (lambda item: item.bbox().center().x) if along_x else (lambda item: item.bbox().center().y)
+
+    piece = db.Region(row)
+    diffusions = list((piece - extraction.poly).each())
+    gates = []
+    for polygon in (extraction.gates & piece).each():
+        touching = sorted((item for item in diffusions if db.Region(item).interacting(db.Region(polygon)).count()),
+                          key=position)
+        nets = [extraction.diffusion_net(item) for item in touching]
+        gates.append(Gate(polygon, extraction.gate_net(polygon), nets))
+
+    gates.sort(key=lambda gate: gate.x if along_x else gate.y)
+    return gates, ("left", "right") if along_x else ("bottom", "top")
+
+
+def check_dummy(extraction, row, kind, gate, end, last):
+    place = f"row at {extraction.where(row.bbox())}, {end} end"
+    if len(gate.diffusions) != 2:
+        return f"{place}: gate touches {len(gate.diffusions)} diffusions, a dummy needs one on each side"
+    inner_net, outer_net = gate.diffusions if last else reversed(gate.diffusions)
+    if inner_net.cluster_id != outer_net.cluster_id:
+        return (f"{place}: gate on {name_of(gate.net)} joins inner diffusion {name_of(inner_net)} and "
+                f"outer diffusion {name_of(outer_net)} and is not a dummy")
+    if gate.net.cluster_id != inner_net.cluster_id and SUPPLY[kind] not in labels_of(gate.net):
+        return (f"{place}: dummy gate on {name_of(gate.net)} is tied to neither its diffusion "
+                f"{name_of(inner_net)} nor {SUPPLY[kind]}")
+    return None
+
+
+def devices_of(gates):
+    devices = {}
+    for gate in gates:
+        if len(gate.diffusions) != 2 or gate.is_shorted():
+            continue
+        key = (gate.net.cluster_id, frozenset(net.cluster_id for net in gate.diffusions))
+        devices.setdefault(key, []).append(gate)
+    return devices
+
+
+def device_name(gates):
+    gate = gates[0]
+    first, second = sorted(name_of(net) for net in gate.diffusions)
+    return f"{name_of(gate.net)} ({first}, {second})"
+
+
+# CENTROIDS
+
+def check_centroids(extraction, devices):
+    grid = Fraction(GRID_NM) / extraction.nm(1)
+    centres = {}
+    for gates in devices.values():
+        centres[device_name(gates)] = (sum(gate.x for gate in gates) / len(gates),
+                                       sum(gate.y for gate in gates) / len(gates))
+
+    worst = None
+    failing = 0
+    for first, second in itertools.combinations(sorted(centres), 2):
+        dx = abs(centres[first][0] - centres[second][0])
+        dy = abs(centres[first][1] - centres[second][1])
+        if dx < grid and dy < grid:
+            continue
+        failing += 1
+        if worst is None or dx * dx + dy * dy > worst[2] * worst[2] + worst[3] * worst[3]:
+            worst = (first, second, dx, dy)
+    if worst is None:
+        return []
+
+    first, second, dx, dy = worst
+    dx, dy = float(extraction.nm(dx)), float(extraction.nm(dy))
+    text = (f"centroids of {first} and {second} are {math.hypot(dx, dy):.1f} nm apart "
+            f"(dx {dx:.1f} nm, dy {dy:.1f} nm, grid {GRID_NM} nm)")
+    if failing > 1:
+        text += f", the worst of {failing} device pairs off centre"
+    return [text]
+
+
+# CELL CHECK
+
+def judge(extraction, kind, ports):
+    primitive = PRIMITIVES[kind]
+    if extraction.gates.is_empty():
+        raise CheckError("no gates in the cell")
+
+    rows = []
+    for row in extraction.activ.merged().each():
+        if not (db.Region(row) & extraction.gates).is_empty():
+            rows.append((row, device_type(extraction, row), *read_row(extraction, row)))
+
+    supplies = {SUPPLY[row_kind] for _, row_kind, _, _ in rows}
+    failures = check_ports(extraction, sorted(set(ports) | supplies | {"VSS"}))
+    failures += check_ring(extraction)
+
+    gates = [gate for row in rows for gate in row[2]]
+    devices = devices_of(gates)
+    sources = None
+    for key in devices:
+        sources = set(key[1]) if sources is None else sources & key[1]
+
+    # DUMMIES
+    for row, row_kind, row_gates, ends in rows:
+        for gate, end, last in ((row_gates[0], ends[0], False), (row_gates[-1], ends[1], True)):
+            failure = check_dummy(extraction, row, row_kind, gate, end, last)
+            if failure is None and sources is not None and gate.diffusions[0].cluster_id not in sources:
+                failure = (f"row at {extraction.where(row.bbox())}, {end} end: dummy sits on "
+                           f"{name_of(gate.diffusions[0])}, which is not a source shared by every device")
+            if failure:
+                failures.append(failure)
+
+    # DEVICES
+    fewest, most = primitive.devices
+    if len(devices) < fewest or (most is not None and len(devices) > most):
+        names = ", ".join(sorted(device_name(gates) for gates in devices.values())) or "none"
+        failures.append(f"{len(devices)} devices found ({names}), a {kind} has "
+                        f"{fewest if fewest == most else f'at least {fewest}'}")
+    if devices:
+        failures += check_centroids(extraction, devices)
+    return failures
+
+
+def check_layout(gds_path, cell_name, kind, ports=()):
+    """Failures of one cell of a GDS file, judged as primitive `kind`; empty when the cell passes."""
+    if kind not in PRIMITIVES:
+        return [f"no layout check for primitive {kind}"]
+    try:
+        layout, cell = read_cell(str(gds_path), cell_name)
+        extraction = Extraction(layout, cell)
+        return judge(extraction, kind, tuple(ports) or PRIMITIVES[kind].ports)
+    except CheckError as error:
+        return [str(error)]
+    except Exception as error:
+        # An unexpected error fails this cell with its text, so the other cells are still checked.
+        return [f"check stopped on {type(error).__name__}: {error}"]
+
+
+# COMMAND LINE
+
+def cell_failures(params_dir, gds_dir, name):
+    path = os.path.join(params_dir, name + ".json")
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except (OSError, ValueError) as error:
+        return [f"cannot read {path} ({error})"]
+    if params.get("cell", name) != name:
+        return [f"{path} names cell {params.get('cell')}"]
+    return check_layout(os.path.join(gds_dir, name + ".gds"), name, params.get("primitive"), params.get("ports", ()))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m modcellkit.checks.layout",
+                                     description="Check the guard ring, dummies and centroids of built layouts.")
+    parser.add_argument("--params", required=True, help="directory of cell parameter files")
+    parser.add_argument("--gds", required=True, help="directory of CELL.gds files")
+    parser.add_argument("cells", nargs="*", help="cells to check, all with a parameter file when omitted")
+    args = parser.parse_args(argv)
+
+    known = sorted(name[:-5] for name in os.listdir(args.params) if name.endswith(".json")) \
+        if os.path.isdir(args.params) else []
+    names = args.cells or known
+    if not names:
+        print(f"layout check: no parameter files in {args.params}")
+        return 1
+
+    failed = 0
+    for name in names:
+        if name in known:
+            failures = cell_failures(args.params, args.gds, name)
+        else:
+            failures = [f"no parameter file {name}.json in {args.params}"]
+        for failure in failures:
+            print(f"{name}: {failure}")
+        failed += bool(failures)
+
+    if failed:
+        print(f"layout check: {failed} of {len(names)} cells failed")
+        return 1
+    print(f"layout check: {len(names)} cells passed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+"""Hdl21 generator of the common-centroid pair, one instance per two-finger unit."""
+
+import hdl21 as h
+from ihp_hdl21 import primitives as kit
+
+from .common import micro
+
+MOS = {"nmos": kit.LV_NMOS, "pmos": kit.LV_PMOS}
+
+
+def unit_order(units_per_device, pattern):
+    if pattern != "ABBA" or units_per_device % 2:
+        raise ValueError(f"pair pattern {pattern} with {units_per_device} units a device is not common-centroid")
+    return "ABBA" * (units_per_device // 2)
+
+
+def pair(params):
+    mos = MOS[params["device"]]
+    finger = micro(params["finger_width_um"])
+    length = micro(params["length_um"])
+    unit = kit.IhpMosParams(w=2 * finger, l=length, ng=2)
+    dummy = kit.IhpMosParams(w=finger, l=length, ng=1)
+
+    module = h.Module(name=params["cell"])
+    ports = {name: module.add(h.Inout(name=name)) for name in params["ports"]}
+    body = ports["VSS"] if params["device"] == "nmos" else ports["VDD"]
+
+    module.add(mos(dummy)(d=ports["S"], g=ports["S"], s=ports["S"], b=body), name="dummy_left")
+    for index, letter in enumerate(unit_order(params["units_per_device"], params["pattern"])):
+        device = mos(unit)(d=ports["D" + letter], g=ports["G" + letter], s=ports["S"], b=body)
+        module.add(device, name=f"{letter.lower()}{index}")
+    module.add(mos(dummy)(d=ports["S"], g=ports["S"], s=ports["S"], b=body), name="dummy_right")
+    return module

@@ -1,0 +1,42 @@
+# modcellkit
+
+modcellkit is a library of analog layout primitives, and the blocks built from them, on the IHP SG13G2 1.2 V CMOS process. The primitives (common-centroid pairs, mirrors with dummies, resistor and capacitor arrays, guard rings) feed a 5 GHz square-law detector quad and a 4-bit flash converter for a CMOS-only six-port receiver.
+
+Every cell is generated from code. Sizes live in one parameter file per cell (`cells/params/CELL.json`, written by `modcellkit/sizing`). The circuits are Hdl21 generators (`modcellkit/circuits`) that write the schematic netlist, and the layouts are klayout.db scripts (`modcellkit/layout`) that place the kit's SG13_dev PCells and draw the wiring. Both read the same parameter file, so schematic and layout cannot drift apart.
+
+## Fresh machine
+
+    make all     # builds every netlist and layout and signs each design off
+    make test    # runs the tests, then the layout check over every built cell
+
+`make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`. Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
+
+## Tools
+
+The flow needs KLayout, ngspice, Magic, Netgen and `signoff` on PATH, and the IHP kit under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off. `make signoff` runs `signoff run signoff/NAME.toml` for each design, and a design is signed off only when the last line of that run reads SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet. The specification's corners and rows are the locked `signoff/*.limits.toml` files, which must stay byte-equal to the specification.
+
+## Cells
+
+| Cell | Structure | Ports | Status |
+|---|---|---|---|
+| pair_small | NMOS ABBA pair, finger 1 um, L 0.5 um, 4 fingers a device | DA, DB, GA, GB, S, VSS | built |
+| pair_medium | NMOS ABBA pair, finger 2 um, L 1 um, 8 fingers a device | DA, DB, GA, GB, S, VSS | built |
+
+Every other cell of the plan is in `signoff/pending`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `modcellkit/layout` | rules, via stacks, guard ring, pair, and `build.py`, which writes every GDS in one KLayout process |
+| `modcellkit/circuits` | Hdl21 generators and `build.py`, which writes every netlist |
+| `modcellkit/sizing` | sizing code that writes `cells/params` |
+| `modcellkit/checks` | the layout check (closed ring, end dummies, centroids) and the Pelgrom comparison |
+| `benches` | ngspice decks, one folder per design |
+| `signoff` | configurations, locked limits and the pending list |
+| `tests` | pytest suites, `cases` (inputs we write), `fixtures` (files taken from elsewhere), `faults` (planted-bug patches) |
+| `doc` | design notes, the design review, CI times |
+
+Built files go to `build/` and are never committed.
