@@ -43,31 +43,40 @@ class Canvas:
 
 # VIAS
 
-def via1(canvas, x, y, vertical_metal1=True):
-    """Via1 centred on (x, y) with its Metal1 and Metal2 pads.
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
-    The Metal1 endcap runs along y when the Metal1 wire is vertical, and the
-    Metal2 endcap always along x, because every bus we draw on Metal2 is
-    horizontal.
+
+def via_stack(canvas, x, y, bottom="Metal1", top="Metal2", vertical_bottom=True):
+    """Vias centred on (x, y) from metal `bottom` up to metal `top`, with their pads.
+
+    The bottom pad has its endcap along y when the wire it lands on is vertical.
+    Pads between two vias are drawn square at the kit's minimum metal area,
+    because nothing else widens them.
     """
     rules = canvas.rules
+    lower, upper = METALS.index(bottom), METALS.index(top)
+    if upper <= lower:
+        raise ValueError(f"no via stack from {bottom} up to {top}")
     half = rules["via_size"] // 2
-    canvas.rect("Via1", x - half, y - half, x + half, y + half)
+    end = half + rules["metal_over_via_end"]
 
-    side = half + rules["metal1_over_via"]
-    end = half + rules["metal1_over_via_end"]
-    if vertical_metal1:
-        canvas.rect("Metal1", x - side, y - end, x + side, y + end)
+    for level in range(lower, upper):
+        canvas.rect(f"Via{level + 1}", x - half, y - half, x + half, y + half)
+
+    side = half + (rules["metal1_over_via"] if bottom == "Metal1" else rules["metal_over_via"])
+    if vertical_bottom:
+        canvas.rect(bottom, x - side, y - end, x + side, y + end)
     else:
-        canvas.rect("Metal1", x - end, y - side, x + end, y + side)
-
-    side = half + rules["metal2_over_via_end"]
-    canvas.rect("Metal2", x - side, y - side, x + side, y + side)
+        canvas.rect(bottom, x - end, y - side, x + end, y + side)
+    inner = rules["min_pad"] // 2
+    for level in range(lower + 1, upper):
+        canvas.rect(METALS[level], x - inner, y - inner, x + inner, y + inner)
+    canvas.rect(top, x - end, y - end, x + end, y + end)
 
 
 def bus(canvas, layer, x1, x2, y_centre):
     half = canvas.rules["bus_width"] // 2
-    end = canvas.rules["via_size"] // 2 + canvas.rules["metal2_over_via_end"]
+    end = canvas.rules["via_size"] // 2 + canvas.rules["metal_over_via_end"]
     return canvas.rect(layer, x1 - end, y_centre - half, x2 + end, y_centre + half)
 
 

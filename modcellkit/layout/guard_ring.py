@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import contact_column, contact_row, via1
+from .draw import contact_column, contact_row, via_stack
 
 
 def ptap_ring(canvas, hole, width=None):
@@ -34,6 +34,6 @@ def ring_port(canvas, outer, width, name):
     x = (outer.left + outer.right) // 2
     x -= x % canvas.rules["grid"]
     y = outer.bottom + width // 2
-    via1(canvas, x, y, vertical_metal1=False)
+    via_stack(canvas, x, y, vertical_bottom=False)
     canvas.rect("Metal2", x - 3 * width // 4, y - width * 3 // 8, x + 3 * width // 4, y + width * 3 // 8)
     canvas.label("Metal2.text", name, x, y)

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import Canvas, bus, snap, via1
+from .draw import Canvas, bus, snap, via_stack
 from .guard_ring import ptap_ring, ring_port
 
 
@@ -63,11 +63,11 @@ def draw_pair(layout, cell, params, rules):
     pitch = rules["bus_width"] + rules["bus_space"]
     top_buses = ["S", "DA", "DB"]
     bus_y = {net: finger_width + 500 + index * pitch for index, net in enumerate(top_buses)}
-    via_end = rules["via_size"] // 2 + rules["metal1_over_via_end"]
+    via_end = rules["via_size"] // 2 + rules["metal_over_via_end"]
     for stripe, net in zip(stripes, diffusion_nets):
         x = stripe.center().x
         canvas.rect("Metal1", stripe.left, stripe.top - 10, stripe.right, bus_y[net] + via_end)
-        via1(canvas, x, bus_y[net])
+        via_stack(canvas, x, bus_y[net])
     buses = {}
     for net in top_buses:
         xs = [stripe.center().x for stripe, name in zip(stripes, diffusion_nets) if name == net]
@@ -91,7 +91,7 @@ def draw_pair(layout, cell, params, rules):
         if net in gate_bus_y:
             side = rules["via_size"] // 2 + rules["metal1_over_via"]
             canvas.rect("Metal1", x - side, gate_bus_y[net] - via_end, x + side, metal_top)
-            via1(canvas, x, gate_bus_y[net])
+            via_stack(canvas, x, gate_bus_y[net])
 
     # DUMMY GATES TIED TO THE OUTER SOURCE DIFFUSIONS
     for gate, stripe in ((gates[0], stripes[0]), (gates[-1], stripes[-1])):
