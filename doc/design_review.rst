@@ -80,7 +80,7 @@ Findings on the plan
      - serious
      - An end dummy that shares a drain diffusion and is only gated off leaks into that drain. At ff and 125 C it gave 11.3 mV of pair offset and 6.2 % of mirror error.
      - Rows end in a source diffusion, and a dummy's two diffusions share one net, so it is shorted or fully off. The layout check requires it.
-     - ``pair_offset_small`` and ``pair_offset_medium`` at every corner (at most 25.1 uV, ff_hot_low), the layout check and its test of a dummy on a drain. The mirror rows are not built yet.
+     - ``pair_offset_small`` and ``pair_offset_medium`` at every corner (at most 25.1 uV, at ff_hot_low, from ``signoff run signoff/primitives.toml`` at commit 1964e9d), the layout check and its test of a dummy on a drain. The mirror rows are not built yet.
      - open
    * - D12
      - serious

@@ -1,4 +1,7 @@
-"""Hdl21 generator of the common-centroid pair, one instance per two-finger unit."""
+"""Hdl21 generator of the common-centroid pair, one instance per two-finger unit.
+
+The order of the units in the row is the layout's concern, so it is not written here.
+"""
 
 import hdl21 as h
 from ihp_hdl21 import primitives as kit
@@ -6,12 +9,6 @@ from ihp_hdl21 import primitives as kit
 from .common import micro
 
 MOS = {"nmos": kit.LV_NMOS, "pmos": kit.LV_PMOS}
-
-
-def unit_order(units_per_device, pattern):
-    if pattern != "ABBA" or units_per_device % 2:
-        raise ValueError(f"pair pattern {pattern} with {units_per_device} units a device is not common-centroid")
-    return "ABBA" * (units_per_device // 2)
 
 
 def pair(params):
@@ -26,8 +23,9 @@ def pair(params):
     body = ports["VSS"] if params["device"] == "nmos" else ports["VDD"]
 
     module.add(mos(dummy)(d=ports["S"], g=ports["S"], s=ports["S"], b=body), name="dummy_left")
-    for index, letter in enumerate(unit_order(params["units_per_device"], params["pattern"])):
-        device = mos(unit)(d=ports["D" + letter], g=ports["G" + letter], s=ports["S"], b=body)
-        module.add(device, name=f"{letter.lower()}{index}")
+    for letter in "AB":
+        for index in range(params["units_per_device"]):
+            device = mos(unit)(d=ports["D" + letter], g=ports["G" + letter], s=ports["S"], b=body)
+            module.add(device, name=f"{letter.lower()}{index}")
     module.add(mos(dummy)(d=ports["S"], g=ports["S"], s=ports["S"], b=body), name="dummy_right")
     return module

@@ -80,24 +80,19 @@ def bus(canvas, layer, x1, x2, y_centre):
     return canvas.rect(layer, x1 - end, y_centre - half, x2 + end, y_centre + half)
 
 
-def contact_row(canvas, x1, x2, y_centre):
-    """As many contacts as fit between x1 and x2, centred, at the kit's pitch."""
+def contact_line(canvas, start, stop, across, vertical=False):
+    """As many contacts as fit between start and stop, centred, at the ring's pitch.
+
+    A horizontal line runs along x at y = across, a vertical one along y at x = across.
+    """
     rules = canvas.rules
     size = rules["cont_size"]
     pitch = rules["ring_cont_pitch"]
-    count = max(1, (x2 - x1 - size) // pitch + 1)
-    start = snap((x1 + x2) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
+    count = max(1, (stop - start - size) // pitch + 1)
+    first = snap((start + stop) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
     for index in range(count):
-        left = start + index * pitch
-        canvas.rect("Cont", left, y_centre - size // 2, left + size, y_centre + size // 2)
-
-
-def contact_column(canvas, y1, y2, x_centre):
-    rules = canvas.rules
-    size = rules["cont_size"]
-    pitch = rules["ring_cont_pitch"]
-    count = max(1, (y2 - y1 - size) // pitch + 1)
-    start = snap((y1 + y2) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
-    for index in range(count):
-        bottom = start + index * pitch
-        canvas.rect("Cont", x_centre - size // 2, bottom, x_centre + size // 2, bottom + size)
+        low = first + index * pitch
+        if vertical:
+            canvas.rect("Cont", across - size // 2, low, across + size // 2, low + size)
+        else:
+            canvas.rect("Cont", low, across - size // 2, low + size, across + size // 2)

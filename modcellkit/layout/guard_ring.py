@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import contact_column, contact_row, via_stack
+from .draw import contact_line, via_stack
 
 
 def ptap_ring(canvas, hole, width=None):
@@ -21,10 +21,10 @@ def ptap_ring(canvas, hole, width=None):
 
     half = width // 2
     margin = rules["cont_space"]
-    contact_row(canvas, outer.left + margin, outer.right - margin, hole.bottom - half)
-    contact_row(canvas, outer.left + margin, outer.right - margin, hole.top + half)
-    contact_column(canvas, hole.bottom + margin, hole.top - margin, hole.left - half)
-    contact_column(canvas, hole.bottom + margin, hole.top - margin, hole.right + half)
+    contact_line(canvas, outer.left + margin, outer.right - margin, hole.bottom - half)
+    contact_line(canvas, outer.left + margin, outer.right - margin, hole.top + half)
+    contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.left - half, vertical=True)
+    contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.right + half, vertical=True)
     return outer
 
 

@@ -16,6 +16,6 @@ The converter takes one detector's OUT and REF as its inputs. OUT and REF sit be
 
 | Figure | Value | Made by |
 |---|---|---|
-| Offset sigma of a 1 um x 0.13 um sg13_lv_nmos pair, 20 uA tail, 40 seeds at tt | 15.2 mV (mean -5.1 mV) | `benches/studies/run_latch_pair_sigma.sh` |
+| Offset sigma of a 1 um x 0.13 um sg13_lv_nmos pair, 20 uA tail, 40 seeds at tt | 15.2 mV (mean -5.1 mV) | `benches/studies/run_latch_pair_sigma.sh` at commit bf07931 |
 | Detector output at -25 dBm, 4700 V/W (tt) and 2660 V/W (ss_hot_low) | 14.9 mV and 8.4 mV | plan's budget, 3.16 uW times the responsivity |
 | Threshold difference sigma of neighbouring comparators with 5.5 mV each | 7.7 mV, so P(swap) = Q(16 / 7.7) = 1.9 % per neighbour pair | Gaussian arithmetic |
