@@ -56,7 +56,7 @@ Findings on the plan
      - serious
      - The primitives did not fit their users: an NMOS-only pair, a four-port resistor array and a one-output mirror, while the converter needs a PMOS pair and 17 taps and the followers need their own mirror outputs.
      - Generators take device type, output count and taps. The signed-off cells include ``pair_large`` (PMOS), ``mirror_large`` (four outputs) and ``resistor_array_large`` (17 taps).
-     - those cells in ``signoff/primitives.toml``. The pair generator takes the device type. ``pair_large``, ``mirror_large`` and ``resistor_array_large`` are not built yet.
+     - ``pair_large`` (PMOS in an ntap ring) and ``mirror_large`` (four outputs) pass drc, lvs and pex in ``signoff/primitives.toml``. ``resistor_array_large`` is not built yet.
      - open
    * - D8
      - minor
@@ -80,8 +80,8 @@ Findings on the plan
      - serious
      - An end dummy that shares a drain diffusion and is only gated off leaks into that drain. At ff and 125 C it gave 11.3 mV of pair offset and 6.2 % of mirror error.
      - Rows end in a source diffusion, and a dummy's two diffusions share one net, so it is shorted or fully off. The layout check requires it.
-     - ``pair_offset_small`` and ``pair_offset_medium`` at every corner (at most 25.1 uV, at ff_hot_low, from ``signoff run signoff/primitives.toml`` at commit 1964e9d), the layout check and its test of a dummy on a drain. The mirror rows are not built yet.
-     - open
+     - ``pair_offset_*`` and ``mirror_ratio_*`` at every corner, including ff_hot_low and ff_hot_high, and the layout check with its tests of a dummy on a drain and of rows whose end gate is active
+     - closed
    * - D12
      - serious
      - One figure name for three cells can't feed a sampled row, and one row over three cells lets a pending row hide a regression in another cell.
@@ -92,17 +92,51 @@ Findings on the plan
      - serious
      - Nothing tells a common-centroid layout from a plain one, because the kit's models have no gradient and extraction none either. With "c" extraction the resistor row sees no wiring.
      - The layout check compares the centroids of every device in a cell within one grid step, a fault reorders ABBA to AABB, and the arrays are tried with "rc".
-     - ``tests/test_layout_check.py`` (centroids one grid step apart, in both orders) and the ``aabb_order`` fault. The arrays are not built yet.
+     - ``tests/test_layout_check.py`` (pair and mirror centroids one grid step apart, in both orders, and a mirror with its reference at one end) and the ``aabb_order`` fault. The arrays are not built yet.
      - open
    * - D14
      - serious
      - No binding row holds the matching the converter relies on. A ``pair_large`` of half the planned area has about 2.8 mV of offset sigma and passes every systematic row.
      - Binding ``pair_sigma_large``, at most 2 mV from 40 samples.
-     - ``pair_sigma_large`` (``pair_large`` not built yet)
-     - open
+     - ``pair_sigma_large``, compared with Pelgrom's law in ``tests/test_pelgrom.py``
+     - closed
    * - D15
      - serious
      - The mirror row holds outputs at the reference's drain voltage, where the drain-voltage error is zero by construction.
      - The binding row stays a layout row. Each mirror's ratio error at 0.3 V and 0.6 V is a stretch row, and the drain-voltage error belongs to each user's rows.
-     - stretch rows in ``signoff/primitives.toml`` (mirrors not built yet)
+     - stretch rows ``mirror_0v3_*`` and ``mirror_0v6_*`` in ``signoff/primitives.toml``. The detector's ``current`` row is not built yet.
+     - closed
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised three cases against the converter, none simulated. Each held for the plan. The converter is not built, so its rules went into ``doc/flash_adc.md`` and each case stands in ``signoff/pending`` as a row of ``flash_adc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - C1
+     - serious
+     - No circuit makes VREFP and VREFN, which must sit at REF + 64 mV and REF - 192 mV. REF moves by 9 LSB over corners and differs between detectors, and its follower can neither drive a 16 uA ladder nor make a voltage above itself. The ramp bench drives the ladder ends from ideal sources, so its rows would pass on a converter that can't be connected to the quad.
+     - The ladder ends are made inside flash_adc from REF, which becomes a port that draws no DC current, and the benches drive the converter through it.
+     - ``flash_adc:spec:ref_tracking`` (converter not built yet)
+     - open
+   * - C2
+     - serious
+     - No row holds the converter's mismatch. A StrongARM's threshold includes its latch, and a 1 um x 0.13 um latch pair has 15.2 mV of offset sigma (``benches/studies/run_latch_pair_sigma.sh`` at commit bf07931, 40 seeds). Behind a preamplifier gain of 3 that is 5.5 mV at the input, neighbouring thresholds 16 mV apart swap with 1.9 % probability, and about one converter in four loses a code while every row passes.
+     - A binding ``threshold_sigma`` row on the whole extracted comparator (at most 2 mV, 40 samples) and ``missing_codes_mismatch`` over 40 samples of the converter before every release.
+     - ``flash_adc:spec:threshold_sigma`` and ``flash_adc:spec:missing_codes_mismatch`` (converter not built yet)
+     - open
+   * - C3
+     - serious
+     - The detector's specified range fits inside one LSB. At -25 dBm the output is 14.9 mV at 4700 V/W and 8.4 mV at 2660 V/W, against a 16 mV LSB, so every input from -60 to -25 dBm reads 0 or 1 above the zero-drive code, and the converter resolves power only above -25 dBm, where no row holds the detector to square law.
+     - An offset-nulled gain stage of about 8 between OUT - REF and the comparators, and a combined bench that checks codes against power up to -25 dBm.
+     - ``flash_adc:spec:square_law_codes`` (converter not built yet)
      - open

@@ -5,16 +5,35 @@ from pathlib import Path
 
 import pytest
 
-from cases.layout_cases import draw_pair
+from cases.layout_cases import draw_guard_ring, draw_mirror, draw_pair
 from modcellkit.checks.layout import check_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pair_case"
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
+MIRROR = "mirror_case"
+RING_CELL = "ring_case"
+PARAMS = sorted((ROOT / "cells" / "params").glob("*.json"))
 
 
 def failures(tmp_path, **faults):
     return check_layout(draw_pair(tmp_path / f"{CELL}.gds", CELL, **faults), CELL, "pair")
+
+
+def pmos_failures(tmp_path, **faults):
+    path = draw_pair(tmp_path / f"{CELL}.gds", CELL, device="pmos", **faults)
+    return check_layout(path, CELL, "pair", PORTS + ["VDD"])
+
+
+def mirror_failures(tmp_path, outputs=(2,), **faults):
+    path = draw_mirror(tmp_path / f"{MIRROR}.gds", MIRROR, outputs=outputs, **faults)
+    ports = ["IREF"] + [f"IOUT{index + 1}" for index in range(len(outputs))] + ["VSS"]
+    return check_layout(path, MIRROR, "mirror", ports)
+
+
+def ring_failures(tmp_path, **faults):
+    return check_layout(draw_guard_ring(tmp_path / f"{RING_CELL}.gds", RING_CELL, **faults), RING_CELL,
+                        "guard_ring", ["VSS"])
 
 
 def mentions(found, *words):
@@ -27,11 +46,18 @@ def test_good_pair_passes(tmp_path):
     assert failures(tmp_path) == []
 
 
-@pytest.mark.parametrize("cell", ["pair_small", "pair_medium"])
-def test_built_pair_passes(cell):
+# BUILT CELLS
+
+def test_cells_have_parameter_files():
+    assert PARAMS, f"no parameter files in {ROOT / 'cells' / 'params'}"
+
+
+@pytest.mark.parametrize("params_path", PARAMS, ids=[path.stem for path in PARAMS])
+def test_built_cell_passes(params_path):
+    cell = params_path.stem
     path = ROOT / "build" / "gds" / f"{cell}.gds"
     assert path.is_file(), f"{path} is missing, run make layouts"
-    params = json.loads((ROOT / "cells" / "params" / f"{cell}.json").read_text())
+    params = json.loads(params_path.read_text())
     assert check_layout(path, cell, params["primitive"], params["ports"]) == []
 
 
@@ -40,6 +66,17 @@ def test_built_pair_passes(cell):
 @pytest.mark.parametrize("layer", ["Activ", "pSD"])
 def test_ring_with_grid_gap_fails(tmp_path, layer):
     assert mentions(failures(tmp_path, ring_gap=layer), "no closed ptap ring")
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_ring_in_touching_pieces_passes(tmp_path, layer):
+    assert failures(tmp_path, ring_gap=layer, gap=0) == []
+
+
+@pytest.mark.parametrize("ring_shift, closed", [(20000, False), (300, True)])
+def test_ring_must_enclose_the_gates(tmp_path, ring_shift, closed):
+    found = failures(tmp_path, ring_shift=ring_shift)
+    assert mentions(found, "no closed ptap ring") is not closed
 
 
 def test_ring_without_vss_fails(tmp_path):
@@ -90,6 +127,89 @@ def test_worst_centroid_pair_is_reported(tmp_path, pattern):
 @pytest.mark.parametrize("offset", [1, 4])
 def test_centroids_inside_grid_pass(tmp_path, offset):
     assert failures(tmp_path, shift={"A": offset}) == []
+
+
+# MIRRORS
+
+@pytest.mark.parametrize("outputs", [(2,), (4,), (2, 2, 2, 2)], ids=["1to1", "1to2", "1to1to1to1to1"])
+def test_good_mirror_passes(tmp_path, outputs):
+    assert mirror_failures(tmp_path, outputs) == []
+
+
+@pytest.mark.parametrize("kept, end", [(["right"], "left end"), (["left"], "right end")])
+def test_mirror_missing_dummy_fails(tmp_path, kept, end):
+    assert mentions(mirror_failures(tmp_path, dummies=kept), end, "not a dummy")
+
+
+@pytest.mark.parametrize("order", [("IREF", "IREF", "IOUT1", "IOUT1"), ("IOUT1", "IOUT1", "IREF", "IREF")])
+def test_mirror_reference_at_row_end_fails(tmp_path, order):
+    assert mentions(mirror_failures(tmp_path, order=order), "centroid", "IREF (IREF, VSS)", "IREF (IOUT1, VSS)")
+
+
+@pytest.mark.parametrize("output, offset", [("IOUT1", -5), ("IOUT3", 5)])
+def test_mirror_output_one_grid_off_centre_fails(tmp_path, output, offset):
+    found = mirror_failures(tmp_path, (2, 2, 2, 2), shift={output: offset})
+    assert len(found) == 1
+    assert mentions(found, "centroid", f"IREF ({output}, VSS)", "5.0 nm apart")
+
+
+@pytest.mark.parametrize("output, offset", [("IOUT1", -4), ("IOUT3", 4)])
+def test_mirror_output_inside_grid_passes(tmp_path, output, offset):
+    assert mirror_failures(tmp_path, (2, 2, 2, 2), shift={output: offset}) == []
+
+
+def test_mirror_output_gate_off_iref_fails(tmp_path):
+    assert mentions(mirror_failures(tmp_path, gates={"IOUT1": "GA"}), "GA")
+
+
+def test_mirror_source_off_vss_fails(tmp_path):
+    assert mentions(mirror_failures(tmp_path, source="S"), "VSS")
+
+
+# PMOS PAIRS
+
+def test_good_pmos_pair_passes(tmp_path):
+    assert pmos_failures(tmp_path) == []
+
+
+@pytest.mark.parametrize("kept, missing", [(("ntap",), "ptap"), (("ptap",), "ntap")])
+def test_pmos_pair_missing_ring_fails(tmp_path, kept, missing):
+    assert mentions(pmos_failures(tmp_path, rings=kept), f"no closed {missing} ring")
+
+
+@pytest.mark.parametrize("layer", ["Activ", "NWell"])
+def test_pmos_ntap_ring_with_grid_gap_fails(tmp_path, layer):
+    assert pmos_failures(tmp_path, ntap_gap=layer) == ["no closed ntap ring around the 10 gates"]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "NWell"])
+def test_pmos_ntap_ring_in_touching_pieces_passes(tmp_path, layer):
+    assert pmos_failures(tmp_path, ntap_gap=layer, gap=0) == []
+
+
+# GUARD RING CELLS
+
+def test_good_ring_cell_passes(tmp_path):
+    assert ring_failures(tmp_path) == []
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_ring_cell_with_grid_gap_fails(tmp_path, layer):
+    assert ring_failures(tmp_path, ring_gap=layer) == ["no closed ptap ring around the 0 gates"]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_ring_cell_in_touching_pieces_passes(tmp_path, layer):
+    assert ring_failures(tmp_path, ring_gap=layer, gap=0) == []
+
+
+@pytest.mark.parametrize("overlap", [1250, 5])
+def test_ring_cell_with_gate_fails(tmp_path, overlap):
+    assert mentions(ring_failures(tmp_path, gate_overlap=overlap), "holds no gate", "has 1")
+
+
+def test_ring_cell_with_poly_touching_activ_passes(tmp_path):
+    assert ring_failures(tmp_path, gate_overlap=0) == []
 
 
 # UNREADABLE INPUT

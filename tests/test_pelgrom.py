@@ -57,9 +57,9 @@ def test_missing_values_file_fails(tmp_path):
         pelgrom.read_sigma(tmp_path / "values.csv", "pair_sigma_small")
 
 
-def test_signed_off_pairs_agree_with_pelgrom():
+def test_signed_off_cells_agree_with_pelgrom():
     values = ROOT / "build/signoff/primitives/spec/values.csv"
     assert values.exists(), "run `make signoff` first: the sampled sigma comes from its run"
-    lines, passed = pelgrom.compare_pairs(ROOT / "cells/params", values, KIT_LIBRARY)
+    lines, passed = pelgrom.compare_cells(ROOT / "cells/params", values, KIT_LIBRARY)
     print("\n".join(lines))
     assert passed, "\n".join(lines)

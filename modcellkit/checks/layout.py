@@ -19,14 +19,25 @@ LAYERS = {name: KIT["layers"][name] for name in (
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 
 
+def pair_devices(ports):
+    return {"GA (DA, S)", "GB (DB, S)"}
+
+
+def mirror_devices(ports):
+    outputs = [port for port in ports if port.startswith("IOUT")]
+    return {"IREF (IREF, VSS)"} | {f"IREF ({output}, VSS)" for output in outputs}
+
+
 class Primitive:
-    def __init__(self, ports, devices):
+    def __init__(self, ports, devices=None):
         self.ports = ports  # labels every cell of this kind carries
-        self.devices = devices  # (fewest, most) matched devices, None for no limit
+        self.devices = devices  # gate net (diffusion nets) of each matched device, from the ports
 
 
 PRIMITIVES = {
-    "pair": Primitive(("DA", "DB", "GA", "GB", "S", "VSS"), (2, 2)),
+    "pair": Primitive(("DA", "DB", "GA", "GB", "S", "VSS"), pair_devices),
+    "mirror": Primitive(("IREF", "IOUT1", "VSS"), mirror_devices),
+    "guard_ring": Primitive(("VSS",)),
 }
 
 
@@ -60,9 +71,12 @@ class Extraction:
         self.gates = self.poly & self.activ
         self.diffusion = self.activ - self.poly
         self.ptap = (self.activ & self.psd) - self.nwell
+        self.ntap = (self.activ & self.nwell) - self.psd
+        self.pmos_gates = self.gates & self.psd & self.nwell
         self.l2n.register(self.gates, "gate")
         self.l2n.register(self.diffusion, "diffusion")
         self.l2n.register(self.ptap, "ptap")
+        self.l2n.register(self.ntap, "ntap")
 
         # CONNECTIVITY
         stack = [self.diffusion, self.poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"],
@@ -150,21 +164,31 @@ def check_ports(extraction, ports):
 
 # GUARD RING
 
-def check_ring(extraction):
-    gate_count = extraction.gates.count()
-    ring = None
-    for polygon in extraction.ptap.merged().each():
+def closed_ring(taps, gates):
+    """The tap polygon with a hole that holds every gate, or None."""
+    for polygon in taps.merged().each():
         for hole in range(polygon.holes()):
             inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (extraction.gates - inside).is_empty():
-                ring = polygon
-    if ring is None:
-        return [f"no closed ptap ring around the {gate_count} gates"]
+            if (gates - inside).is_empty():
+                return polygon
+    return None
 
-    net = extraction.diffusion_net(ring)
-    if "VSS" not in labels_of(net):
-        return [f"ptap ring is on net {name_of(net)}, not VSS"]
-    return []
+
+def check_ring(extraction):
+    """A closed ptap ring on VSS around every gate, and a closed ntap ring on VDD around every PMOS gate."""
+    failures = []
+    rings = [("ptap", extraction.ptap, extraction.gates, "VSS")]
+    if not extraction.pmos_gates.is_empty():
+        rings.append(("ntap", extraction.ntap, extraction.pmos_gates, "VDD"))
+    for name, taps, gates, supply in rings:
+        ring = closed_ring(taps, gates)
+        if ring is None:
+            failures.append(f"no closed {name} ring around the {gates.count()} gates")
+            continue
+        net = extraction.diffusion_net(ring)
+        if supply not in labels_of(net):
+            failures.append(f"{name} ring is on net {name_of(net)}, not {supply}")
+    return failures
 
 
 # ROWS AND DEVICES
@@ -274,6 +298,10 @@ def check_centroids(extraction, devices):
 
 def judge(extraction, kind, ports):
     primitive = PRIMITIVES[kind]
+    if primitive.devices is None:
+        if not extraction.gates.is_empty():
+            raise CheckError(f"a {kind} holds no gate, this one has {extraction.gates.count()}")
+        return check_ports(extraction, ports) + check_ring(extraction)
     if extraction.gates.is_empty():
         raise CheckError("no gates in the cell")
 
@@ -303,11 +331,12 @@ def judge(extraction, kind, ports):
                 failures.append(failure)
 
     # DEVICES
-    fewest, most = primitive.devices
-    if len(devices) < fewest or (most is not None and len(devices) > most):
-        names = ", ".join(sorted(device_name(gates) for gates in devices.values())) or "none"
-        failures.append(f"{len(devices)} devices found ({names}), a {kind} has "
-                        f"{fewest if fewest == most else f'at least {fewest}'}")
+    expected = primitive.devices(ports)
+    found = {device_name(gates) for gates in devices.values()}
+    for name in sorted(expected - found):
+        failures.append(f"no device {name}, which a {kind} with ports {', '.join(ports)} holds")
+    for name in sorted(found - expected):
+        failures.append(f"device {name} is not one of a {kind}'s")
     if devices:
         failures += check_centroids(extraction, devices)
     return failures

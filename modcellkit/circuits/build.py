@@ -6,10 +6,14 @@ from pathlib import Path
 
 import hdl21 as h
 
+from .guard_ring import guard_ring
+from .mirror import mirror
 from .pair import pair
 
 GENERATORS = {
     "pair": pair,
+    "mirror": mirror,
+    "guard_ring": guard_ring,
 }
 
 

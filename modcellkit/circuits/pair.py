@@ -3,23 +3,17 @@
 The order of the units in the row is the layout's concern, so it is not written here.
 """
 
-import hdl21 as h
 from ihp_hdl21 import primitives as kit
 
-from .common import micro
+from .common import module_with_ports, row_devices
 
 MOS = {"nmos": kit.LV_NMOS, "pmos": kit.LV_PMOS}
 
 
 def pair(params):
     mos = MOS[params["device"]]
-    finger = micro(params["finger_width_um"])
-    length = micro(params["length_um"])
-    unit = kit.IhpMosParams(w=2 * finger, l=length, ng=2)
-    dummy = kit.IhpMosParams(w=finger, l=length, ng=1)
-
-    module = h.Module(name=params["cell"])
-    ports = {name: module.add(h.Inout(name=name)) for name in params["ports"]}
+    unit, dummy = row_devices(params)
+    module, ports = module_with_ports(params)
     body = ports["VSS"] if params["device"] == "nmos" else ports["VDD"]
 
     module.add(mos(dummy)(d=ports["S"], g=ports["S"], s=ports["S"], b=body), name="dummy_left")

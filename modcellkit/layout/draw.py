@@ -36,8 +36,12 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(db.Text(text, db.Trans(db.Vector(x, y))))
 
     def shapes_of(self, cell, name):
-        """Boxes of one layer in a subcell (a placed PCell), sorted by x."""
-        boxes = [shape.bbox() for shape in cell.each_shape(self.layer(name))]
+        """Distinct boxes of one layer in a subcell (a placed PCell), sorted by x.
+
+        The pmos PCell draws its first gate and some stripes twice, so equal
+        boxes count once.
+        """
+        boxes = {shape.bbox() for shape in cell.each_shape(self.layer(name))}
         return sorted(boxes, key=lambda box: (box.left, box.bottom))
 
 

@@ -1,20 +1,28 @@
-"""Closed ptap guard ring drawn from Activ, pSD, Cont and Metal1."""
+"""Closed tap rings drawn from Activ, Cont and Metal1, with pSD for a ptap and NWell for an ntap."""
 
 import klayout.db as db
 
-from .draw import contact_line, via_stack
+from .draw import Canvas, contact_line, snap, via_stack
 
 
-def ptap_ring(canvas, hole, width=None):
-    """Draw a ring whose hole is the box `hole` and return its outer box."""
+def tap_ring(canvas, hole, tap="ptap"):
+    """Draw a ring whose hole is the box `hole` and return its outer box.
+
+    An ntap ring also gets an NWell over itself and its whole hole.
+    """
     rules = canvas.rules
-    width = width or rules["ring_width"]
+    width = rules["ring_width"]
     outer = hole.enlarged(width, width)
 
-    ring = db.Region(outer) - db.Region(hole)
-    canvas.region("Activ", ring)
-    implant = rules["psd_over_activ"]
-    canvas.region("pSD", db.Region(outer.enlarged(implant, implant)) - db.Region(hole.enlarged(-implant, -implant)))
+    canvas.region("Activ", db.Region(outer) - db.Region(hole))
+    if tap == "ptap":
+        implant = rules["psd_over_activ"]
+        canvas.region("pSD", db.Region(outer.enlarged(implant, implant)) - db.Region(hole.enlarged(-implant, -implant)))
+    elif tap == "ntap":
+        well = rules["nwell_over_ntap"]
+        canvas.rect("NWell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
+    else:
+        raise ValueError(f"no tap ring of kind {tap}")
 
     metal_inset = (width - rules["cont_size"]) // 2 - rules["metal1_over_cont_end"]
     canvas.region("Metal1", db.Region(outer.enlarged(-metal_inset, -metal_inset)) - db.Region(hole.enlarged(metal_inset, metal_inset)))
@@ -28,12 +36,23 @@ def ptap_ring(canvas, hole, width=None):
     return outer
 
 
-def ring_port(canvas, outer, width, name):
-    """Via onto the bottom side of a ring and a Metal2 label there."""
-    width = width or canvas.rules["ring_width"]
-    x = (outer.left + outer.right) // 2
-    x -= x % canvas.rules["grid"]
+def ring_port(canvas, outer, name):
+    """Via onto the middle of a ring's bottom side, a Metal2 pad and its label."""
+    rules = canvas.rules
+    width = rules["ring_width"]
+    x = snap((outer.left + outer.right) / 2, rules["grid"])
     y = outer.bottom + width // 2
     via_stack(canvas, x, y, vertical_bottom=False)
-    canvas.rect("Metal2", x - 3 * width // 4, y - width * 3 // 8, x + 3 * width // 4, y + width * 3 // 8)
+    canvas.rect("Metal2", x - 3 * width // 4, y - 3 * width // 8, x + 3 * width // 4, y + 3 * width // 8)
     canvas.label("Metal2.text", name, x, y)
+
+
+def draw_guard_ring(layout, cell, params, rules):
+    """A ring cell of its own around an empty hole of the given inner size."""
+    canvas = Canvas(layout, cell, rules)
+    grid = rules["grid"]
+    width = snap(params["inner_width_um"] * 1000, grid)
+    height = snap(params["inner_height_um"] * 1000, grid)
+    outer = tap_ring(canvas, db.Box(0, 0, width, height), "ptap")
+    ring_port(canvas, outer, "VSS")
+    return cell

@@ -62,6 +62,8 @@ KITS["ihp-sg13g2"] = {
     "bus_space": 250,
     "ring_width": 400,
     "ring_clearance": 400,
+    "nwell_over_ntap": 310,
+    "nwell_to_ptap": 710,
     "ring_cont_pitch": 360,
     "min_finger_width": 300,
     "finger_grid": 10,

@@ -5,29 +5,62 @@ import sys
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
+GENERATOR = "modcellkit/sizing/primitives.py (make params); do not edit"
 
+# pair_large is the converter's comparator input: 4 um2 a device gives 1.56 mV of
+# offset sigma at 2.2 mV um, room for the 11 % error of a 40-sample sigma under 2 mV.
 PAIRS = {
     "pair_small": {"device": "nmos", "finger_width_um": 1.0, "length_um": 0.5, "units_per_device": 2},
     "pair_medium": {"device": "nmos", "finger_width_um": 2.0, "length_um": 1.0, "units_per_device": 4},
+    "pair_large": {"device": "pmos", "finger_width_um": 1.0, "length_um": 0.5, "units_per_device": 4},
+}
+
+MIRRORS = {
+    "mirror_small": {"finger_width_um": 1.0, "length_um": 1.0, "reference_units": 2, "output_units": [2]},
+    "mirror_medium": {"finger_width_um": 2.0, "length_um": 2.0, "reference_units": 2, "output_units": [4]},
+    "mirror_large": {"finger_width_um": 1.0, "length_um": 2.0, "reference_units": 2, "output_units": [2, 2, 2, 2]},
+}
+
+GUARD_RINGS = {
+    "guard_ring_small": {"inner_width_um": 5.0, "inner_height_um": 5.0},
+    "guard_ring_medium": {"inner_width_um": 10.0, "inner_height_um": 10.0},
+    "guard_ring_large": {"inner_width_um": 20.0, "inner_height_um": 20.0},
 }
 
 
+def base(cell, primitive, ports):
+    return {"generator": GENERATOR, "cell": cell, "kit": KIT, "primitive": primitive, "ports": ports}
+
+
 def pair_params(cell, size):
-    params = {
-        "generator": "modcellkit/sizing/primitives.py (make params); do not edit",
-        "cell": cell,
-        "kit": KIT,
-        "primitive": "pair",
-        "pattern": "ABBA",
-        "ports": ["DA", "DB", "GA", "GB", "S", "VSS"],
-    }
+    ports = ["DA", "DB", "GA", "GB", "S"] + (["VDD"] if size["device"] == "pmos" else []) + ["VSS"]
+    params = base(cell, "pair", ports)
+    params["pattern"] = "ABBA"
     params.update(size)
     params["fingers_per_device"] = 2 * size["units_per_device"]
     return params
 
 
+def mirror_params(cell, size):
+    outputs = [f"IOUT{index + 1}" for index in range(len(size["output_units"]))]
+    params = base(cell, "mirror", ["IREF"] + outputs + ["VSS"])
+    params["device"] = "nmos"
+    params.update(size)
+    params["ratios"] = [count / size["reference_units"] for count in size["output_units"]]
+    return params
+
+
+def guard_ring_params(cell, size):
+    params = base(cell, "guard_ring", ["VSS"])
+    params.update(size)
+    return params
+
+
 def all_params():
-    return {cell: pair_params(cell, size) for cell, size in PAIRS.items()}
+    cells = {cell: pair_params(cell, size) for cell, size in PAIRS.items()}
+    cells.update({cell: mirror_params(cell, size) for cell, size in MIRRORS.items()})
+    cells.update({cell: guard_ring_params(cell, size) for cell, size in GUARD_RINGS.items()})
+    return cells
 
 
 def write(out_dir):

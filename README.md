@@ -19,18 +19,24 @@ The flow needs KLayout, ngspice, Magic, Netgen and `signoff` on PATH, and the IH
 
 ## Cells
 
-| Cell | Structure | Ports | Status |
-|---|---|---|---|
-| pair_small | NMOS ABBA pair, finger 1 um, L 0.5 um, 4 fingers a device | DA, DB, GA, GB, S, VSS | built |
-| pair_medium | NMOS ABBA pair, finger 2 um, L 1 um, 8 fingers a device | DA, DB, GA, GB, S, VSS | built |
+| Cell | Structure | Ports |
+|---|---|---|
+| pair_small | NMOS ABBA pair, finger 1 um, L 0.5 um, 4 fingers a device | DA, DB, GA, GB, S, VSS |
+| pair_medium | NMOS ABBA pair, finger 2 um, L 1 um, 8 fingers a device | DA, DB, GA, GB, S, VSS |
+| pair_large | PMOS ABBA pair in an ntap ring, finger 1 um, L 0.5 um, 8 fingers a device | DA, DB, GA, GB, S, VDD, VSS |
+| mirror_small | NMOS 1:1, finger 1 um, L 1 um, 4 fingers a device | IREF, IOUT1, VSS |
+| mirror_medium | NMOS 1:2, finger 2 um, L 2 um, 4 reference fingers | IREF, IOUT1, VSS |
+| mirror_large | NMOS 1:1:1:1:1, finger 1 um, L 2 um, 4 fingers a device | IREF, IOUT1 to IOUT4, VSS |
+| guard_ring_small, _medium, _large | closed ptap ring around a 5, 10 or 20 um square hole | VSS |
 
-Every other cell of the plan is in `signoff/pending`.
+Every cell has a closed ptap ring on VSS, and every device row ends in a dummy that is shorted or fully off. The resistor and capacitor arrays are not built yet and stand in `signoff/pending`.
+
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `modcellkit/layout` | rules, via stacks, guard ring, pair, and `build.py`, which writes every GDS in one KLayout process |
+| `modcellkit/layout` | rules, via stacks, tap rings, the device row, pair and mirror, and `build.py`, which writes every GDS in one KLayout process |
 | `modcellkit/circuits` | Hdl21 generators and `build.py`, which writes every netlist |
 | `modcellkit/sizing` | sizing code that writes `cells/params` |
 | `modcellkit/checks` | the layout check (closed ring, end dummies, centroids) and the Pelgrom comparison |
