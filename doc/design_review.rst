@@ -140,3 +140,69 @@ A second reading of the plan and the specification raised three cases against th
      - An offset-nulled gain stage of about 8 between OUT - REF and the comparators, and a combined bench that checks codes against power up to -25 dBm.
      - ``flash_adc:spec:square_law_codes`` (converter not built yet)
      - open
+
+Review of the converter rules
+-----------------------------
+
+The rules that the second review put on the converter (``doc/flash_adc.md``) changed the plan, so they had a review of their own. It was given only the statement of work, the locked limits, the plan's converter section and the change, and it showed each finding with a calculation or a throwaway simulation of its own comparator, mirror and resistor decks (``benches/studies/converter_review`` at commit 360f89e, schematic only). Each fix is now a rule of ``doc/flash_adc.md`` and a row of ``flash_adc`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - serious
+     - A gain of about 8 fails the change's own ``square_law_codes`` row across the quad spread. At ss_hot_low and -25 dBm, 8.41 mV times 8 is 4.21 LSB, and a detector at the -1 dB edge of the locked spread reads 3.75 LSB. At ff_cold_high the ff/tt square-law ratio of 1.27 to 1.37 (``sqlaw.py``) leaves a gain window of 8.54 to about 10.5, which an open-loop stage whose gm / I_D moves by 1.39 times can't hold.
+     - A closed-loop gain of 9.5 within 5 %, set by matched passives, and the row written for the weakest detector at ss_hot_low and the strongest at ff_cold_high, with the null placed 0.5 LSB past the first threshold.
+     - ``flash_adc:spec:square_law_codes``
+     - open
+   * - R2
+     - serious
+     - The ladder span was undefined. A span current that does not follow rppd gives segments of 1098 ohm (tt), 1217 ohm (res_wcs, 125 C) and 990 ohm (res_bcs, -40 C) (``rppd.py``), so the LSB is 17.7 mV at ss_hot_low and no gain window is left.
+     - The span current is a reference voltage across an rppd resistor matched to the ladder.
+     - ``flash_adc:spec:ladder_span``
+     - open
+   * - R3
+     - serious
+     - With an inner tap held at REF = 0.25 V, the bottom tap sits at 58 mV or lower, where a 20 uA mirror sinks 8.5 uA at ss, 125 C (``sink.cir``), so the buffer must supply 11.5 to 18.3 uA and the lower LSBs shrink.
+     - The zero tap is held at the gain stage's zero level, placed so that the ladder bottom stays at 0.15 V or more at every corner.
+     - ``flash_adc:spec:ladder_sink``
+     - open
+   * - R4
+     - serious
+     - ``threshold_sigma`` named no input level. The review's comparator read 8.62 mV at 0.10 V, 4.16 mV at 0.35 V and 3.19 mV at 0.45 V at tt (``runcm.sh``, 40 instances, seed 7), so a comparator that passes mid-ladder is two to three times worse at the bottom tap.
+     - The row is measured at each comparator's tap level, at least at both ladder ends, at all three converter corners.
+     - ``flash_adc:spec:threshold_sigma``
+     - open
+   * - R5
+     - minor
+     - A ramp of 240 cycles takes 15.2 s for one comparator, so 40 samples of 15 extracted comparators cost about 76 minutes on two cores, past the CI budget. A true sigma of 2.0 mV passes 40 samples only 53 % of the time (``stat40.py``).
+     - Bisection on one extracted comparator (about 152 s for 40 samples), a separate row for the offset of each comparator in its place without mismatch, and a design target of 1.7 mV.
+     - ``flash_adc:spec:threshold_sigma``, ``flash_adc:spec:threshold_position``
+     - open
+   * - R6
+     - minor
+     - The missing-code estimate depends on the logic and the ramp step. With 5.5 mV per comparator, 25.4 % of converters lose a code with AND logic and 2.1 % with majority logic, and 31 to 43 % at a step of one LSB (``bubble_mc.py``, 4000 converters). A full transient of 40 samples would take about 10.8 hours.
+     - Three-input majority bubble correction, ramp steps of 0.25 LSB or less, and ``missing_codes_mismatch`` computed from sampled thresholds through a bit-exact model of the logic, with one full transient a corner.
+     - ``flash_adc:spec:missing_codes_mismatch``
+     - open
+   * - R7
+     - minor
+     - "Zero-drive code unchanged" passes a shift of 15.9 mV and can fail on 0.1 mV, and says nothing of drift after the null, about 12 mV at the detector between corners for a 3 sigma detector.
+     - Transitions move by at most 0.25 LSB over the REF range with one null, and the null is repeated at every calibration.
+     - ``flash_adc:spec:ref_tracking``
+     - open
+   * - R8
+     - minor
+     - The gain stage in the signal path had no bandwidth or settling row. Keeping 2 MHz at a gain of about 9.5 needs a gain-bandwidth of at least 19 MHz.
+     - A row for its bandwidth and for kickback settling within the 25 ns track phase.
+     - ``flash_adc:spec:gain_bandwidth``
+     - open
+
+The review found sound: the latch-pair figure of C2 (15.3 mV from 3.9 mV um), its referral through the preamplifier and the neighbour statistics with AND logic, the detector figures at -25 dBm, REF as a port that draws no current, and the kT/C noise of 0.5 pF (0.05 LSB after the gain).

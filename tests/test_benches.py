@@ -1,0 +1,70 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def run_bench(tmp_path, bench, standins, params):
+    """Run a bench deck on stand-in cells and return what it prints as name = value."""
+    lines = (ROOT / "benches" / "primitives" / bench).read_text().splitlines()
+    parameters = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, **params}.items())
+    deck = [lines[0], f".param {parameters}", f".include {CASES / standins}"] + lines[1:]
+    (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+# MIRROR_DC
+
+MIRRORS = {"small_gain": 1.001, "medium_gain": 1.002}
+
+
+@pytest.mark.parametrize("gains, worst", [
+    ((1.003, 0.995, 1.001, 1.0), -0.5),
+    ((1.0, 1.001, 0.995, 1.003), -0.5),
+    ((0.997, 1.006, 1.0, 0.999), 0.6),
+    ((0.999, 1.0, 1.006, 0.997), 0.6),
+])
+def test_mirror_bench_reports_largest_error_with_sign(tmp_path, gains, worst):
+    params = dict(MIRRORS, **{f"gain{index + 1}": gain for index, gain in enumerate(gains)})
+    figures = run_bench(tmp_path, "mirror_dc.sp", "mirror_standins.sp", params)
+    assert figures["error_large_pct"] == pytest.approx(worst, abs=1e-6)
+    assert figures["error_large_out1_pct"] == pytest.approx((gains[0] - 1) * 100, abs=1e-6)
+    assert figures["error_small_pct"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["error_medium_pct"] == pytest.approx(0.2, abs=1e-6)
+    assert figures["error_large_0v6_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_mirror_bench_gm_id_of_a_resistor(tmp_path):
+    # 10 uA into 50 kohm: d ln(I) / dV = 1 / 0.5 V
+    params = dict(MIRRORS, gain1=1, gain2=1, gain3=1, gain4=1)
+    figures = run_bench(tmp_path, "mirror_dc.sp", "mirror_standins.sp", params)
+    assert figures["gm_id_small"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_mirror_bench_without_a_cell_prints_nothing(tmp_path):
+    params = dict(MIRRORS, gain1=1, gain2=1, gain3=1, gain4=1)
+    figures = run_bench(tmp_path, "mirror_dc.sp", "pair_standins.sp", params)
+    assert "error_large_pct" not in figures
+
+
+# PAIR_DC
+
+@pytest.mark.parametrize("offset", [150e-6, -150e-6])
+def test_pair_bench_reads_a_known_offset(tmp_path, offset):
+    params = {"offset_small": offset, "offset_medium": -offset, "offset_large": offset / 2}
+    figures = run_bench(tmp_path, "pair_dc.sp", "pair_standins.sp", params)
+    assert figures["offset_small_uv"] == pytest.approx(offset * 1e6, abs=0.01)
+    assert figures["offset_medium_uv"] == pytest.approx(-offset * 1e6, abs=0.01)
+    assert figures["offset_large_uv"] == pytest.approx(offset * 0.5e6, abs=0.01)
+
+
+def test_pair_bench_offset_outside_its_sweep_prints_nothing(tmp_path):
+    params = {"offset_small": 0.06, "offset_medium": 0, "offset_large": 0}
+    figures = run_bench(tmp_path, "pair_dc.sp", "pair_standins.sp", params)
+    assert "offset_small_uv" not in figures
