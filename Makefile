@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python
 TOOLS := klayout ngspice magic netgen signoff
 DESIGNS := primitives
 
-.PHONY: all setup params params-check netlists layouts signoff test check-layout clean
+.PHONY: all setup params params-check netlists layouts signoff datasheet test check-layout clean
 
 all: setup netlists layouts signoff
 
@@ -31,11 +31,22 @@ params-check: setup
 netlists: setup
 	$(PYTHON) -m modcellkit.circuits.build cells/params build/netlist
 
+# The kit's PCell library writes preprocessed modules into the temp folder under
+# fixed names, so two runs at once (signoff's fault builds) collide: each run
+# gets a temp folder of its own.
 layouts:
-	klayout -zz -r modcellkit/layout/build.py -rd root=. -rd params=cells/params -rd out=build/gds
+	@mkdir -p build
+	tmp=$$(mktemp -d build/klayout.XXXXXX) && TMPDIR=$$PWD/$$tmp klayout -zz -r modcellkit/layout/build.py \
+	    -rd root=. -rd params=cells/params -rd out=build/gds; status=$$?; rm -rf $$tmp; exit $$status
 
 signoff:
 	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status
+
+# The datasheet names the commit of its run, so it is written from a clean tree.
+datasheet: setup
+	@git diff --quiet HEAD -- . ':(exclude)doc/primitives.md' || { echo "datasheet: commit the sources first"; exit 1; }
+	$(MAKE) --no-print-directory signoff
+	$(PYTHON) -m modcellkit.views.datasheet --commit $$(git rev-parse --short HEAD)
 
 check-layout: setup
 	$(PYTHON) -m modcellkit.checks.layout --params cells/params --gds build/gds

@@ -68,3 +68,43 @@ def test_pair_bench_offset_outside_its_sweep_prints_nothing(tmp_path):
     params = {"offset_small": 0.06, "offset_medium": 0, "offset_large": 0}
     figures = run_bench(tmp_path, "pair_dc.sp", "pair_standins.sp", params)
     assert "offset_small_uv" not in figures
+
+
+# RESISTOR_DC
+
+def ladder(**changed):
+    segments = {f"segment{index}": 1000 for index in range(1, 17)}
+    segments.update(changed)
+    return dict(segments, small_a=2600, small_b=2600, medium_a=27000, medium_b=27000)
+
+
+def test_resistor_bench_reads_ab_ratio_both_ways(tmp_path):
+    params = dict(ladder(), small_a=2602.6, small_b=2600, medium_a=27000, medium_b=27027)
+    figures = run_bench(tmp_path, "resistor_dc.sp", "array_standins.sp", params)
+    assert figures["error_small_pct"] == pytest.approx(0.1, rel=1e-5)
+    assert figures["error_medium_pct"] == pytest.approx((27000 / 27027 - 1) * 100, rel=1e-5)
+
+
+@pytest.mark.parametrize("changed", [{"segment1": 1016, "segment16": 992}, {"segment1": 992, "segment16": 1016}])
+def test_resistor_bench_reports_largest_segment_and_tap(tmp_path, changed):
+    figures = run_bench(tmp_path, "resistor_dc.sp", "array_standins.sp", ladder(**changed))
+    segments = [ladder(**changed)[f"segment{index}"] for index in range(1, 17)]
+    lsb = sum(segments) / 16
+    taps = [sum(segments[:index]) / lsb - index for index in range(1, 16)]
+    worst_tap = max(taps, key=abs)
+    assert figures["error_large_pct"] == pytest.approx((1016 / lsb - 1) * 100, rel=1e-5)
+    assert figures["tap_error_large_lsb"] == pytest.approx(worst_tap, rel=1e-5)
+    assert abs(worst_tap) > 0.015 and (worst_tap > 0) == (changed["segment1"] > 1000)
+    assert figures["tap8_error_large_lsb"] == pytest.approx(taps[7], rel=1e-5)
+
+
+# CAPACITOR_AC
+
+def test_capacitor_bench_reads_known_ratios(tmp_path):
+    params = {"small_ca": "100.5f", "small_cb": "100f", "medium_ca": "400f", "medium_cb": "402f",
+              "large_ca": "900f", "large_cb": "900f"}
+    figures = run_bench(tmp_path, "capacitor_ac.sp", "array_standins.sp", params)
+    assert figures["error_small_pct"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["error_medium_pct"] == pytest.approx((400 / 402 - 1) * 100, abs=1e-6)
+    assert figures["error_large_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ca_small_ff"] == pytest.approx(100.5, rel=1e-6)

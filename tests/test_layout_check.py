@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.layout_cases import draw_guard_ring, draw_mirror, draw_pair
+from cases.layout_cases import draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array
 from modcellkit.checks.layout import check_layout
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,6 +13,8 @@ CELL = "pair_case"
 PORTS = ["DA", "DB", "GA", "GB", "S", "VSS"]
 MIRROR = "mirror_case"
 RING_CELL = "ring_case"
+ARRAY = "resistor_case"
+ARRAY_PORTS = ["A1", "A2", "B1", "B2", "VSS"]
 PARAMS = sorted((ROOT / "cells" / "params").glob("*.json"))
 
 
@@ -34,6 +36,16 @@ def mirror_failures(tmp_path, outputs=(2,), **faults):
 def ring_failures(tmp_path, **faults):
     return check_layout(draw_guard_ring(tmp_path / f"{RING_CELL}.gds", RING_CELL, **faults), RING_CELL,
                         "guard_ring", ["VSS"])
+
+
+def array_failures(tmp_path, ports=ARRAY_PORTS, **faults):
+    path = draw_resistor_array(tmp_path / f"{ARRAY}.gds", ARRAY, **faults)
+    return check_layout(path, ARRAY, "resistor_array", ports)
+
+
+def ladder_failures(tmp_path, segments, **faults):
+    ports = [f"T{tap}" for tap in range(segments + 1)] + ["VSS"]
+    return array_failures(tmp_path, ports, ladder=segments, **faults)
 
 
 def mentions(found, *words):
@@ -212,6 +224,96 @@ def test_ring_cell_with_poly_touching_activ_passes(tmp_path):
     assert ring_failures(tmp_path, gate_overlap=0) == []
 
 
+# RESISTOR ARRAYS
+
+def test_good_resistor_array_passes(tmp_path):
+    assert array_failures(tmp_path) == []
+
+
+@pytest.mark.parametrize("segments", [4, 16])
+def test_good_ladder_passes(tmp_path, segments):
+    assert ladder_failures(tmp_path, segments) == []
+
+
+@pytest.mark.parametrize("pattern, shift", [
+    ("ABBA", {"A": 5}),
+    ("ABBA", {"A": -5}),
+    ("ABBA", {"B": 5}),
+    ("BAAB", {"A": 5}),
+])
+def test_resistor_centroids_one_grid_apart_fail(tmp_path, pattern, shift):
+    found = array_failures(tmp_path, pattern=pattern, shift=shift)
+    assert found == ["centroids of A and B are 5.0 nm apart (dx 5.0 nm, dy 0.0 nm, grid 5 nm)"]
+
+
+@pytest.mark.parametrize("shift", [{"A": 4}, {"A": -4}, {"B": 4}])
+def test_resistor_centroids_inside_grid_pass(tmp_path, shift):
+    assert array_failures(tmp_path, shift=shift) == []
+
+
+def test_resistors_side_by_side_fail(tmp_path):
+    assert mentions(array_failures(tmp_path, pattern="AABB"), "centroids of A and B")
+
+
+@pytest.mark.parametrize("kept, end", [(["right"], "left end"), (["left"], "right end")])
+def test_resistor_array_missing_dummy_fails(tmp_path, kept, end):
+    assert mentions(array_failures(tmp_path, dummies=kept), end, "not a dummy on VSS")
+
+
+def test_resistor_dummy_on_port_fails(tmp_path):
+    found = array_failures(tmp_path, left_dummy=("A1", "VSS"))
+    assert found == ["left end segment joins A1 and VSS and is not a dummy on VSS"]
+
+
+def test_third_resistor_in_row_fails(tmp_path):
+    found = array_failures(tmp_path, pattern="ABCBA")
+    assert found == ["segment joining C1 and C2 belongs to neither A nor B"]
+
+
+# Each extra segment lies on no path from A1 to A2 or from B1 to B2. The stubs hang off A1 and A2
+# with their far heads floating or on VSS, and the bridge runs from B1 to the joint of A.
+@pytest.mark.parametrize("extra", [
+    [(0, "A1", "stub_left"), (4, "A2", "stub_right")],
+    [(0, "A1", "VSS"), (4, "A2", "VSS")],
+    [(2, "B1", "a1")],
+], ids=["floating_stubs", "stubs_to_vss", "bridge"])
+def test_segment_off_the_chain_fails(tmp_path, extra):
+    assert mentions(array_failures(tmp_path, extra=extra), "not joined by one unbranched chain")
+
+
+@pytest.mark.parametrize("resistor", ["A", "B"])
+def test_open_joint_fails(tmp_path, resistor):
+    found = array_failures(tmp_path, broken=resistor)
+    assert mentions(found, f"{resistor}1 and {resistor}2 are not joined")
+
+
+@pytest.mark.parametrize("segments, swap", [(4, (1, 2)), (4, (0, 4)), (16, (7, 8))])
+def test_ladder_with_swapped_taps_fails(tmp_path, segments, swap):
+    found = ladder_failures(tmp_path, segments, swap=swap)
+    assert mentions(found, "ladder segments do not join consecutive taps")
+
+
+@pytest.mark.parametrize("gap", [1, 5])
+def test_body_touching_one_head_fails(tmp_path, gap):
+    assert array_failures(tmp_path, head_gap=gap) == ["resistor body at (2.000, 0.000) um touches 1 heads"]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_resistor_ring_with_grid_gap_fails(tmp_path, layer):
+    assert array_failures(tmp_path, ring_gap=layer) == ["no closed ptap ring around the 6 resistor bodies"]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_resistor_ring_in_touching_pieces_passes(tmp_path, layer):
+    assert array_failures(tmp_path, ring_gap=layer, gap=0) == []
+
+
+@pytest.mark.parametrize("ring_shift, closed", [(20000, False), (300, True)])
+def test_resistor_ring_must_enclose_the_bodies(tmp_path, ring_shift, closed):
+    found = array_failures(tmp_path, ring_shift=ring_shift)
+    assert mentions(found, "no closed ptap ring around the 6 resistor bodies") is not closed
+
+
 # UNREADABLE INPUT
 
 def test_missing_cell_fails(tmp_path):
@@ -235,7 +337,7 @@ def test_cell_without_gates_fails(tmp_path):
 
 def test_unknown_primitive_fails(tmp_path):
     path = draw_pair(tmp_path / f"{CELL}.gds", CELL)
-    assert check_layout(path, CELL, "resistor_array") == ["no layout check for primitive resistor_array"]
+    assert check_layout(path, CELL, "bandgap") == ["no layout check for primitive bandgap"]
 
 
 # COMMAND LINE

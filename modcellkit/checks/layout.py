@@ -14,7 +14,8 @@ KIT = kit_rules("ihp-sg13g2")
 GRID_NM = KIT["grid"]
 LAYERS = {name: KIT["layers"][name] for name in (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text",
-    "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell")}
+    "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell", "PolyRes",
+    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim")}
 
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -38,6 +39,8 @@ PRIMITIVES = {
     "pair": Primitive(("DA", "DB", "GA", "GB", "S", "VSS"), pair_devices),
     "mirror": Primitive(("IREF", "IOUT1", "VSS"), mirror_devices),
     "guard_ring": Primitive(("VSS",)),
+    "resistor_array": Primitive(("VSS",)),
+    "capacitor_array": Primitive(("TA", "TB", "BOT", "VSS")),
 }
 
 
@@ -67,6 +70,7 @@ class Extraction:
         self.poly = drawn["GatPoly"]
         self.psd = drawn["pSD"]
         self.nwell = drawn["NWell"]
+        self.bodies = drawn["PolyRes"]
 
         self.gates = self.poly & self.activ
         self.diffusion = self.activ - self.poly
@@ -80,10 +84,14 @@ class Extraction:
 
         # CONNECTIVITY
         stack = [self.diffusion, self.poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"],
-                 drawn["Metal2"], drawn["Via2"], drawn["Metal3"]]
-        for layer in stack:
+                 drawn["Metal2"], drawn["Via2"], drawn["Metal3"], drawn["Via3"], drawn["Metal4"],
+                 drawn["Via4"], drawn["Metal5"], drawn["TopVia1"], drawn["TopMetal1"]]
+        self.mim = drawn["MIM"]
+        self.metal5 = drawn["Metal5"]
+        for layer in stack + [self.mim, drawn["Vmim"]]:
             self.l2n.connect(layer)
-        for lower, upper in ((self.diffusion, drawn["Cont"]), (self.poly, drawn["Cont"])):
+        for lower, upper in ((self.diffusion, drawn["Cont"]), (self.poly, drawn["Cont"]),
+                             (self.mim, drawn["Vmim"]), (drawn["Vmim"], drawn["TopMetal1"])):
             self.l2n.connect(lower, upper)
         for lower, upper in zip(stack[2:], stack[3:]):
             self.l2n.connect(lower, upper)
@@ -95,6 +103,8 @@ class Extraction:
         self.nets = list(self.circuit.each_net()) if self.circuit else []
         self.diffusion_nets = self.shapes_by_net(self.diffusion)
         self.poly_nets = self.shapes_by_net(self.poly)
+        self.mim_nets = self.shapes_by_net(self.mim)
+        self.metal5_nets = self.shapes_by_net(self.metal5)
 
     def shapes_by_net(self, layer):
         shapes = [(net, self.l2n.shapes_of_net(net, layer, True)) for net in self.nets]
@@ -174,16 +184,16 @@ def closed_ring(taps, gates):
     return None
 
 
-def check_ring(extraction):
-    """A closed ptap ring on VSS around every gate, and a closed ntap ring on VDD around every PMOS gate."""
+def check_ring(extraction, inside=None, what="gates"):
+    """A closed ptap ring on VSS around every gate (or `inside`), and a closed ntap ring on VDD around every PMOS gate."""
     failures = []
-    rings = [("ptap", extraction.ptap, extraction.gates, "VSS")]
+    rings = [("ptap", extraction.ptap, extraction.gates if inside is None else inside, "VSS")]
     if not extraction.pmos_gates.is_empty():
         rings.append(("ntap", extraction.ntap, extraction.pmos_gates, "VDD"))
     for name, taps, gates, supply in rings:
         ring = closed_ring(taps, gates)
         if ring is None:
-            failures.append(f"no closed {name} ring around the {gates.count()} gates")
+            failures.append(f"no closed {name} ring around the {gates.count()} {'gates' if name == 'ntap' else what}")
             continue
         net = extraction.diffusion_net(ring)
         if supply not in labels_of(net):
@@ -265,12 +275,11 @@ def device_name(gates):
 
 # CENTROIDS
 
-def check_centroids(extraction, devices):
+def check_centroids(extraction, points):
+    """Every group's mean point, from name: [(x, y), ...], against every other group's."""
     grid = Fraction(GRID_NM) / extraction.nm(1)
-    centres = {}
-    for gates in devices.values():
-        centres[device_name(gates)] = (sum(gate.x for gate in gates) / len(gates),
-                                       sum(gate.y for gate in gates) / len(gates))
+    centres = {name: (sum(x for x, _ in group) / len(group), sum(y for _, y in group) / len(group))
+               for name, group in points.items()}
 
     worst = None
     failing = 0
@@ -294,9 +303,150 @@ def check_centroids(extraction, devices):
     return [text]
 
 
+# RESISTOR ARRAYS
+
+def read_segments(extraction):
+    """Resistor bodies in row order, each with the nets of the two heads that touch it."""
+    heads = list(extraction.poly.merged().each())
+    segments = []
+    for body in extraction.bodies.merged().each():
+        near = db.Region(body).sized(1)
+        touching = [head for head in heads if not (db.Region(head) & near).is_empty()]
+        if len(touching) != 2:
+            raise CheckError(f"resistor body at {extraction.where(body.bbox())} touches {len(touching)} heads")
+        box = body.bbox()
+        nets = [extraction.gate_net(head) for head in touching]
+        segments.append((Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), nets))
+    return sorted(segments, key=lambda segment: segment[0])
+
+
+def chains(segments):
+    """Cluster ids of the nets joined through the given segments, as one set per resistor."""
+    owner = {}
+
+    def find(item):
+        while owner.setdefault(item, item) != item:
+            item = owner[item]
+        return item
+
+    for _, _, nets in segments:
+        owner[find(nets[0].cluster_id)] = find(nets[1].cluster_id)
+    groups = {}
+    for item in list(owner):
+        groups.setdefault(find(item), set()).add(item)
+    return list(groups.values())
+
+
+def judge_resistor_array(extraction, kind, ports):
+    if extraction.bodies.is_empty():
+        raise CheckError("no resistor bodies in the cell")
+    failures = check_ports(extraction, ports) + check_ring(extraction, extraction.bodies, "resistor bodies")
+    segments = read_segments(extraction)
+    if len(segments) < 3:
+        raise CheckError(f"{len(segments)} resistor bodies, an array needs a dummy at each end")
+
+    # DUMMY SEGMENTS
+    for (_, _, nets), end in ((segments[0], "left"), (segments[-1], "right")):
+        if nets[0].cluster_id != nets[1].cluster_id or "VSS" not in labels_of(nets[0]):
+            failures.append(f"{end} end segment joins {name_of(nets[0])} and {name_of(nets[1])} "
+                            f"and is not a dummy on VSS")
+    active = segments[1:-1]
+    port_nets = {name: net.cluster_id for net in extraction.nets for name in labels_of(net)}
+
+    # LADDER
+    taps = sorted(int(port[1:]) for port in ports if port[:1] == "T" and port[1:].isdigit())
+    if taps:
+        names = {cluster: name for name, cluster in port_nets.items()}
+        found = sorted(tuple(sorted(names.get(net.cluster_id, name_of(net)) for net in nets)) for _, _, nets in active)
+        wanted = sorted(tuple(sorted((f"T{tap - 1}", f"T{tap}"))) for tap in taps[1:])
+        if found != wanted:
+            failures.append("ladder segments do not join consecutive taps: "
+                            + ", ".join("-".join(pair) for pair in found if pair not in wanted))
+        return failures
+
+    # A AND B
+    # Each resistor must be one unbranched chain of segments from its first port
+    # to its second, on no net of another port.
+    groups = chains(active)
+    points = {}
+    members = set()
+    chained = True
+    for resistor in ("A", "B"):
+        first, last = port_nets.get(f"{resistor}1"), port_nets.get(f"{resistor}2")
+        chain = next((group for group in groups if first in group), set())
+        segments_in = [(x, y, nets) for x, y, nets in active if nets[0].cluster_id in chain]
+        degree = {}
+        for _, _, nets in segments_in:
+            for net in nets:
+                degree[net.cluster_id] = degree.get(net.cluster_id, 0) + 1
+        strangers = sorted(name for name, cluster in port_nets.items()
+                           if cluster in chain and not name.startswith(resistor))
+        ends = {cluster for cluster, count in degree.items() if count != 2}
+        if last not in chain or first == last or ends != {first, last} or degree.get(first) != 1 \
+                or degree.get(last) != 1:
+            failures.append(f"{resistor}1 and {resistor}2 are not joined by one unbranched chain of segments")
+            chained = False
+        if strangers:
+            failures.append(f"resistor {resistor} also reaches {', '.join(strangers)}")
+            chained = False
+        points[resistor] = [(x, y) for x, y, _ in segments_in]
+        members |= chain
+    for _, _, nets in active:
+        if nets[0].cluster_id not in members:
+            failures.append(f"segment joining {name_of(nets[0])} and {name_of(nets[1])} belongs to neither A nor B")
+    if chained:
+        failures += check_centroids(extraction, points)
+    return failures
+
+
+# CAPACITOR ARRAYS
+
+def judge_capacitor_array(extraction, kind, ports):
+    if extraction.mim.is_empty():
+        raise CheckError("no MIM units in the cell")
+    failures = check_ports(extraction, ports) + check_ring(extraction, extraction.mim, "MIM units")
+    units = []
+    for polygon in extraction.mim.merged().each():
+        box = polygon.bbox()
+        top = extraction.net_over(extraction.mim_nets, polygon, "MIM top plate")
+        bottom = extraction.net_over(extraction.metal5_nets, polygon, "MIM bottom plate")
+        units.append((Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), top, bottom))
+    columns = sorted({x for x, _, _, _ in units})
+    rows = sorted({y for _, y, _, _ in units})
+    if len(units) != len(columns) * len(rows) or len(columns) < 3 or len(rows) < 3:
+        raise CheckError(f"{len(units)} MIM units do not fill a grid of {len(columns)} x {len(rows)} with a dummy ring")
+
+    points = {}
+    for x, y, top, bottom in units:
+        border = x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])
+        where = extraction.where(db.Box(int(x), int(y), int(x), int(y)))
+        if "BOT" not in labels_of(bottom):
+            failures.append(f"unit at {where} has its bottom plate on {name_of(bottom)}, not BOT")
+        if border:
+            if top.cluster_id != bottom.cluster_id:
+                failures.append(f"border unit at {where} has its top plate on {name_of(top)} and is not a shorted dummy")
+            continue
+        names = labels_of(top) & {"TA", "TB"}
+        if len(names) != 1:
+            failures.append(f"inner unit at {where} has its top plate on {name_of(top)}, neither TA nor TB")
+            continue
+        points.setdefault(names.pop(), []).append((x, y))
+    if set(points) != {"TA", "TB"}:
+        failures.append(f"top plates found: {', '.join(sorted(points)) or 'none'}, an array has TA and TB")
+    elif len(points["TA"]) != len(points["TB"]):
+        failures.append(f"TA has {len(points['TA'])} units and TB {len(points['TB'])}")
+    else:
+        failures += check_centroids(extraction, points)
+    return failures
+
+
 # CELL CHECK
 
 def judge(extraction, kind, ports):
+    if kind == "resistor_array":
+        return judge_resistor_array(extraction, kind, ports)
+    if kind == "capacitor_array":
+        return judge_capacitor_array(extraction, kind, ports)
     primitive = PRIMITIVES[kind]
     if primitive.devices is None:
         if not extraction.gates.is_empty():
@@ -338,7 +488,8 @@ def judge(extraction, kind, ports):
     for name in sorted(found - expected):
         failures.append(f"device {name} is not one of a {kind}'s")
     if devices:
-        failures += check_centroids(extraction, devices)
+        points = {device_name(gates): [(gate.x, gate.y) for gate in gates] for gates in devices.values()}
+        failures += check_centroids(extraction, points)
     return failures
 
 

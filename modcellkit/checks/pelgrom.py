@@ -1,4 +1,4 @@
-"""Measured mismatch sigma of each pair and mirror against Pelgrom's law with the kit's coefficients."""
+"""Measured mismatch sigma of every matched primitive against Pelgrom's law with the kit's coefficients."""
 
 import argparse
 import csv
@@ -10,6 +10,9 @@ import sys
 from pathlib import Path
 
 MISMATCH_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+RESISTOR_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
+CAPACITOR_LIBRARY = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
+RESISTOR_MODEL = {"rppd": "res_rppd", "rhigh": "rmod_rhigh"}
 THRESHOLD_PARAMETER = {"nmos": "sg13g2_lv_nmos_delvto_mm", "pmos": "sg13g2_lv_pmos_delvto_mm"}
 GAIN_PARAMETER = {"nmos": "sg13g2_lv_nmos_factuo_mm", "pmos": "sg13g2_lv_pmos_factuo_mm"}
 TOLERANCE = 0.30
@@ -50,6 +53,76 @@ def gain_coefficient_pct_um(device, library):
     if device not in GAIN_PARAMETER:
         raise PelgromError(f"no current-factor coefficient known for device {device!r}")
     return kit_coefficient(GAIN_PARAMETER[device], library) * 100
+
+
+def model_parameters(library, model):
+    """Parameters of one .model card of a kit library, as name: text."""
+    try:
+        text = Path(library).read_text()
+    except OSError as error:
+        raise PelgromError(f"cannot read the mismatch library: {error}") from error
+    match = re.search(rf"^\.model\s+{model}\s+\S+\s*\n((?:\+.*\n?)*)", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise PelgromError(f"{library}: no .model {model}")
+    parameters = {}
+    for line in match.group(1).splitlines():
+        found = re.match(r"^\+\s*(\w+)\s*=\s*([^\s;]+)", line)
+        if found:
+            parameters[found.group(1).lower()] = found.group(2)
+    return parameters
+
+
+def resistor_coefficients(device, library):
+    """smm_rsh in % um and smm_w, smm_l in um^1.5 of the kit's R3 model of `device`."""
+    if device not in RESISTOR_MODEL:
+        raise PelgromError(f"no resistor model known for device {device!r}")
+    parameters = model_parameters(library, RESISTOR_MODEL[device])
+    values = []
+    for name in ("smm_rsh", "smm_w", "smm_l"):
+        try:
+            value = float(parameters[name])
+        except (KeyError, ValueError) as error:
+            raise PelgromError(f"{library}: {RESISTOR_MODEL[device]} has no number {name}") from error
+        if not value > 0:
+            raise PelgromError(f"{library}: {RESISTOR_MODEL[device]} {name} = {value} is not positive")
+        values.append(value)
+    return tuple(values)
+
+
+def resistor_segment_sigma_pct(coefficients, width_um, length_um):
+    """Sigma of one segment's resistance: sheet resistance over the area, width over
+    the root of the length and length over the root of the width, as the R3 model has them."""
+    sheet, width_term, length_term = coefficients
+    if width_um <= 0 or length_um <= 0:
+        raise PelgromError(f"segment of {width_um} um x {length_um} um has no area")
+    return math.sqrt((sheet / math.sqrt(width_um * length_um)) ** 2
+                     + (100 * width_term / (math.sqrt(length_um) * width_um)) ** 2
+                     + (100 * length_term / (math.sqrt(width_um) * length_um)) ** 2)
+
+
+def capacitor_coefficient_pct_um(library):
+    """Area sigma of one cap_cmim of 1 um2, in % um."""
+    try:
+        text = Path(library).read_text()
+    except OSError as error:
+        raise PelgromError(f"cannot read the mismatch library: {error}") from error
+    found = re.findall(r"\.param\s+cap_carea_mm\s*=\s*'agauss\(1,\s*([^,\s]+)", text)
+    if len(set(found)) != 1:
+        raise PelgromError(f"{library}: expected one agauss sigma of cap_carea_mm, found {sorted(set(found))}")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise PelgromError(f"{library}: cap_carea_mm sigma {found[0]!r} is not a number") from error
+    if not value > 0:
+        raise PelgromError(f"{library}: cap_carea_mm sigma {value} is not positive")
+    return value * 100
+
+
+def ratio_sigma_pct(unit_sigma_pct, units):
+    """Sigma of X_A / X_B - 1 when A and B each add up `units` equal, independent units."""
+    if units < 1:
+        raise PelgromError(f"a ratio of {units} units a side")
+    return unit_sigma_pct * math.sqrt(2 / units)
 
 
 def pair_offset_sigma_uv(coefficient_mv_um, width_um, length_um):
@@ -98,35 +171,51 @@ def read_sigma(values_csv, row):
     return read_value(values_csv, row, "sigma")
 
 
-def predict(params, values_csv, library):
-    """Predicted sigma, its row and unit for one pair or mirror cell."""
-    device = params["device"]
-    size = params["cell"].split("_", 1)[1]
-    unit_area = 2 * params["finger_width_um"] * params["length_um"]
-    if params["primitive"] == "pair":
+def predict(params, values_csv, libraries):
+    """Predicted sigma, its row and unit for one matched cell."""
+    size = params["cell"].split("_")[-1]
+    primitive = params["primitive"]
+    if primitive == "pair":
+        device = params["device"]
         width = params["fingers_per_device"] * params["finger_width_um"]
-        sigma = pair_offset_sigma_uv(threshold_coefficient_mv_um(device, library), width, params["length_um"])
+        sigma = pair_offset_sigma_uv(threshold_coefficient_mv_um(device, libraries["mos"]), width, params["length_um"])
         return sigma, f"pair_sigma_{size}", "uV"
-    if params["primitive"] == "mirror":
+    if primitive == "mirror":
+        device = params["device"]
+        unit_area = 2 * params["finger_width_um"] * params["length_um"]
         gm_id = read_value(values_csv, f"mirror_gm_id_{size}", "tt")
-        sigma = mirror_ratio_sigma_pct(threshold_coefficient_mv_um(device, library),
-                                       gain_coefficient_pct_um(device, library),
+        sigma = mirror_ratio_sigma_pct(threshold_coefficient_mv_um(device, libraries["mos"]),
+                                       gain_coefficient_pct_um(device, libraries["mos"]),
                                        params["reference_units"] * unit_area,
                                        params["output_units"][0] * unit_area, gm_id)
         return sigma, f"mirror_sigma_{size}", "%"
-    raise PelgromError(f"no Pelgrom prediction for primitive {params['primitive']}")
+    if primitive == "resistor_array":
+        segment = resistor_segment_sigma_pct(resistor_coefficients(params["device"], libraries["res"]),
+                                             params["segment_width_um"], params["segment_length_um"])
+        if params["pattern"] == "ladder":
+            count = params["segments"]
+            middle = count // 2
+            return segment / 100 * math.sqrt(middle * (count - middle) / count), "ladder_sigma_middle", "LSB"
+        return ratio_sigma_pct(segment, params["segments_per_resistor"]), f"resistor_sigma_{size}", "%"
+    if primitive == "capacitor_array":
+        unit = capacitor_coefficient_pct_um(libraries["cap"]) / params["unit_um"]
+        return ratio_sigma_pct(unit, params["units_per_capacitor"]), f"capacitor_sigma_{size}", "%"
+    raise PelgromError(f"no Pelgrom prediction for primitive {primitive}")
 
 
-def compare_cells(params_dir, values_csv, library):
-    """One result line for each pair and mirror cell, and whether all of them agree."""
+MATCHED = ("pair", "mirror", "resistor_array", "capacitor_array")
+
+
+def compare_cells(params_dir, values_csv, libraries):
+    """One result line for each matched cell, and whether all of them agree."""
     lines = []
     passed = True
     cells = [json.loads(path.read_text()) for path in sorted(Path(params_dir).glob("*.json"))]
-    cells = [params for params in cells if params.get("primitive") in ("pair", "mirror")]
+    cells = [params for params in cells if params.get("primitive") in MATCHED]
     if not cells:
-        raise PelgromError(f"no pair or mirror parameter files in {params_dir}")
+        raise PelgromError(f"no matched cells among the parameter files in {params_dir}")
     for params in cells:
-        predicted, row, unit = predict(params, values_csv, library)
+        predicted, row, unit = predict(params, values_csv, libraries)
         measured = read_sigma(values_csv, row)
         good = agrees(measured, predicted)
         passed &= good
@@ -136,14 +225,18 @@ def compare_cells(params_dir, values_csv, library):
     return lines, passed
 
 
+def kit_libraries(pdk_root=None):
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return {"mos": root / MISMATCH_LIBRARY, "res": root / RESISTOR_LIBRARY, "cap": root / CAPACITOR_LIBRARY}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default="cells/params")
     parser.add_argument("--values", default="build/signoff/primitives/spec/values.csv")
-    parser.add_argument("--library", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), MISMATCH_LIBRARY))
     args = parser.parse_args(argv)
     try:
-        lines, passed = compare_cells(args.params, args.values, args.library)
+        lines, passed = compare_cells(args.params, args.values, kit_libraries())
     except (PelgromError, KeyError, OSError, ValueError) as error:
         print(f"pelgrom: {error}")
         return 1

@@ -6,14 +6,18 @@ from pathlib import Path
 
 import hdl21 as h
 
+from .capacitor_array import capacitor_array
 from .guard_ring import guard_ring
 from .mirror import mirror
 from .pair import pair
+from .resistor_array import resistor_array
 
 GENERATORS = {
     "pair": pair,
     "mirror": mirror,
     "guard_ring": guard_ring,
+    "resistor_array": resistor_array,
+    "capacitor_array": capacitor_array,
 }
 
 

@@ -11,15 +11,19 @@ sys.path.insert(0, os.path.abspath(globals().get("root", ".")))
 
 import klayout.db as db  # noqa: E402
 
+from modcellkit.layout.capacitor_array import draw_capacitor_array  # noqa: E402
 from modcellkit.layout.guard_ring import draw_guard_ring  # noqa: E402
 from modcellkit.layout.mirror import draw_mirror  # noqa: E402
 from modcellkit.layout.pair import draw_pair  # noqa: E402
+from modcellkit.layout.resistor_array import draw_resistor_array  # noqa: E402
 from modcellkit.layout.rules import kit_rules  # noqa: E402
 
 GENERATORS = {
     "pair": draw_pair,
     "mirror": draw_mirror,
     "guard_ring": draw_guard_ring,
+    "resistor_array": draw_resistor_array,
+    "capacitor_array": draw_capacitor_array,
 }
 
 

@@ -47,35 +47,74 @@ class Canvas:
 
 # VIAS
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1")
 
 
 def via_stack(canvas, x, y, bottom="Metal1", top="Metal2", vertical_bottom=True):
     """Vias centred on (x, y) from metal `bottom` up to metal `top`, with their pads.
 
-    The bottom pad has its endcap along y when the wire it lands on is vertical.
-    Pads between two vias are drawn square at the kit's minimum metal area,
-    because nothing else widens them.
+    A Metal1 bottom pad has its endcap along y when the wire it lands on is
+    vertical, and other bottom pads are square. Pads between two vias are drawn square and at least at the kit's minimum
+    metal area, because nothing else widens them.
     """
     rules = canvas.rules
     lower, upper = METALS.index(bottom), METALS.index(top)
     if upper <= lower:
         raise ValueError(f"no via stack from {bottom} up to {top}")
-    half = rules["via_size"] // 2
-    end = half + rules["metal_over_via_end"]
+
+    def cut(level):
+        return rules["topvia1_size"] if VIAS[level] == "TopVia1" else rules["via_size"]
+
+    def below(level):  # enclosure of the cut at `level` by the metal under it
+        return rules["metal5_over_topvia1"] if VIAS[level] == "TopVia1" else rules["metal_over_via_end"]
+
+    def above(level):  # enclosure of the cut at `level` by the metal over it
+        return rules["topmetal1_over_topvia1"] if VIAS[level] == "TopVia1" else rules["metal_over_via_end"]
 
     for level in range(lower, upper):
-        canvas.rect(f"Via{level + 1}", x - half, y - half, x + half, y + half)
+        half = cut(level) // 2
+        canvas.rect(VIAS[level], x - half, y - half, x + half, y + half)
 
-    side = half + (rules["metal1_over_via"] if bottom == "Metal1" else rules["metal_over_via"])
+    half = cut(lower) // 2
+    end = half + below(lower)
+    side = half + rules["metal1_over_via"] if bottom == "Metal1" else end
     if vertical_bottom:
         canvas.rect(bottom, x - side, y - end, x + side, y + end)
     else:
         canvas.rect(bottom, x - end, y - side, x + end, y + side)
-    inner = rules["min_pad"] // 2
     for level in range(lower + 1, upper):
-        canvas.rect(METALS[level], x - inner, y - inner, x + inner, y + inner)
-    canvas.rect(top, x - end, y - end, x + end, y + end)
+        pad = max(rules["min_pad"] // 2, cut(level - 1) // 2 + above(level - 1), cut(level) // 2 + below(level))
+        canvas.rect(METALS[level], x - pad, y - pad, x + pad, y + pad)
+    pad = cut(upper - 1) // 2 + above(upper - 1)
+    if top == "TopMetal1":
+        pad = max(pad, rules["topmetal1_width"] // 2)
+    canvas.rect(top, x - pad, y - pad, x + pad, y + pad)
+
+
+def via1_row(canvas, x1, x2, y):
+    """As many Via1 cuts as fit in a row from x1 to x2 at y, with their endcaps inside.
+
+    The Metal1 and Metal2 around them are the caller's wires.
+    """
+    rules = canvas.rules
+    size = rules["via_size"]
+    pitch = size + rules["via_space"]
+    usable = x2 - x1 - 2 * rules["metal_over_via_end"]
+    count = max(1, (usable - size) // pitch + 1)
+    first = snap((x1 + x2) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
+    for index in range(count):
+        left = first + index * pitch
+        canvas.rect("Via1", left, y - size // 2, left + size, y + size // 2)
+
+
+def port_pad(canvas, x, y, name):
+    """Via from Metal1 to a Metal2 pad of the kit's minimum area, and the port's label."""
+    rules = canvas.rules
+    via_stack(canvas, x, y, vertical_bottom=False)
+    half_width, half_height = rules["port_pad"]
+    canvas.rect("Metal2", x - half_width, y - half_height, x + half_width, y + half_height)
+    canvas.label("Metal2.text", name, x, y)
 
 
 def bus(canvas, layer, x1, x2, y_centre):

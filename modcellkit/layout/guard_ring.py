@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import Canvas, contact_line, snap, via_stack
+from .draw import Canvas, contact_line, port_pad, snap
 
 
 def tap_ring(canvas, hole, tap="ptap"):
@@ -42,9 +42,7 @@ def ring_port(canvas, outer, name):
     width = rules["ring_width"]
     x = snap((outer.left + outer.right) / 2, rules["grid"])
     y = outer.bottom + width // 2
-    via_stack(canvas, x, y, vertical_bottom=False)
-    canvas.rect("Metal2", x - 3 * width // 4, y - 3 * width // 8, x + 3 * width // 4, y + 3 * width // 8)
-    canvas.label("Metal2.text", name, x, y)
+    port_pad(canvas, x, y, name)
 
 
 def draw_guard_ring(layout, cell, params, rules):

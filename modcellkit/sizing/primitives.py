@@ -21,6 +21,21 @@ MIRRORS = {
     "mirror_large": {"finger_width_um": 1.0, "length_um": 2.0, "reference_units": 2, "output_units": [2, 2, 2, 2]},
 }
 
+RESISTOR_ARRAYS = {
+    "resistor_array_small": {"device": "rppd", "segment_width_um": 2.0, "segment_length_um": 10.0,
+                             "pattern": "ABBA", "segments_per_resistor": 2},
+    "resistor_array_medium": {"device": "rhigh", "segment_width_um": 1.0, "segment_length_um": 10.0,
+                              "pattern": "ABBA", "segments_per_resistor": 2},
+    "resistor_array_large": {"device": "rppd", "segment_width_um": 2.0, "segment_length_um": 8.0,
+                             "pattern": "ladder", "segments": 16},
+}
+
+CAPACITOR_ARRAYS = {
+    "capacitor_array_small": {"unit_um": 5.0, "active": 2},
+    "capacitor_array_medium": {"unit_um": 5.0, "active": 4},
+    "capacitor_array_large": {"unit_um": 5.0, "active": 6},
+}
+
 GUARD_RINGS = {
     "guard_ring_small": {"inner_width_um": 5.0, "inner_height_um": 5.0},
     "guard_ring_medium": {"inner_width_um": 10.0, "inner_height_um": 10.0},
@@ -50,6 +65,23 @@ def mirror_params(cell, size):
     return params
 
 
+def resistor_array_params(cell, size):
+    if size["pattern"] == "ladder":
+        ports = [f"T{tap}" for tap in range(size["segments"] + 1)] + ["VSS"]
+    else:
+        ports = ["A1", "A2", "B1", "B2", "VSS"]
+    params = base(cell, "resistor_array", ports)
+    params.update(size)
+    return params
+
+
+def capacitor_array_params(cell, size):
+    params = base(cell, "capacitor_array", ["TA", "TB", "BOT", "VSS"])
+    params.update(size)
+    params["units_per_capacitor"] = size["active"] ** 2 // 2
+    return params
+
+
 def guard_ring_params(cell, size):
     params = base(cell, "guard_ring", ["VSS"])
     params.update(size)
@@ -59,6 +91,8 @@ def guard_ring_params(cell, size):
 def all_params():
     cells = {cell: pair_params(cell, size) for cell, size in PAIRS.items()}
     cells.update({cell: mirror_params(cell, size) for cell, size in MIRRORS.items()})
+    cells.update({cell: resistor_array_params(cell, size) for cell, size in RESISTOR_ARRAYS.items()})
+    cells.update({cell: capacitor_array_params(cell, size) for cell, size in CAPACITOR_ARRAYS.items()})
     cells.update({cell: guard_ring_params(cell, size) for cell, size in GUARD_RINGS.items()})
     return cells
 

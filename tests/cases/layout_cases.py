@@ -10,7 +10,19 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "NWell": (31, 0),
+    "PolyRes": (128, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
 }
+STACK = ("Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
 
 # DIMENSIONS IN NM
 LENGTH = 500
@@ -26,6 +38,22 @@ CLEARANCE = 400
 IMPLANT = 100  # pSD over a PMOS row
 WELL = 310  # NWell over the ntap ring
 WELL_SPACE = 710  # NWell to the ptap ring
+BODY_WIDTH = 1000
+BODY_LENGTH = 4000
+HEAD = 400
+HEAD_PAD = 300
+SEGMENT_PITCH = 2000
+FIRST_TRACK = 600  # outer edge of a head to its first Metal2 track
+TRACK_PITCH = 700
+MIM_SIDE = 2000
+CAP_PITCH = 5000
+VMIM = 800
+TOP_VIA = 400
+TOP_WIDTH = 600  # TopMetal1 wires and the Metal5 and TopMetal1 pads of a stack
+TOP_TRACK = 1000  # edge of a unit to the centre of its nearer TopMetal1 track
+PLATE_MARGIN = 300  # Metal5 plate past the outermost pads
+ISLAND_MARGIN = 200
+ISLAND_SPACE = 400
 
 BUS_Y = {
     "S": 1700, "DA": 2300, "DB": 2900, "DC": 3500, "GA": -1500, "GB": -2100, "GC": -2700,
@@ -83,6 +111,12 @@ class Drawing:
         self.square("Via1", x, y, VIA)
         self.square("Metal1", x, y, VIA + 100)
         self.square("Metal2", x, y, VIA + 100)
+
+    def stack(self, x, y, lowest, highest):
+        """Square pads of every metal from `lowest` up to `highest` at (x, y), with the vias between them."""
+        sizes = {"TopVia1": TOP_VIA, "Metal5": TOP_WIDTH, "TopMetal1": TOP_WIDTH}
+        for name in STACK[STACK.index(lowest):STACK.index(highest) + 1]:
+            self.square(name, x, y, sizes.get(name, VIA if "Via" in name else VIA + 100))
 
     def label(self, text, x, y):
         self.shapes("Metal2.text").insert(db.Text(text, db.Trans(db.Vector(x, y))))
@@ -243,4 +277,188 @@ def draw_guard_ring(path, cell_name="ring_case", size=5000, ring_gap=None, gap=5
         drawing.rect("Activ", 1000, 1000, right, 1000 + ROW_HEIGHT)
         drawing.rect("GatPoly", right - gate_overlap, 800, right - gate_overlap + LENGTH, 1200 + ROW_HEIGHT)
     drawing.tap_ring(db.Box(0, 0, size, size), "ptap", "VSS", ring_gap, gap)
+    return drawing.write(path)
+
+
+def series(owner, nodes):
+    """Segments (owner, bottom net, top net) of one resistor through `nodes`, joined alternately at top and bottom."""
+    segments = []
+    for index, (first, second) in enumerate(zip(nodes, nodes[1:])):
+        segments.append((owner, first, second) if index % 2 == 0 else (owner, second, first))
+    return segments
+
+
+def pattern_segments(pattern, broken=""):
+    """Segments of the resistors in `pattern` in row order.
+
+    Resistor X runs from X1 to X2 through joints x1, x2 and so on. A resistor named in `broken`
+    has its first joint cut, so its first two segments end on separate nets.
+    """
+    resistors = {}
+    for letter in dict.fromkeys(pattern):
+        joints = [f"{letter.lower()}{index}" for index in range(1, pattern.count(letter))]
+        segments = series(letter, [f"{letter}1", *joints, f"{letter}2"])
+        if letter in broken:
+            owner, bottom, top = segments[1]
+            segments[1] = (owner, bottom, top + "_open")
+        resistors[letter] = segments
+    return [resistors[letter].pop(0) for letter in pattern]
+
+
+def draw_resistor_array(path, cell_name="resistor_case", pattern="ABBA", ladder=None, swap=None, broken="",
+                        extra=(), dummies=("left", "right"), left_dummy=("VSS", "VSS"), shift=None, head_gap=0,
+                        ring_gap=None, gap=5, ring_shift=0):
+    """Write a row of PolyRes bodies between GatPoly heads to `path` and return the path.
+
+    `pattern` gives the resistor of every segment in row order. `ladder` draws that many segments
+    in series instead, tapped T0 to Tn, and `swap` exchanges the labels of two taps.
+    `extra` inserts segments (position, bottom net, top net) into the row, each position counted
+    in the row as it was before the insertions and without its dummies.
+    `left_dummy` gives the bottom and top nets of the left dummy. `shift` moves every segment of a
+    resistor along the row, for example {"A": 5}, and `head_gap` lifts the top head of the second
+    segment in the row that far off its body.
+    Nets in lower case are joints and carry no label. Heads on VSS are strapped to the ring on Metal1.
+    Keep every net at one end of the row, because the tracks of the two ends are not joined.
+    """
+    if ladder:
+        taps = [f"T{index}" for index in range(ladder + 1)]
+        if swap:
+            first, second = swap
+            taps[first], taps[second] = taps[second], taps[first]
+        segments = series("T", taps)
+    else:
+        segments = pattern_segments(pattern, broken)
+    for position, bottom, top in sorted(extra, reverse=True):
+        segments.insert(position, (None, bottom, top))
+    if "left" in dummies:
+        segments.insert(0, (None, *left_dummy))
+    if "right" in dummies:
+        segments.append((None, "VSS", "VSS"))
+
+    # BODIES AND HEADS
+    drawing = Drawing(cell_name)
+    heads = {}
+    for index, (owner, bottom, top) in enumerate(segments):
+        left = index * SEGMENT_PITCH + (shift or {}).get(owner, 0)
+        x = left + BODY_WIDTH // 2
+        drawing.rect("PolyRes", left, 0, left + BODY_WIDTH, BODY_LENGTH)
+        for net, end, edge, outward in ((bottom, "bottom", 0, -1), (top, "top", BODY_LENGTH, 1)):
+            lift = head_gap if (index, end) == (1, "top") else 0
+            drawing.rect("GatPoly", left, edge + outward * lift, left + BODY_WIDTH, edge + outward * (HEAD + lift))
+            y = edge + outward * HEAD // 2
+            drawing.square("Cont", x, y, CONT)
+            drawing.square("Metal1", x, y, HEAD_PAD)
+            heads.setdefault((net, end), []).append((x, y))
+
+    # JOINTS AND PORTS
+    tracks = {"bottom": 0, "top": 0}
+    for (net, end), points in heads.items():
+        if net == "VSS":
+            continue
+        outward = 1 if end == "top" else -1
+        edge = BODY_LENGTH + HEAD if end == "top" else -HEAD
+        y = edge + outward * (FIRST_TRACK + tracks[end] * TRACK_PITCH)
+        tracks[end] += 1
+        xs = [x for x, _ in points]
+        for x, head_y in points:
+            drawing.rect("Metal1", x - STRIPE // 2, head_y, x + STRIPE // 2, y)
+            drawing.via(x, y)
+        drawing.rect("Metal2", min(xs) - 200, y - BUS // 2, max(xs) + 200, y + BUS // 2)
+        if not net.islower():
+            drawing.label(net, (min(xs) + max(xs)) // 2, y)
+
+    # RING AND VSS STRAPS
+    hole = drawing.rings(rings=("ptap",), ring_gap=ring_gap, gap=gap, ring_shift=ring_shift)
+    for end, ring_y in (("bottom", hole.bottom - RING // 2), ("top", hole.top + RING // 2)):
+        for x, head_y in heads.get(("VSS", end), []):
+            drawing.rect("Metal1", x - STRIPE // 2, head_y, x + STRIPE // 2, ring_y)
+    return drawing.write(path)
+
+
+def capacitor_roles(active, pattern="checkerboard"):
+    """Role of every site by (column, row), with a ring of dummies (D) around `active` x `active` units."""
+    size = active + 2
+    roles = {}
+    for column in range(size):
+        for row in range(size):
+            if column in (0, size - 1) or row in (0, size - 1):
+                roles[(column, row)] = "D"
+            elif pattern == "halves":
+                roles[(column, row)] = "A" if column <= active // 2 else "B"
+            else:
+                roles[(column, row)] = "A" if (column + row) % 2 == 0 else "B"
+    return roles
+
+
+def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="checkerboard", roles=None,
+                         shift=None, islands=(), mim=True, ring_gap=None, gap=5):
+    """Write a grid of MIM units on one shared Metal5 plate to `path` and return the path.
+
+    A unit's role is A or B (top plate on TA or TB), D (a dummy shorted onto the plate), F (a floating
+    top plate) or "." (no unit). `pattern` fills the inner sites as a checkerboard or as halves with A
+    on the left, and `roles` overrides single sites, for example {(1, 0): "A"}. `shift` moves single
+    units, for example {(1, 1): (10, 0)}, and every unit in `islands` gets its own Metal5 plate off BOT.
+    With `mim` false the MIM layer is left out.
+
+    A units reach up to a TA track in the channel above their row and B units down to a TB track below
+    it. Keep border units on A to the bottom, left and right edges, because the dummies of the top row
+    drop onto the plate where a top-row A track would run.
+    """
+    size = active + 2
+    sites = capacitor_roles(active, pattern)
+    sites.update(roles or {})
+    drawing = Drawing(cell_name)
+    half = TOP_WIDTH // 2
+    reach = MIM_SIDE // 2 + TOP_TRACK
+    spines = {"A": -reach, "B": (size - 1) * CAP_PITCH + reach}
+
+    # UNITS
+    tracks = {}
+    for (column, row), role in sorted(sites.items()):
+        if role == ".":
+            continue
+        dx, dy = (shift or {}).get((column, row), (0, 0))
+        x, y = column * CAP_PITCH + dx, row * CAP_PITCH + dy
+        drawing.square("MIM", x, y, MIM_SIDE)
+        drawing.square("Vmim", x, y, VMIM)
+        drawing.square("TopMetal1", x, y, MIM_SIDE)
+        if role in "AB":
+            track = row * CAP_PITCH + (reach if role == "A" else -reach)
+            drawing.rect("TopMetal1", x - half, y, x + half, track + (half if role == "A" else -half))
+            tracks.setdefault((role, track), []).append(x)
+        elif role == "D":
+            down = row == 0 or (column == 0 and row < size - 1)
+            drop = row * CAP_PITCH + (-reach if down else reach)
+            drawing.rect("TopMetal1", x - half, y, x + half, drop)
+            drawing.stack(x, drop, "Metal5", "TopMetal1")
+
+    # TA AND TB
+    for role, port in (("A", "TA"), ("B", "TB")):
+        spine = spines[role]
+        heights = sorted(track for owner, track in tracks if owner == role)
+        if not heights:
+            continue
+        for track in heights:
+            xs = tracks[(role, track)] + [spine]
+            drawing.rect("TopMetal1", min(xs) - half, track - half, max(xs) + half, track + half)
+        drawing.rect("TopMetal1", spine - half, heights[0] - half, spine + half, heights[-1] + half)
+        y = (heights[0] + heights[-1]) // 2
+        drawing.stack(spine, y, "Metal2", "TopMetal1")
+        drawing.label(port, spine, y)
+
+    # BOTTOM PLATE
+    edge = (size - 1) * CAP_PITCH + MIM_SIDE // 2
+    units = db.Box(-MIM_SIDE // 2, -MIM_SIDE // 2, edge, edge)
+    plate = db.Region(units.enlarged(PLATE_MARGIN, reach + half + PLATE_MARGIN))
+    for column, row in islands:
+        island = db.Box(-MIM_SIDE // 2, -MIM_SIDE // 2, MIM_SIDE // 2, MIM_SIDE // 2).moved(
+            column * CAP_PITCH, row * CAP_PITCH).enlarged(ISLAND_MARGIN, ISLAND_MARGIN)
+        plate = plate - db.Region(island.enlarged(ISLAND_SPACE, ISLAND_SPACE)) + db.Region(island)
+    drawing.shapes("Metal5").insert(plate)
+    drawing.stack(CAP_PITCH // 2, -reach, "Metal2", "Metal5")
+    drawing.label("BOT", CAP_PITCH // 2, -reach)
+    if not mim:
+        drawing.shapes("MIM").clear()
+
+    drawing.rings(rings=("ptap",), ring_gap=ring_gap, gap=gap)
     return drawing.write(path)

@@ -1,0 +1,59 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from modcellkit.checks import pelgrom
+from modcellkit.views import datasheet
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_worst_corner_is_the_largest_magnitude_in_either_order():
+    first = {"row": [("tt", -0.5, "%"), ("ss", 0.3, "%")]}
+    second = {"row": [("ss", 0.3, "%"), ("tt", -0.5, "%")]}
+    assert datasheet.worst(first, "row") == (-0.5, "%", "tt")
+    assert datasheet.worst(second, "row") == (-0.5, "%", "tt")
+
+
+def test_datasheet_names_its_commit_and_worst_corner(tmp_path):
+    out = tmp_path / "primitives.md"
+    datasheet.write(CASES / "datasheet_params", CASES / "datasheet_run", "abc1234", out)
+    text = out.read_text()
+    assert "at commit abc1234" in text.splitlines()[0]
+    assert "| pair_small |" in text and "-30.2 uV (ss_hot_low)" in text and "4228 uV" in text
+    assert "| guard_ring_small |" in text
+
+
+def test_missing_row_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    values = run / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "sigma" not in line) + "\n")
+    with pytest.raises(pelgrom.PelgromError):
+        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+
+
+def test_garbled_value_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npair_offset_small,tt,n/a,uV,layout\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+
+
+def test_run_of_another_design_or_missing_area_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    report = json.loads((run / "report.json").read_text())
+    (run / "report.json").write_text(json.dumps(dict(report, name="detector_quad")))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+    (run / "report.json").write_text(json.dumps(dict(report, figures={})))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+
+
+def test_missing_run_fails(tmp_path):
+    assert datasheet.main(["--run", str(tmp_path / "none"), "--commit", "abc1234", "--out", str(tmp_path / "out.md")]) == 1
