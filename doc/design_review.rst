@@ -44,7 +44,7 @@ Findings on the plan
      - serious
      - A bare ``NAME:*`` row in the project's pending list covers nothing and fails the run, and later milestones' rows would block every tag.
      - The locked list keeps ``NAME:*`` as permission. The project's list names each miss as NAME:CHECK or NAME:CHECK:ITEM, milestones are proven by ``signoff run --release`` and recorded in ``doc/releases.md``.
-     - ``signoff run signoff/primitives.toml`` ends SIGNOFF OPEN on exact rows in CI. ``doc/releases.md`` waits for milestone 0.1.
+     - ``signoff run signoff/primitives.toml`` ends SIGNOFF OPEN on exact rows in CI, and ``doc/releases.md`` records the ``--release`` runs. Milestone 0.1 is held back by the guard ring cells, which signoff's lvs can't judge.
      - open
    * - D6
      - serious
@@ -56,8 +56,8 @@ Findings on the plan
      - serious
      - The primitives did not fit their users: an NMOS-only pair, a four-port resistor array and a one-output mirror, while the converter needs a PMOS pair and 17 taps and the followers need their own mirror outputs.
      - Generators take device type, output count and taps. The signed-off cells include ``pair_large`` (PMOS), ``mirror_large`` (four outputs) and ``resistor_array_large`` (17 taps).
-     - ``pair_large`` (PMOS in an ntap ring) and ``mirror_large`` (four outputs) pass drc, lvs and pex in ``signoff/primitives.toml``. ``resistor_array_large`` is not built yet.
-     - open
+     - ``pair_large`` (PMOS in an ntap ring), ``mirror_large`` (four outputs) and ``resistor_array_large`` (17 taps) pass drc, lvs and pex in ``signoff/primitives.toml``
+     - closed
    * - D8
      - minor
      - A 3 uA follower driving 15 comparator gates (about 1.1 pF) slews at about 1.9 V/us, short of full scale in a 50 ns clock.
@@ -92,8 +92,8 @@ Findings on the plan
      - serious
      - Nothing tells a common-centroid layout from a plain one, because the kit's models have no gradient and extraction none either. With "c" extraction the resistor row sees no wiring.
      - The layout check compares the centroids of every device in a cell within one grid step, a fault reorders ABBA to AABB, and the arrays are tried with "rc".
-     - ``tests/test_layout_check.py`` (pair and mirror centroids one grid step apart, in both orders, and a mirror with its reference at one end) and the ``aabb_order`` fault. The arrays are not built yet.
-     - open
+     - ``tests/test_layout_check.py`` (centroids of pairs, mirrors, resistor and capacitor arrays one grid step apart, in both orders) and the ``aabb_order`` fault. Every array is extracted with "rc", which Magic managed on all six.
+     - closed
    * - D14
      - serious
      - No binding row holds the matching the converter relies on. A ``pair_large`` of half the planned area has about 2.8 mV of offset sigma and passes every systematic row.

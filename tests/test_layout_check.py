@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cases.layout_cases import draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array
+from cases.layout_cases import draw_capacitor_array, draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array
 from modcellkit.checks.layout import check_layout
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +15,8 @@ MIRROR = "mirror_case"
 RING_CELL = "ring_case"
 ARRAY = "resistor_case"
 ARRAY_PORTS = ["A1", "A2", "B1", "B2", "VSS"]
+CAPACITOR = "capacitor_case"
+CAPACITOR_PORTS = ["TA", "TB", "BOT", "VSS"]
 PARAMS = sorted((ROOT / "cells" / "params").glob("*.json"))
 
 
@@ -46,6 +48,11 @@ def array_failures(tmp_path, ports=ARRAY_PORTS, **faults):
 def ladder_failures(tmp_path, segments, **faults):
     ports = [f"T{tap}" for tap in range(segments + 1)] + ["VSS"]
     return array_failures(tmp_path, ports, ladder=segments, **faults)
+
+
+def capacitor_failures(tmp_path, **faults):
+    path = draw_capacitor_array(tmp_path / f"{CAPACITOR}.gds", CAPACITOR, **faults)
+    return check_layout(path, CAPACITOR, "capacitor_array", CAPACITOR_PORTS)
 
 
 def mentions(found, *words):
@@ -312,6 +319,80 @@ def test_resistor_ring_in_touching_pieces_passes(tmp_path, layer):
 def test_resistor_ring_must_enclose_the_bodies(tmp_path, ring_shift, closed):
     found = array_failures(tmp_path, ring_shift=ring_shift)
     assert mentions(found, "no closed ptap ring around the 6 resistor bodies") is not closed
+
+
+# CAPACITOR ARRAYS
+
+@pytest.mark.parametrize("active", [2, 4])
+def test_good_capacitor_array_passes(tmp_path, active):
+    assert capacitor_failures(tmp_path, active=active) == []
+
+
+def test_capacitor_array_in_halves_fails(tmp_path):
+    found = capacitor_failures(tmp_path, active=4, pattern="halves")
+    assert found == ["centroids of TA and TB are 10000.0 nm apart (dx 10000.0 nm, dy 0.0 nm, grid 5 nm)"]
+
+
+# Unit (1, 1) is one of the two TA units of a 2 x 2 array, so moving it by 10 nm moves the TA centroid by 5 nm.
+@pytest.mark.parametrize("offset", [(10, 0), (-10, 0), (0, 10), (0, -10)], ids=["right", "left", "up", "down"])
+def test_capacitor_centroids_one_grid_apart_fail(tmp_path, offset):
+    found = capacitor_failures(tmp_path, shift={(1, 1): offset})
+    assert len(found) == 1 and mentions(found, "centroids of TA and TB are 5.0 nm apart")
+
+
+@pytest.mark.parametrize("offset", [(8, 0), (-8, 0), (0, 8), (5, 0)], ids=["right", "left", "up", "right_5nm"])
+def test_capacitor_centroids_inside_grid_pass(tmp_path, offset):
+    assert capacitor_failures(tmp_path, shift={(1, 1): offset}) == []
+
+
+@pytest.mark.parametrize("site", [(1, 0), (0, 1), (3, 2), (0, 0)], ids=["bottom", "left", "right", "corner"])
+def test_capacitor_border_unit_on_ta_fails(tmp_path, site):
+    column, row = site
+    assert capacitor_failures(tmp_path, roles={site: "A"}) == [
+        f"border unit at ({column * 5:.3f}, {row * 5:.3f}) um has its top plate on TA and is not a shorted dummy"]
+
+
+@pytest.mark.parametrize("site", [(0, 0), (2, 3)])
+def test_capacitor_grid_with_missing_unit_fails(tmp_path, site):
+    found = capacitor_failures(tmp_path, roles={site: "."})
+    assert found == ["15 MIM units do not fill a grid of 4 x 4 with a dummy ring"]
+
+
+def test_capacitor_floating_top_plate_fails(tmp_path):
+    found = capacitor_failures(tmp_path, roles={(1, 1): "F"})
+    assert mentions(found, "inner unit at (5.000, 5.000) um has its top plate on", "neither TA nor TB")
+
+
+@pytest.mark.parametrize("site", [(1, 1), (2, 1)], ids=["TA", "TB"])
+def test_capacitor_bottom_plate_off_bot_fails(tmp_path, site):
+    column, row = site
+    found = capacitor_failures(tmp_path, islands=[site])
+    assert len(found) == 1
+    assert mentions(found, f"unit at ({column * 5:.3f}, {row * 5:.3f}) um has its bottom plate on", "not BOT")
+
+
+@pytest.mark.parametrize("active, counts", [(2, "TA has 3 units and TB 1"), (4, "TA has 9 units and TB 7")])
+def test_capacitor_unequal_counts_fail(tmp_path, active, counts):
+    assert capacitor_failures(tmp_path, active=active, roles={(2, 1): "A"}) == [counts]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_capacitor_ring_with_grid_gap_fails(tmp_path, layer):
+    assert capacitor_failures(tmp_path, ring_gap=layer) == ["no closed ptap ring around the 16 MIM units"]
+
+
+@pytest.mark.parametrize("layer", ["Activ", "pSD"])
+def test_capacitor_ring_in_touching_pieces_passes(tmp_path, layer):
+    assert capacitor_failures(tmp_path, ring_gap=layer, gap=0) == []
+
+
+def test_capacitor_array_without_mim_fails(tmp_path):
+    assert capacitor_failures(tmp_path, mim=False) == ["no MIM units in the cell"]
+
+
+def test_ring_cell_judged_as_capacitor_array_fails(tmp_path):
+    path = draw_guard_ring(tmp_path / f"{RING_CELL}.gds", RING_CELL)
+    assert check_layout(path, RING_CELL, "capacitor_array", CAPACITOR_PORTS) == ["no MIM units in the cell"]
 
 
 # UNREADABLE INPUT

@@ -401,6 +401,21 @@ def judge_resistor_array(extraction, kind, ports):
 
 # CAPACITOR ARRAYS
 
+class GridLines:
+    """Index of the grid line of a coordinate, lines being centres closer than `tolerance`."""
+
+    def __init__(self, values, tolerance):
+        self.lines = []
+        for value in sorted(values):
+            if not self.lines or value - self.lines[-1][-1] >= tolerance:
+                self.lines.append([])
+            self.lines[-1].append(value)
+        self.count = len(self.lines)
+
+    def __call__(self, value):
+        return next(index for index, line in enumerate(self.lines) if value in line)
+
+
 def judge_capacitor_array(extraction, kind, ports):
     if extraction.mim.is_empty():
         raise CheckError("no MIM units in the cell")
@@ -411,14 +426,19 @@ def judge_capacitor_array(extraction, kind, ports):
         top = extraction.net_over(extraction.mim_nets, polygon, "MIM top plate")
         bottom = extraction.net_over(extraction.metal5_nets, polygon, "MIM bottom plate")
         units.append((Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2), top, bottom))
-    columns = sorted({x for x, _, _, _ in units})
-    rows = sorted({y for _, y, _, _ in units})
-    if len(units) != len(columns) * len(rows) or len(columns) < 3 or len(rows) < 3:
-        raise CheckError(f"{len(units)} MIM units do not fill a grid of {len(columns)} x {len(rows)} with a dummy ring")
+    # Units are placed in columns and rows by their centres within half a unit,
+    # so a unit moved by a few nm stays in its place and the centroid judges it.
+    size = min(min(polygon.bbox().width(), polygon.bbox().height()) for polygon in extraction.mim.merged().each())
+    columns = GridLines([x for x, _, _, _ in units], Fraction(size, 2))
+    rows = GridLines([y for _, y, _, _ in units], Fraction(size, 2))
+    places = {(columns(x), rows(y)) for x, y, _, _ in units}
+    count_x, count_y = columns.count, rows.count
+    if len(places) != len(units) or len(units) != count_x * count_y or count_x < 3 or count_y < 3:
+        raise CheckError(f"{len(units)} MIM units do not fill a grid of {count_x} x {count_y} with a dummy ring")
 
     points = {}
     for x, y, top, bottom in units:
-        border = x in (columns[0], columns[-1]) or y in (rows[0], rows[-1])
+        border = columns(x) in (0, count_x - 1) or rows(y) in (0, count_y - 1)
         where = extraction.where(db.Box(int(x), int(y), int(x), int(y)))
         if "BOT" not in labels_of(bottom):
             failures.append(f"unit at {where} has its bottom plate on {name_of(bottom)}, not BOT")

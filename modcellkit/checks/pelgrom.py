@@ -22,23 +22,30 @@ class PelgromError(Exception):
     pass
 
 
-def kit_coefficient(name, library):
-    """One positive .param of the kit's mismatch library."""
+def library_text(library):
     try:
-        text = Path(library).read_text()
+        return Path(library).read_text()
     except OSError as error:
         raise PelgromError(f"cannot read the mismatch library: {error}") from error
+
+
+def positive(text, what):
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as error:
+        raise PelgromError(f"{what} = {text!r} is not a number") from error
+    if not value > 0:
+        raise PelgromError(f"{what} = {value} is not positive")
+    return value
+
+
+def kit_coefficient(name, library):
+    """One positive .param of the kit's mismatch library."""
     pattern = re.compile(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(text)
+    found = pattern.findall(library_text(library))
     if len(found) != 1:
         raise PelgromError(f"{library}: expected one .param {name}, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise PelgromError(f"{library}: {name} = {found[0]!r} is not a number") from error
-    if not value > 0:
-        raise PelgromError(f"{library}: {name} = {value} is not positive")
-    return value
+    return positive(found[0], f"{library}: {name}")
 
 
 def threshold_coefficient_mv_um(device, library):
@@ -57,11 +64,8 @@ def gain_coefficient_pct_um(device, library):
 
 def model_parameters(library, model):
     """Parameters of one .model card of a kit library, as name: text."""
-    try:
-        text = Path(library).read_text()
-    except OSError as error:
-        raise PelgromError(f"cannot read the mismatch library: {error}") from error
-    match = re.search(rf"^\.model\s+{model}\s+\S+\s*\n((?:\+.*\n?)*)", text, re.IGNORECASE | re.MULTILINE)
+    match = re.search(rf"^\.model\s+{model}\s+\S+\s*\n((?:\+.*\n?)*)", library_text(library),
+                      re.IGNORECASE | re.MULTILINE)
     if not match:
         raise PelgromError(f"{library}: no .model {model}")
     parameters = {}
@@ -77,16 +81,8 @@ def resistor_coefficients(device, library):
     if device not in RESISTOR_MODEL:
         raise PelgromError(f"no resistor model known for device {device!r}")
     parameters = model_parameters(library, RESISTOR_MODEL[device])
-    values = []
-    for name in ("smm_rsh", "smm_w", "smm_l"):
-        try:
-            value = float(parameters[name])
-        except (KeyError, ValueError) as error:
-            raise PelgromError(f"{library}: {RESISTOR_MODEL[device]} has no number {name}") from error
-        if not value > 0:
-            raise PelgromError(f"{library}: {RESISTOR_MODEL[device]} {name} = {value} is not positive")
-        values.append(value)
-    return tuple(values)
+    return tuple(positive(parameters.get(name), f"{library}: {RESISTOR_MODEL[device]} {name}")
+                 for name in ("smm_rsh", "smm_w", "smm_l"))
 
 
 def resistor_segment_sigma_pct(coefficients, width_um, length_um):
@@ -102,20 +98,10 @@ def resistor_segment_sigma_pct(coefficients, width_um, length_um):
 
 def capacitor_coefficient_pct_um(library):
     """Area sigma of one cap_cmim of 1 um2, in % um."""
-    try:
-        text = Path(library).read_text()
-    except OSError as error:
-        raise PelgromError(f"cannot read the mismatch library: {error}") from error
-    found = re.findall(r"\.param\s+cap_carea_mm\s*=\s*'agauss\(1,\s*([^,\s]+)", text)
+    found = re.findall(r"\.param\s+cap_carea_mm\s*=\s*'agauss\(1,\s*([^,\s]+)", library_text(library))
     if len(set(found)) != 1:
         raise PelgromError(f"{library}: expected one agauss sigma of cap_carea_mm, found {sorted(set(found))}")
-    try:
-        value = float(found[0])
-    except ValueError as error:
-        raise PelgromError(f"{library}: cap_carea_mm sigma {found[0]!r} is not a number") from error
-    if not value > 0:
-        raise PelgromError(f"{library}: cap_carea_mm sigma {value} is not positive")
-    return value * 100
+    return positive(found[0], f"{library}: cap_carea_mm sigma") * 100
 
 
 def ratio_sigma_pct(unit_sigma_pct, units):

@@ -427,6 +427,7 @@ def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="ch
             drawing.rect("TopMetal1", x - half, y, x + half, track + (half if role == "A" else -half))
             tracks.setdefault((role, track), []).append(x)
         elif role == "D":
+            # A left-column dummy drops into the TB track below its row, which its row's TB bus never reaches.
             down = row == 0 or (column == 0 and row < size - 1)
             drop = row * CAP_PITCH + (-reach if down else reach)
             drawing.rect("TopMetal1", x - half, y, x + half, drop)
@@ -460,5 +461,6 @@ def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="ch
     if not mim:
         drawing.shapes("MIM").clear()
 
+    # RING
     drawing.rings(rings=("ptap",), ring_gap=ring_gap, gap=gap)
     return drawing.write(path)

@@ -27,9 +27,13 @@ The flow needs KLayout, ngspice, Magic, Netgen and `signoff` on PATH, and the IH
 | mirror_small | NMOS 1:1, finger 1 um, L 1 um, 4 fingers a device | IREF, IOUT1, VSS |
 | mirror_medium | NMOS 1:2, finger 2 um, L 2 um, 4 reference fingers | IREF, IOUT1, VSS |
 | mirror_large | NMOS 1:1:1:1:1, finger 1 um, L 2 um, 4 fingers a device | IREF, IOUT1 to IOUT4, VSS |
+| resistor_array_small | rppd A B B A, segments 2 um x 10 um, two a resistor | A1, A2, B1, B2, VSS |
+| resistor_array_medium | rhigh A B B A, segments 1 um x 10 um, two a resistor | A1, A2, B1, B2, VSS |
+| resistor_array_large | rppd ladder of 16 segments 2 um x 8 um, every tap a port | T0 to T16, VSS |
+| capacitor_array_small, _medium, _large | cap_cmim units of 5 um x 5 um, a 2 x 2, 4 x 4 or 6 x 6 checkerboard of A and B in a ring of dummy units | TA, TB, BOT, VSS |
 | guard_ring_small, _medium, _large | closed ptap ring around a 5, 10 or 20 um square hole | VSS |
 
-Every cell has a closed ptap ring on VSS, and every device row ends in a dummy that is shorted or fully off. The resistor and capacitor arrays are not built yet and stand in `signoff/pending`.
+Every cell has a closed ptap ring on VSS, every device row ends in a dummy that is shorted or fully off, and every array ends in dummy segments or a ring of dummy units. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
 
 
 ## Layout
@@ -40,6 +44,7 @@ Every cell has a closed ptap ring on VSS, and every device row ends in a dummy t
 | `modcellkit/circuits` | Hdl21 generators and `build.py`, which writes every netlist |
 | `modcellkit/sizing` | sizing code that writes `cells/params` |
 | `modcellkit/checks` | the layout check (closed ring, end dummies, centroids) and the Pelgrom comparison |
+| `modcellkit/views` | the datasheet writer |
 | `benches` | ngspice decks, one folder per design |
 | `signoff` | configurations, locked limits and the pending list |
 | `tests` | pytest suites, `cases` (inputs we write), `fixtures` (files taken from elsewhere), `faults` (planted-bug patches) |
