@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import Canvas, snap, via_stack
+from .draw import Canvas, snap, snap_box, via_stack
 from .guard_ring import ring_port, tap_ring
 
 
@@ -120,6 +120,6 @@ def draw_capacitor_array(layout, cell, params, rules):
     # RING
     clearance = rules["ring_clearance"]
     hole = cell.bbox().enlarged(clearance, clearance)
-    hole = db.Box(snap(hole.left, grid), snap(hole.bottom, grid), snap(hole.right, grid), snap(hole.top, grid))
+    hole = snap_box(hole, grid)
     ring_port(canvas, tap_ring(canvas, hole, "ptap"), "VSS")
     return cell

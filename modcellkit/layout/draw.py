@@ -7,8 +7,8 @@ def snap(value, grid):
     return int(round(value / grid)) * grid
 
 
-def snap_up(value, grid):
-    return -((-int(value)) // grid) * grid
+def snap_box(box, grid):
+    return db.Box(snap(box.left, grid), snap(box.bottom, grid), snap(box.right, grid), snap(box.top, grid))
 
 
 class Canvas:

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import Canvas, port_pad, snap, via1_row
+from .draw import Canvas, port_pad, snap, snap_box, via1_row
 from .guard_ring import ring_port, tap_ring
 
 
@@ -76,7 +76,6 @@ def draw_resistor_array(layout, cell, params, rules):
     jumper = rules["jumper_width"]
     track_pitch = jumper + rules["bus_space"]
     links = series_links(order)
-    track_y = {}
 
     def track(end_name, index):
         direction = 1 if end_name == "top" else -1
@@ -124,7 +123,7 @@ def draw_resistor_array(layout, cell, params, rules):
     # RING, DUMMIES TIED TO IT
     clearance = rules["ring_clearance"]
     hole = cell.bbox().enlarged(clearance, clearance)
-    hole = db.Box(snap(hole.left, grid), snap(hole.bottom, grid), snap(hole.right, grid), snap(hole.top, grid))
+    hole = snap_box(hole, grid)
     ring = tap_ring(canvas, hole, "ptap")
     ring_port(canvas, ring, "VSS")
     reach = rules["ring_width"] // 2

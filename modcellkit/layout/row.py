@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import Canvas, bus, snap, via_stack
+from .draw import Canvas, bus, snap, snap_box, via_stack
 from .guard_ring import ring_port, tap_ring
 
 
@@ -122,12 +122,12 @@ def draw_row(layout, cell, params, rules, units, source):
     # RINGS
     clearance = rules["ring_clearance"]
     hole = cell.bbox().enlarged(clearance, clearance)
-    hole = db.Box(snap(hole.left, grid), snap(hole.bottom, grid), snap(hole.right, grid), snap(hole.top, grid))
+    hole = snap_box(hole, grid)
     if kind == "pmos":
         ntap = tap_ring(canvas, hole, "ntap")
         ring_port(canvas, ntap, "VDD")
         hole = ntap.enlarged(rules["nwell_to_ptap"], rules["nwell_to_ptap"])
-        hole = db.Box(snap(hole.left, grid), snap(hole.bottom, grid), snap(hole.right, grid), snap(hole.top, grid))
+        hole = snap_box(hole, grid)
     ptap = tap_ring(canvas, hole, "ptap")
     ring_port(canvas, ptap, "VSS")
 
