@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from cases.layout_cases import draw_capacitor_array, draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array
-from modcellkit.checks.layout import check_layout
+from cases.layout_cases import (draw_capacitor_array, draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array,
+                                mirror_order)
+from modcellkit.checks.layout import SECOND_MOMENT_LIMIT, check_layout, check_moments, moments
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pair_case"
@@ -29,7 +30,7 @@ def pmos_failures(tmp_path, **faults):
     return check_layout(path, CELL, "pair", PORTS + ["VDD"])
 
 
-def mirror_failures(tmp_path, outputs=(2,), **faults):
+def mirror_failures(tmp_path, outputs=(4,), **faults):
     path = draw_mirror(tmp_path / f"{MIRROR}.gds", MIRROR, outputs=outputs, **faults)
     ports = ["IREF"] + [f"IOUT{index + 1}" for index in range(len(outputs))] + ["VSS"]
     return check_layout(path, MIRROR, "mirror", ports)
@@ -92,7 +93,7 @@ def test_ring_in_touching_pieces_passes(tmp_path, layer):
     assert failures(tmp_path, ring_gap=layer, gap=0) == []
 
 
-@pytest.mark.parametrize("ring_shift, closed", [(20000, False), (300, True)])
+@pytest.mark.parametrize("ring_shift, closed", [(40000, False), (300, True)])
 def test_ring_must_enclose_the_gates(tmp_path, ring_shift, closed):
     found = failures(tmp_path, ring_shift=ring_shift)
     assert mentions(found, "no closed ptap ring") is not closed
@@ -126,10 +127,10 @@ def test_dummy_gate_on_drain_fails(tmp_path):
 # CENTROIDS
 
 @pytest.mark.parametrize("pattern, shift", [
-    ("ABBA", {"A": 5}),
-    ("ABBA", {"A": -5}),
-    ("ABBA", {"B": 5}),
-    ("BAAB", {"A": 5}),
+    ("ABBABAAB", {"A": 5}),
+    ("ABBABAAB", {"A": -5}),
+    ("ABBABAAB", {"B": 5}),
+    ("BAABABBA", {"A": 5}),
 ])
 def test_centroids_one_grid_apart_fail(tmp_path, pattern, shift):
     found = failures(tmp_path, pattern=pattern, shift=shift)
@@ -148,9 +149,56 @@ def test_centroids_inside_grid_pass(tmp_path, offset):
     assert failures(tmp_path, shift={"A": offset}) == []
 
 
+# SECOND MOMENTS
+
+def test_spread_pair_passes_and_nested_pair_fails(tmp_path):
+    assert failures(tmp_path, pattern="ABBABAAB") == []
+    assert mentions(failures(tmp_path, pattern="ABBAABBA"), "second moment of GB (DB, S)", "limit 5 %")
+
+
+@pytest.mark.parametrize("outputs", [(4,), (4, 4, 4, 4)], ids=["1to1", "1to1to1to1to1"])
+def test_nested_mirror_fails(tmp_path, outputs):
+    found = mirror_failures(tmp_path, outputs, order=mirror_order(4, outputs))
+    assert len(found) == 1 and mentions(found, "second moment of IREF (IOUT", "from IREF (IREF, VSS)'s")
+
+
+def test_report_gives_centroid_and_rms_distance(tmp_path):
+    report = []
+    path = draw_mirror(tmp_path / "mirror_case.gds", "mirror_case")
+    assert check_layout(path, "mirror_case", "mirror", ["IREF", "IOUT1", "VSS"], report) == []
+    assert len(report) == 2
+    assert mentions(report, "IREF (IOUT1, VSS): centroid off by (0.0, 0.0) nm", "rms distance", "+0.0 %")
+
+
+def line(*xs):
+    return [(x, 0) for x in xs]
+
+
+def test_moments_hand_values():
+    # A at 0 and 4, B at 1 and 3: the centre is 2, A's mean square 4, B's 1, the outermost gate 2 away
+    figures = moments({"A": line(0, 4), "B": line(1, 3)}, "A")
+    assert figures["A"] == ((0, 0), 2.0, 0.0)
+    assert figures["B"] == ((0, 0), 1.0, -0.75)
+
+
+@pytest.mark.parametrize("difference, fails", [(SECOND_MOMENT_LIMIT + 0.001, True),
+                                               (SECOND_MOMENT_LIMIT - 0.001, False),
+                                               (-SECOND_MOMENT_LIMIT - 0.001, True)])
+def test_moment_limit(difference, fails):
+    figures = {"R": ((0, 0), 1.0, 0.0), "O": ((0, 0), 1.0, difference)}
+    assert bool(check_moments(figures, "R")) is fails
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.06, -0.08, "O2"), (-0.08, 0.06, "O1")])
+def test_moment_worst_output_is_reported(first, second, worst):
+    figures = {"R": ((0, 0), 1.0, 0.0), "O1": ((0, 0), 1.0, first), "O2": ((0, 0), 1.0, second)}
+    found = check_moments(figures, "R")
+    assert found == [f"second moment of {worst} differs from R's by -8.0 % of the squared half-length (limit 5 %)"]
+
+
 # MIRRORS
 
-@pytest.mark.parametrize("outputs", [(2,), (4,), (2, 2, 2, 2)], ids=["1to1", "1to2", "1to1to1to1to1"])
+@pytest.mark.parametrize("outputs", [(4,), (8,), (4, 4, 4, 4)], ids=["1to1", "1to2", "1to1to1to1to1"])
 def test_good_mirror_passes(tmp_path, outputs):
     assert mirror_failures(tmp_path, outputs) == []
 
@@ -160,21 +208,21 @@ def test_mirror_missing_dummy_fails(tmp_path, kept, end):
     assert mentions(mirror_failures(tmp_path, dummies=kept), end, "not a dummy")
 
 
-@pytest.mark.parametrize("order", [("IREF", "IREF", "IOUT1", "IOUT1"), ("IOUT1", "IOUT1", "IREF", "IREF")])
+@pytest.mark.parametrize("order", [("IREF",) * 4 + ("IOUT1",) * 4, ("IOUT1",) * 4 + ("IREF",) * 4])
 def test_mirror_reference_at_row_end_fails(tmp_path, order):
     assert mentions(mirror_failures(tmp_path, order=order), "centroid", "IREF (IREF, VSS)", "IREF (IOUT1, VSS)")
 
 
 @pytest.mark.parametrize("output, offset", [("IOUT1", -5), ("IOUT3", 5)])
 def test_mirror_output_one_grid_off_centre_fails(tmp_path, output, offset):
-    found = mirror_failures(tmp_path, (2, 2, 2, 2), shift={output: offset})
+    found = mirror_failures(tmp_path, (4, 4, 4, 4), shift={output: offset})
     assert len(found) == 1
     assert mentions(found, "centroid", f"IREF ({output}, VSS)", "5.0 nm apart")
 
 
 @pytest.mark.parametrize("output, offset", [("IOUT1", -4), ("IOUT3", 4)])
 def test_mirror_output_inside_grid_passes(tmp_path, output, offset):
-    assert mirror_failures(tmp_path, (2, 2, 2, 2), shift={output: offset}) == []
+    assert mirror_failures(tmp_path, (4, 4, 4, 4), shift={output: offset}) == []
 
 
 def test_mirror_output_gate_off_iref_fails(tmp_path):
@@ -198,7 +246,7 @@ def test_pmos_pair_missing_ring_fails(tmp_path, kept, missing):
 
 @pytest.mark.parametrize("layer", ["Activ", "NWell"])
 def test_pmos_ntap_ring_with_grid_gap_fails(tmp_path, layer):
-    assert pmos_failures(tmp_path, ntap_gap=layer) == ["no closed ntap ring around the 10 gates"]
+    assert pmos_failures(tmp_path, ntap_gap=layer) == ["no closed ntap ring around the 18 gates"]
 
 
 @pytest.mark.parametrize("layer", ["Activ", "NWell"])

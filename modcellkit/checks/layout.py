@@ -273,7 +273,18 @@ def device_name(gates):
     return f"{name_of(gate.net)} ({first}, {second})"
 
 
-# CENTROIDS
+# CENTROIDS AND SECOND MOMENTS
+
+# A quadratic gradient (a bowl in threshold or sheet resistance centred on the
+# array) moves a device by its gates' mean squared distance from the centre.
+# Matched devices whose second moments differ by 5 % of the squared
+# half-length (centre to outermost gate) see at most a twentieth of the
+# gradient's rise from centre to edge as a difference. Spreading four units a
+# device over the row reaches 0 to 2.2 % on our cells, while nesting each device
+# in one pair of places, as an ABBA pair of two units a device or a mirror with
+# its reference in the middle does, reaches 16 to 99 %.
+SECOND_MOMENT_LIMIT = 0.05
+
 
 def check_centroids(extraction, points):
     """Every group's mean point, from name: [(x, y), ...], against every other group's."""
@@ -301,6 +312,43 @@ def check_centroids(extraction, points):
     if failing > 1:
         text += f", the worst of {failing} device pairs off centre"
     return [text]
+
+
+def moments(points, reference):
+    """Centroid offset, rms distance and second-moment difference of every group of gates.
+
+    Distances are taken from the mean point of all groups. The difference is
+    the group's mean squared distance less the reference group's, over the
+    squared distance of the outermost gate.
+    """
+    every = [point for group in points.values() for point in group]
+    centre = (sum(x for x, _ in every) / len(every), sum(y for _, y in every) / len(every))
+
+    def squared(point):
+        return (point[0] - centre[0]) ** 2 + (point[1] - centre[1]) ** 2
+
+    half = max(squared(point) for point in every)
+    second = {name: sum(squared(point) for point in group) / len(group) for name, group in points.items()}
+    figures = {}
+    for name, group in points.items():
+        offset = (sum(x for x, _ in group) / len(group) - centre[0], sum(y for _, y in group) / len(group) - centre[1])
+        figures[name] = (offset, math.sqrt(second[name]), float((second[name] - second[reference]) / half) if half else 0.0)
+    return figures
+
+
+def check_moments(figures, reference):
+    failures = []
+    worst = max((name for name in figures if name != reference), key=lambda name: abs(figures[name][2]), default=None)
+    if worst is not None and abs(figures[worst][2]) > SECOND_MOMENT_LIMIT:
+        failures.append(f"second moment of {worst} differs from {reference}'s by {figures[worst][2] * 100:.1f} % "
+                        f"of the squared half-length (limit {SECOND_MOMENT_LIMIT * 100:g} %)")
+    return failures
+
+
+def reference_device(devices):
+    """Name of the diode of a mirror, else of the first device by name (GA of a pair)."""
+    diodes = [device_name(gates) for (gate, diffusions), gates in devices.items() if gate in diffusions]
+    return sorted(diodes or [device_name(gates) for gates in devices.values()])[0]
 
 
 # RESISTOR ARRAYS
@@ -462,7 +510,7 @@ def judge_capacitor_array(extraction, kind, ports):
 
 # CELL CHECK
 
-def judge(extraction, kind, ports):
+def judge(extraction, kind, ports, report):
     if kind == "resistor_array":
         return judge_resistor_array(extraction, kind, ports)
     if kind == "capacitor_array":
@@ -510,17 +558,29 @@ def judge(extraction, kind, ports):
     if devices:
         points = {device_name(gates): [(gate.x, gate.y) for gate in gates] for gates in devices.values()}
         failures += check_centroids(extraction, points)
+        reference = reference_device(devices)
+        figures = moments(points, reference)
+        failures += check_moments(figures, reference)
+        for name in sorted(figures):
+            (dx, dy), rms, difference = figures[name]
+            report.append(f"{name}: centroid off by ({float(extraction.nm(dx)):.1f}, {float(extraction.nm(dy)):.1f}) nm, "
+                          f"rms distance {float(extraction.nm(rms)) / 1000:.3f} um, second moment "
+                          f"{difference * 100:+.1f} % of the squared half-length against {reference}")
     return failures
 
 
-def check_layout(gds_path, cell_name, kind, ports=()):
-    """Failures of one cell of a GDS file, judged as primitive `kind`; empty when the cell passes."""
+def check_layout(gds_path, cell_name, kind, ports=(), report=None):
+    """Failures of one cell of a GDS file, judged as primitive `kind`; empty when the cell passes.
+
+    Lines on each matched device (centroid and second moment) are appended to `report` when given.
+    """
+    report = [] if report is None else report
     if kind not in PRIMITIVES:
         return [f"no layout check for primitive {kind}"]
     try:
         layout, cell = read_cell(str(gds_path), cell_name)
         extraction = Extraction(layout, cell)
-        return judge(extraction, kind, tuple(ports) or PRIMITIVES[kind].ports)
+        return judge(extraction, kind, tuple(ports) or PRIMITIVES[kind].ports, report)
     except CheckError as error:
         return [str(error)]
     except Exception as error:
@@ -530,7 +590,7 @@ def check_layout(gds_path, cell_name, kind, ports=()):
 
 # COMMAND LINE
 
-def cell_failures(params_dir, gds_dir, name):
+def cell_failures(params_dir, gds_dir, name, report):
     path = os.path.join(params_dir, name + ".json")
     try:
         with open(path) as handle:
@@ -539,7 +599,8 @@ def cell_failures(params_dir, gds_dir, name):
         return [f"cannot read {path} ({error})"]
     if params.get("cell", name) != name:
         return [f"{path} names cell {params.get('cell')}"]
-    return check_layout(os.path.join(gds_dir, name + ".gds"), name, params.get("primitive"), params.get("ports", ()))
+    return check_layout(os.path.join(gds_dir, name + ".gds"), name, params.get("primitive"), params.get("ports", ()),
+                        report)
 
 
 def main(argv=None):
@@ -559,10 +620,13 @@ def main(argv=None):
 
     failed = 0
     for name in names:
+        report = []
         if name in known:
-            failures = cell_failures(args.params, args.gds, name)
+            failures = cell_failures(args.params, args.gds, name, report)
         else:
             failures = [f"no parameter file {name}.json in {args.params}"]
+        for line in report:
+            print(f"{name}: {line}")
         for failure in failures:
             print(f"{name}: {failure}")
         failed += bool(failures)

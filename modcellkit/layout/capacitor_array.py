@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from .draw import Canvas, snap, snap_box, via_stack
-from .guard_ring import ring_port, tap_ring
+from .guard_ring import ring_port, ring_size, tap_ring
 
 
 def unit_roles(active):
@@ -121,5 +121,6 @@ def draw_capacitor_array(layout, cell, params, rules):
     clearance = rules["ring_clearance"]
     hole = cell.bbox().enlarged(clearance, clearance)
     hole = snap_box(hole, grid)
-    ring_port(canvas, tap_ring(canvas, hole, "ptap"), "VSS")
+    width, rows = ring_size(params, rules)
+    ring_port(canvas, tap_ring(canvas, hole, "ptap", width, rows), "VSS", width, rows)
     return cell

@@ -108,6 +108,35 @@ def via1_row(canvas, x1, x2, y):
         canvas.rect("Via1", left, y - size // 2, left + size, y + size // 2)
 
 
+def via1_array(canvas, box):
+    """As many Via1 cuts as fit in `box`, a Metal1 and Metal2 overlap drawn by the caller.
+
+    The cuts keep the endcap enclosure along x and the side enclosure along y.
+    An array of more than three cuts both ways takes the wider array space
+    along y.
+    """
+    rules = canvas.rules
+    size = rules["via_size"]
+    grid = rules["grid"]
+
+    def fit(start, stop, margin, space):
+        pitch = size + space
+        count = (stop - start - 2 * margin - size) // pitch + 1
+        first = snap((start + stop) / 2 - ((count - 1) * pitch + size) / 2, grid)
+        return [first + index * pitch for index in range(count)]
+
+    columns = fit(box.left, box.right, rules["metal_over_via_end"], rules["via_space"])
+    rows = fit(box.bottom, box.top, rules["metal1_over_via"], rules["via_space"])
+    if len(columns) > rules["via_array_rows"] and len(rows) > rules["via_array_rows"]:
+        rows = fit(box.bottom, box.top, rules["metal1_over_via"], rules["via_space_array"])
+    if not columns or not rows:
+        raise ValueError(f"no Via1 fits in {box}")
+    for left in columns:
+        for bottom in rows:
+            canvas.rect("Via1", left, bottom, left + size, bottom + size)
+    return len(columns) * len(rows)
+
+
 def port_pad(canvas, x, y, name):
     """Via from Metal1 to a Metal2 pad of the kit's minimum area, and the port's label."""
     rules = canvas.rules

@@ -2,17 +2,47 @@
 
 import klayout.db as db
 
-from .draw import Canvas, contact_line, port_pad, snap
+from .draw import Canvas, contact_line, snap, via1_array
 
 
-def tap_ring(canvas, hole, tap="ptap"):
+def ring_size(params, rules):
+    """Width in nm and contact rows of a cell's ptap ring, from its parameter file."""
+    width = snap(params.get("ring_width_um", rules["ring_width"] / 1000) * 1000, rules["grid"])
+    rows = params.get("ring_rows", 1)
+    return width, rows
+
+
+def contact_offsets(rules, width, rows):
+    """Distances of the contact rows' centres from the ring's inner edge, spread over its width."""
+    inset = rules["activ_over_cont"] + rules["cont_size"] // 2
+    if rows < 1:
+        raise ValueError(f"a ring with {rows} contact rows")
+    if rows == 1:
+        return [width // 2]
+    pitch = snap((width - 2 * inset) / (rows - 1), rules["grid"])
+    if pitch < rules["cont_size"] + rules["cont_space"]:
+        raise ValueError(f"{rows} contact rows do not fit a ring {width} nm wide")
+    first = (width - (rows - 1) * pitch) // 2
+    return [first + index * pitch for index in range(rows)]
+
+
+def metal_band(rules, width, rows):
+    """Distances from a ring's inner edge to the near and far edges of its Metal1."""
+    offsets = contact_offsets(rules, width, rows)
+    reach = rules["cont_size"] // 2 + rules["metal1_over_cont_end"]
+    return offsets[0] - reach, offsets[-1] + reach
+
+
+def tap_ring(canvas, hole, tap="ptap", width=None, rows=1):
     """Draw a ring whose hole is the box `hole` and return its outer box.
 
     An ntap ring also gets an NWell over itself and its whole hole.
     """
     rules = canvas.rules
-    width = rules["ring_width"]
+    width = width or rules["ring_width"]
     outer = hole.enlarged(width, width)
+    offsets = contact_offsets(rules, width, rows)
+    near, far = metal_band(rules, width, rows)
 
     canvas.region("Activ", db.Region(outer) - db.Region(hole))
     if tap == "ptap":
@@ -24,25 +54,30 @@ def tap_ring(canvas, hole, tap="ptap"):
     else:
         raise ValueError(f"no tap ring of kind {tap}")
 
-    metal_inset = (width - rules["cont_size"]) // 2 - rules["metal1_over_cont_end"]
-    canvas.region("Metal1", db.Region(outer.enlarged(-metal_inset, -metal_inset)) - db.Region(hole.enlarged(metal_inset, metal_inset)))
+    # METAL1 OVER THE CONTACT ROWS
+    canvas.region("Metal1", db.Region(hole.enlarged(far, far)) - db.Region(hole.enlarged(near, near)))
 
-    half = width // 2
     margin = rules["cont_space"]
-    contact_line(canvas, outer.left + margin, outer.right - margin, hole.bottom - half)
-    contact_line(canvas, outer.left + margin, outer.right - margin, hole.top + half)
-    contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.left - half, vertical=True)
-    contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.right + half, vertical=True)
+    for offset in offsets:
+        contact_line(canvas, outer.left + margin, outer.right - margin, hole.bottom - offset)
+        contact_line(canvas, outer.left + margin, outer.right - margin, hole.top + offset)
+        contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.left - offset, vertical=True)
+        contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.right + offset, vertical=True)
     return outer
 
 
-def ring_port(canvas, outer, name):
-    """Via onto the middle of a ring's bottom side, a Metal2 pad and its label."""
+def ring_port(canvas, outer, name, width=None, rows=1):
+    """Supply pin in the middle of a ring's bottom side: a Metal2 pad over the ring's
+    Metal1, as many Via1 as it holds, and the label."""
     rules = canvas.rules
-    width = rules["ring_width"]
+    width = width or rules["ring_width"]
+    near, far = metal_band(rules, width, rows)
     x = snap((outer.left + outer.right) / 2, rules["grid"])
-    y = outer.bottom + width // 2
-    port_pad(canvas, x, y, name)
+    half = rules["ring_pin_length"] // 2
+    pad = db.Box(x - half, outer.bottom + width - far, x + half, outer.bottom + width - near)
+    canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
+    via1_array(canvas, pad)
+    canvas.label("Metal2.text", name, x, snap(pad.center().y, rules["grid"]))
 
 
 def draw_guard_ring(layout, cell, params, rules):
@@ -51,6 +86,7 @@ def draw_guard_ring(layout, cell, params, rules):
     grid = rules["grid"]
     width = snap(params["inner_width_um"] * 1000, grid)
     height = snap(params["inner_height_um"] * 1000, grid)
-    outer = tap_ring(canvas, db.Box(0, 0, width, height), "ptap")
-    ring_port(canvas, outer, "VSS")
+    ring_width, rows = ring_size(params, rules)
+    outer = tap_ring(canvas, db.Box(0, 0, width, height), "ptap", ring_width, rows)
+    ring_port(canvas, outer, "VSS", ring_width, rows)
     return cell

@@ -1,25 +1,22 @@
-"""Current mirror: reference units in the middle of one row, outputs mirrored around them."""
+"""Current mirror: every device's units spread over one row in the order of its parameter file."""
 
 from .row import draw_row
 
 
-def unit_order(devices):
-    """Drain nets of the row's units from (drain, units) with the reference first.
-
-    Half of every device's units go left of the centre, outputs outermost, and
-    the right half is the left one mirrored, so every device's centroid is the
-    row's centre.
-    """
-    half = []
-    for drain, count in reversed(devices):
-        if count % 2:
-            raise ValueError(f"mirror device {drain} has {count} units, which can't sit on the centre")
-        half += [drain] * (count // 2)
-    return half + half[::-1]
+def unit_order(params):
+    """Drain nets of the row's units, checked against each device's unit count."""
+    counts = {"IREF": params["reference_units"]}
+    counts.update({f"IOUT{index + 1}": count for index, count in enumerate(params["output_units"])})
+    order = params["order"]
+    found = {name: order.count(name) for name in set(order)}
+    if found != counts:
+        raise ValueError(f"{params['cell']}: order holds units {found}, the sizes give {counts}")
+    return order
 
 
 def draw_mirror(layout, cell, params, rules):
-    devices = [("IREF", params["reference_units"])]
-    devices += [(f"IOUT{index + 1}", count) for index, count in enumerate(params["output_units"])]
-    units = [("IREF", drain) for drain in unit_order(devices)]
-    return draw_row(layout, cell, params, rules, units, "VSS")
+    order = unit_order(params)
+    outputs = [f"IOUT{index + 1}" for index in range(len(params["output_units"]))]
+    tracks = {"top": ["IREF", "VSS"] + outputs, "bottom": ["VSS"]}
+    units = [("IREF", drain) for drain in order]
+    return draw_row(layout, cell, params, rules, units, "VSS", tracks)

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from .draw import Canvas, port_pad, snap, snap_box, via1_row
-from .guard_ring import ring_port, tap_ring
+from .guard_ring import ring_port, ring_size, tap_ring
 
 
 def segment_order(params):
@@ -124,9 +124,10 @@ def draw_resistor_array(layout, cell, params, rules):
     clearance = rules["ring_clearance"]
     hole = cell.bbox().enlarged(clearance, clearance)
     hole = snap_box(hole, grid)
-    ring = tap_ring(canvas, hole, "ptap")
-    ring_port(canvas, ring, "VSS")
-    reach = rules["ring_width"] // 2
+    width, rows = ring_size(params, rules)
+    ring = tap_ring(canvas, hole, "ptap", width, rows)
+    ring_port(canvas, ring, "VSS", width, rows)
+    reach = width // 2
     for position in (0, count - 1):
         left, right = pad_left + position * pitch, pad_right + position * pitch
         canvas.rect("Metal1", left, hole.bottom - reach, right, pad_y["bottom"])

@@ -1,9 +1,11 @@
-"""One row of two-finger source-drain-source units with a dummy at each end, wired on Metal2."""
+"""One row of two-finger source-drain-source units with a dummy at each end, wired on Metal2 above and below it."""
 
 import klayout.db as db
 
-from .draw import Canvas, bus, snap, snap_box, via_stack
-from .guard_ring import ring_port, tap_ring
+from .draw import Canvas, bus, snap, snap_box, via1_array, via_stack
+from .guard_ring import metal_band, ring_port, ring_size, tap_ring
+
+SIDES = ("top", "bottom")
 
 
 def row_nets(units, source):
@@ -22,14 +24,6 @@ def row_nets(units, source):
     return gates, diffusions
 
 
-def first_seen(names, skip=()):
-    seen = []
-    for name in names:
-        if name not in seen and name not in skip:
-            seen.append(name)
-    return seen
-
-
 def place_device(layout, rules, kind, finger_width, length, fingers):
     params = {
         "w": f"{finger_width * fingers / 1000:.3f}u",
@@ -42,12 +36,23 @@ def place_device(layout, rules, kind, finger_width, length, fingers):
     return device
 
 
-def draw_row(layout, cell, params, rules, units, source):
+def side_of_gate(net, tracks):
+    sides = [side for side in SIDES if net in tracks[side]]
+    if len(sides) != 1:
+        raise ValueError(f"gate net {net} is on the tracks of {len(sides)} sides, a gate is contacted on one")
+    return sides[0]
+
+
+def draw_row(layout, cell, params, rules, units, source, tracks):
     """Draw the row, its buses and its rings, and label the ports.
 
-    A gate net that is also a drain net (a mirror's reference) gets one
-    Metal3 strap from its gate bus to its drain bus. A source on the cell's
-    supply is strapped to the ring at both ends of its bus.
+    `tracks` lists the nets of the Metal2 buses on each side, nearest the row
+    first. A gate is contacted on the side that holds its net, and a diffusion
+    stripe runs out to every side that holds its net, so a net listed on both
+    sides (the source) is strapped through its stripes. Every bus spans the
+    whole row, so two nets whose buses take the same places on either side see
+    the same wiring. A source on the cell's supply is strapped to the ring at
+    both ends of each of its buses.
     """
     canvas = Canvas(layout, cell, rules)
     grid = rules["grid"]
@@ -58,6 +63,9 @@ def draw_row(layout, cell, params, rules, units, source):
         raise ValueError(f"{params['cell']}: finger width {finger_width} nm has no contacts")
 
     gate_nets, diffusion_nets = row_nets(units, source)
+    for net in set(gate_nets[1:-1]) | set(diffusion_nets):
+        if not any(net in tracks[side] for side in SIDES):
+            raise ValueError(f"{params['cell']}: net {net} has no track")
     device = place_device(layout, rules, kind, finger_width, length, len(gate_nets))
     cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     gates = canvas.shapes_of(device, "GatPoly")
@@ -65,79 +73,94 @@ def draw_row(layout, cell, params, rules, units, source):
     if len(gates) != len(gate_nets) or len(stripes) != len(diffusion_nets):
         raise RuntimeError(f"{params['cell']}: PCell drew {len(gates)} gates and {len(stripes)} stripes")
 
-    pitch = rules["bus_width"] + rules["bus_space"]
-    via_end = rules["via_size"] // 2 + rules["metal_over_via_end"]
-    buses = {}
+    # PLACES ON EITHER SIDE
+    # Distances are counted outward from the row's edge on each side, so the
+    # bottom side is the top side mirrored.
+    edge = {"top": finger_width, "bottom": 0}
+    outward = {"top": 1, "bottom": -1}
 
-    # DRAIN AND SOURCE BUSES ABOVE THE ROW
-    top_nets = [source] + first_seen([drain for _, drain in units], skip=(source,))
-    bus_y = {net: finger_width + 500 + index * pitch for index, net in enumerate(top_nets)}
-    for stripe, net in zip(stripes, diffusion_nets):
-        canvas.rect("Metal1", stripe.left, stripe.top - 10, stripe.right, bus_y[net] + via_end)
-        via_stack(canvas, stripe.center().x, bus_y[net])
-    for net in top_nets:
-        xs = [stripe.center().x for stripe, name in zip(stripes, diffusion_nets) if name == net]
-        buses[("drain", net)] = bus(canvas, "Metal2", min(xs), max(xs), bus_y[net])
+    def at(side, distance):
+        return edge[side] + outward[side] * distance
 
-    # GATE CONTACTS AND GATE BUSES BELOW THE ROW
     cont = rules["cont_size"]
-    cont_top = -max(rules["cont_on_poly_to_activ"], rules["metal1_space"] + rules["metal1_over_cont_end"] + 50)
-    cont_bottom = cont_top - cont
-    pad_half = cont // 2 + rules["poly_over_cont"]
-    gate_bus_nets = first_seen([gate for gate, _ in units])
-    gate_bus_y = {net: cont_bottom - 600 - index * pitch for index, net in enumerate(gate_bus_nets)}
-    metal_bottom = cont_bottom - rules["metal1_over_cont_end"]
-    metal_top = cont_top + rules["metal1_over_cont_end"]
-    for index, (gate, net) in enumerate(zip(gates, gate_nets)):
-        x = gate.center().x
-        canvas.rect("GatPoly", gate.left, cont_bottom - rules["poly_over_cont"], gate.right, gate.bottom + 10)
-        canvas.rect("GatPoly", x - pad_half, cont_bottom - rules["poly_over_cont"],
-                    x + pad_half, cont_top + rules["poly_over_cont"])
-        canvas.rect("Cont", x - cont // 2, cont_bottom, x + cont // 2, cont_top)
-        canvas.rect("Metal1", x - cont // 2, metal_bottom, x + cont // 2, metal_top)
-        if 0 < index < len(gates) - 1:
-            side = rules["via_size"] // 2 + rules["metal1_over_via"]
-            canvas.rect("Metal1", x - side, gate_bus_y[net] - via_end, x + side, metal_top)
-            via_stack(canvas, x, gate_bus_y[net])
-    for net in gate_bus_nets:
-        xs = [gate.center().x for gate, name in zip(gates[1:-1], gate_nets[1:-1]) if name == net]
-        buses[("gate", net)] = bus(canvas, "Metal2", min(xs), max(xs), gate_bus_y[net])
+    cont_near = max(rules["cont_on_poly_to_activ"], rules["metal1_space"] + rules["metal1_over_cont_end"] + 50)
+    cont_far = cont_near + cont
+    metal_near = cont_near - rules["metal1_over_cont_end"]
+    metal_far = cont_far + rules["metal1_over_cont_end"]
+    pitch = rules["bus_width"] + rules["bus_space"]
+    first_track = cont_far + 600
+    via_end = rules["via_size"] // 2 + rules["metal_over_via_end"]
+    track_y = {(side, net): at(side, first_track + index * pitch)
+               for side in SIDES for index, net in enumerate(tracks[side])}
 
-    # DUMMY GATES TIED TO THE OUTER SOURCE DIFFUSIONS
+    # DIFFUSION STRIPES OUT TO THEIR BUSES
+    for stripe, net in zip(stripes, diffusion_nets):
+        x = stripe.center().x
+        for side in SIDES:
+            if (side, net) in track_y:
+                y = track_y[(side, net)]
+                canvas.rect("Metal1", stripe.left, at(side, -10), stripe.right, y + outward[side] * via_end)
+                via_stack(canvas, x, y)
+
+    # GATE CONTACTS
+    pad_half = cont // 2 + rules["poly_over_cont"]
+
+    def gate_contact(gate, side):
+        x = gate.center().x
+        poly_end = gate.top if side == "top" else gate.bottom
+        canvas.rect("GatPoly", gate.left, poly_end - outward[side] * 10, gate.right,
+                    at(side, cont_far + rules["poly_over_cont"]))
+        canvas.rect("GatPoly", x - pad_half, at(side, cont_near - rules["poly_over_cont"]),
+                    x + pad_half, at(side, cont_far + rules["poly_over_cont"]))
+        canvas.rect("Cont", x - cont // 2, at(side, cont_near), x + cont // 2, at(side, cont_far))
+        canvas.rect("Metal1", x - cont // 2, at(side, metal_near), x + cont // 2, at(side, metal_far))
+
+    for gate, net in zip(gates[1:-1], gate_nets[1:-1]):
+        side = side_of_gate(net, tracks)
+        gate_contact(gate, side)
+        x = gate.center().x
+        y = track_y[(side, net)]
+        half = rules["via_size"] // 2 + rules["metal1_over_via"]
+        canvas.rect("Metal1", x - half, at(side, metal_near), x + half, y + outward[side] * via_end)
+        via_stack(canvas, x, y)
+
+    # DUMMY GATES TIED TO THE OUTER SOURCE DIFFUSIONS ON EVERY SIDE OF THE SOURCE
     for gate, stripe in ((gates[0], stripes[0]), (gates[-1], stripes[-1])):
         x = gate.center().x
-        canvas.rect("Metal1", stripe.left, metal_bottom, stripe.right, stripe.bottom + 10)
-        canvas.rect("Metal1", min(stripe.left, x - cont // 2), metal_bottom,
-                    max(stripe.right, x + cont // 2), metal_top)
+        for side in SIDES:
+            if (side, source) in track_y:
+                gate_contact(gate, side)
+                canvas.rect("Metal1", min(stripe.left, x - cont // 2), at(side, metal_near),
+                            max(stripe.right, x + cont // 2), at(side, metal_far))
 
-    # GATE TO DRAIN STRAPS
-    for net in gate_bus_nets:
-        if net in bus_y:
-            x = snap(buses[("drain", net)].center().x, grid)
-            via_stack(canvas, x, gate_bus_y[net], "Metal2", "Metal3", vertical_bottom=False)
-            via_stack(canvas, x, bus_y[net], "Metal2", "Metal3", vertical_bottom=False)
-            half = rules["bus_width"] // 2
-            canvas.rect("Metal3", x - half, gate_bus_y[net] - via_end, x + half, bus_y[net] + via_end)
+    # BUSES
+    left = stripes[0].center().x
+    right = stripes[-1].center().x
+    buses = {key: bus(canvas, "Metal2", left, right, y) for key, y in track_y.items()}
 
     # RINGS
     clearance = rules["ring_clearance"]
-    hole = cell.bbox().enlarged(clearance, clearance)
-    hole = snap_box(hole, grid)
+    hole = snap_box(cell.bbox().enlarged(clearance, clearance), grid)
     if kind == "pmos":
         ntap = tap_ring(canvas, hole, "ntap")
         ring_port(canvas, ntap, "VDD")
-        hole = ntap.enlarged(rules["nwell_to_ptap"], rules["nwell_to_ptap"])
-        hole = snap_box(hole, grid)
-    ptap = tap_ring(canvas, hole, "ptap")
-    ring_port(canvas, ptap, "VSS")
+        hole = snap_box(ntap.enlarged(rules["nwell_to_ptap"], rules["nwell_to_ptap"]), grid)
+    width, rows = ring_size(params, rules)
+    ptap = tap_ring(canvas, hole, "ptap", width, rows)
+    ring_port(canvas, ptap, "VSS", width, rows)
 
     if source == "VSS":
-        width = rules["ring_width"]
-        y = bus_y[source]
-        for x in (hole.left - width // 2, hole.right + width // 2):
-            via_stack(canvas, x, y)
-        canvas.rect("Metal2", hole.left - width // 2 - via_end, y - rules["bus_width"] // 2,
-                    hole.right + width // 2 + via_end, y + rules["bus_width"] // 2)
+        landing = rules["strap_landing"] // 2
+        near, far = metal_band(rules, width, rows)
+        for side in SIDES:
+            if (side, source) not in track_y:
+                continue
+            y = track_y[(side, source)]
+            canvas.rect("Metal2", ptap.left, y - rules["bus_width"] // 2, ptap.right, y + rules["bus_width"] // 2)
+            for pad in (db.Box(hole.left - far, y - landing, hole.left - near, y + landing),
+                        db.Box(hole.right + near, y - landing, hole.right + far, y + landing)):
+                canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
+                via1_array(canvas, pad)
 
     # PORTS
     labelled = {"VSS", "VDD"}

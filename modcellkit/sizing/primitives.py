@@ -4,21 +4,26 @@ import json
 import sys
 from pathlib import Path
 
+from modcellkit.sizing.placement import interleave
+
 KIT = "ihp-sg13g2"
 GENERATOR = "modcellkit/sizing/primitives.py (make params); do not edit"
 
 # pair_large is the converter's comparator input: 4 um2 a device gives 1.56 mV of
 # offset sigma at 2.2 mV um, room for the 11 % error of a 40-sample sigma under 2 mV.
+# Every device has four units, the fewest that give A and B equal second moments.
 PAIRS = {
-    "pair_small": {"device": "nmos", "finger_width_um": 1.0, "length_um": 0.5, "units_per_device": 2},
+    "pair_small": {"device": "nmos", "finger_width_um": 0.5, "length_um": 0.5, "units_per_device": 4},
     "pair_medium": {"device": "nmos", "finger_width_um": 2.0, "length_um": 1.0, "units_per_device": 4},
     "pair_large": {"device": "pmos", "finger_width_um": 1.0, "length_um": 0.5, "units_per_device": 4},
 }
 
+# Four reference units spread over the row bring every output's second moment
+# within 2.2 % of the half-length squared of the reference's.
 MIRRORS = {
-    "mirror_small": {"finger_width_um": 1.0, "length_um": 1.0, "reference_units": 2, "output_units": [2]},
-    "mirror_medium": {"finger_width_um": 2.0, "length_um": 2.0, "reference_units": 2, "output_units": [4]},
-    "mirror_large": {"finger_width_um": 1.0, "length_um": 2.0, "reference_units": 2, "output_units": [2, 2, 2, 2]},
+    "mirror_small": {"finger_width_um": 0.5, "length_um": 1.0, "reference_units": 4, "output_units": [4]},
+    "mirror_medium": {"finger_width_um": 1.0, "length_um": 2.0, "reference_units": 4, "output_units": [8]},
+    "mirror_large": {"finger_width_um": 0.5, "length_um": 2.0, "reference_units": 4, "output_units": [4, 4, 4, 4]},
 }
 
 RESISTOR_ARRAYS = {
@@ -37,22 +42,27 @@ CAPACITOR_ARRAYS = {
 }
 
 GUARD_RINGS = {
-    "guard_ring_small": {"inner_width_um": 5.0, "inner_height_um": 5.0},
-    "guard_ring_medium": {"inner_width_um": 10.0, "inner_height_um": 10.0},
-    "guard_ring_large": {"inner_width_um": 20.0, "inner_height_um": 20.0},
+    "guard_ring_small": {"inner_width_um": 5.0, "inner_height_um": 5.0, "ring_width_um": 0.4, "ring_rows": 1},
+    "guard_ring_medium": {"inner_width_um": 10.0, "inner_height_um": 10.0, "ring_width_um": 1.0, "ring_rows": 2},
+    "guard_ring_large": {"inner_width_um": 20.0, "inner_height_um": 20.0, "ring_width_um": 2.0, "ring_rows": 3},
 }
 
 
+# Cells that will sit beside the detector's RF inputs get two contact rows.
+RING = {"ring_width_um": 1.0, "ring_rows": 2}
+
+
 def base(cell, primitive, ports):
-    return {"generator": GENERATOR, "cell": cell, "kit": KIT, "primitive": primitive, "ports": ports}
+    return {"generator": GENERATOR, "cell": cell, "kit": KIT, "primitive": primitive, "ports": ports, **RING}
 
 
 def pair_params(cell, size):
     ports = ["DA", "DB", "GA", "GB", "S"] + (["VDD"] if size["device"] == "pmos" else []) + ["VSS"]
     params = base(cell, "pair", ports)
-    params["pattern"] = "ABBA"
     params.update(size)
     params["fingers_per_device"] = 2 * size["units_per_device"]
+    units = size["units_per_device"]
+    params["order"] = "".join(interleave([("A", units), ("B", units)]))
     return params
 
 
@@ -62,6 +72,8 @@ def mirror_params(cell, size):
     params["device"] = "nmos"
     params.update(size)
     params["ratios"] = [count / size["reference_units"] for count in size["output_units"]]
+    params["order"] = interleave([("IREF", size["reference_units"])]
+                                 + [(output, count) for output, count in zip(outputs, size["output_units"])])
     return params
 
 

@@ -10,11 +10,11 @@ from pathlib import Path
 from modcellkit.checks import pelgrom
 
 STRUCTURE = {
-    "pair": "{device_upper} ABBA pair, finger {finger_width_um:g} um, L {length_um:g} um, {fingers_per_device} fingers a device",
-    "mirror": "NMOS mirror 1:{ratio_text}, finger {finger_width_um:g} um, L {length_um:g} um",
+    "pair": "{device_upper} pair, units {order}, finger {finger_width_um:g} um, L {length_um:g} um, {fingers_per_device} fingers a device",
+    "mirror": "NMOS mirror 1:{ratio_text}, finger {finger_width_um:g} um, L {length_um:g} um, {reference_fingers} reference fingers",
     "resistor_array": "{device}, {segment_width_um:g} um x {segment_length_um:g} um segments, {layout_text}",
     "capacitor_array": "cap_cmim {unit_um:g} um x {unit_um:g} um units, {active} x {active} checkerboard in a ring of dummies",
-    "guard_ring": "ptap ring around a {inner_width_um:g} um x {inner_height_um:g} um hole",
+    "guard_ring": "ptap ring {ring_width_um:g} um wide with {ring_rows} contact rows around a {inner_width_um:g} um x {inner_height_um:g} um hole",
 }
 
 # row of each cell's systematic error and of its mismatch sigma, by primitive
@@ -66,6 +66,7 @@ def structure(params):
     fields["device_upper"] = params.get("device", "").upper()
     if params["primitive"] == "mirror":
         fields["ratio_text"] = ":".join(f"{ratio:g}" for ratio in params["ratios"])
+        fields["reference_fingers"] = 2 * params["reference_units"]
     if params["primitive"] == "resistor_array":
         fields["layout_text"] = (f"{params['segments']} in series, taps T0 to T{params['segments']}"
                                  if params["pattern"] == "ladder"

@@ -211,7 +211,7 @@ class Drawing:
         return hole
 
 
-def draw_pair(path, cell_name="pair_case", pattern="ABBA", shift=None, dummies=("left", "right"),
+def draw_pair(path, cell_name="pair_case", pattern="ABBABAAB", shift=None, dummies=("left", "right"),
               left_gate="S", left_outer="S", left_inner="S", ring_gap=None, gap=5, missing_labels=(),
               device="nmos", rings=("ptap", "ntap"), ntap_gap=None, ring_shift=0):
     """Write a pair to `path` and return the path.
@@ -233,8 +233,22 @@ def draw_pair(path, cell_name="pair_case", pattern="ABBA", shift=None, dummies=(
     return drawing.write(path)
 
 
+# Orders that give every device the row's centroid and nearly the reference's second moment.
+SPREAD = {
+    (4, (4,)): "R11R1RR1",
+    (4, (8,)): "R1111R11RR11",
+    (4, (4, 4, 4, 4)): "R123434214R21R3R3124",
+}
+
+
+def spread_order(reference, outputs):
+    """Drains of a mirror's units in one of the SPREAD orders."""
+    return ["IREF" if letter == "R" else f"IOUT{letter}" for letter in SPREAD[(reference, tuple(outputs))]]
+
+
 def mirror_order(reference, outputs):
-    """Drains of a mirror's units, the reference in the middle and the outputs mirrored around it."""
+    """Drains of a mirror's units nested around the centre: the reference in the middle and the outputs mirrored
+    around it, each output in one pair of places."""
     half = []
     for index in reversed(range(len(outputs))):
         half += [f"IOUT{index + 1}"] * (outputs[index] // 2)
@@ -242,16 +256,16 @@ def mirror_order(reference, outputs):
     return half + half[::-1]
 
 
-def draw_mirror(path, cell_name="mirror_case", reference=2, outputs=(2,), order=None, shift=None,
+def draw_mirror(path, cell_name="mirror_case", reference=4, outputs=(4,), order=None, shift=None,
                 dummies=("left", "right"), source="VSS", gates=None):
     """Write an NMOS mirror to `path` and return the path.
 
-    `order` gives the drain of every unit in row order instead of the centred one.
+    `order` gives the drain of every unit in row order instead of the spread one.
     `shift` moves every finger of a device, for example {"IOUT2": 5}.
     `gates` puts a device's gate on another net than IREF, for example {"IOUT1": "GA"}.
     """
     drawing = Drawing(cell_name)
-    units = [((gates or {}).get(drain, "IREF"), drain) for drain in order or mirror_order(reference, outputs)]
+    units = [((gates or {}).get(drain, "IREF"), drain) for drain in order or spread_order(reference, outputs)]
     drawing.buses(drawing.row(*row_nets(units, source, dummies), shift or {}))
     hole = drawing.rings(rings=("ptap",))
 

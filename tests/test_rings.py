@@ -1,0 +1,64 @@
+import klayout.db as db
+import pytest
+
+from modcellkit.layout.draw import Canvas, via1_array
+from modcellkit.layout.guard_ring import contact_offsets, draw_guard_ring
+from modcellkit.layout.rules import kit_rules
+
+RULES = kit_rules("ihp-sg13g2")
+
+
+def canvas():
+    layout = db.Layout()
+    layout.dbu = RULES["dbu"]
+    return Canvas(layout, layout.create_cell("case"), RULES)
+
+
+def cuts(drawn):
+    return sorted((shape.bbox() for shape in drawn.cell.each_shape(drawn.layer("Via1"))),
+                  key=lambda box: (box.left, box.bottom))
+
+
+@pytest.mark.parametrize("width, rows, offsets", [(400, 1, [200]), (1000, 2, [150, 850]), (2000, 3, [150, 1000, 1850])])
+def test_contact_rows_spread_over_the_ring(width, rows, offsets):
+    assert contact_offsets(RULES, width, rows) == offsets
+
+
+@pytest.mark.parametrize("width, rows", [(900, 3), (400, 2), (1000, 0)])
+def test_contact_rows_that_do_not_fit_are_refused(width, rows):
+    with pytest.raises(ValueError):
+        contact_offsets(RULES, width, rows)
+
+
+def test_contact_rows_just_fitting():
+    # two rows 340 nm apart (a contact and a space) need 640 nm of ring
+    assert contact_offsets(RULES, 640, 2) == [150, 490]
+
+
+# 2000 nm holds five cuts along x with their 50 nm endcaps; 620 nm is the least height for two rows.
+@pytest.mark.parametrize("height, rows", [(260, 1), (619, 1), (620, 2), (1200, 3)])
+def test_via_array_fills_the_pad(height, rows):
+    drawn = canvas()
+    assert via1_array(drawn, db.Box(0, 0, 2000, height)) == 5 * rows
+
+
+def test_large_via_array_takes_the_wider_space():
+    drawn = canvas()
+    count = via1_array(drawn, db.Box(0, 0, 2000, 2000))
+    boxes = cuts(drawn)
+    assert count == len(boxes) == 20
+    rows = sorted({box.bottom for box in boxes})
+    assert min(upper - lower for lower, upper in zip(rows, rows[1:])) - RULES["via_size"] >= RULES["via_space_array"]
+
+
+def test_pad_too_small_for_a_via_is_refused():
+    with pytest.raises(ValueError):
+        via1_array(canvas(), db.Box(0, 0, 250, 200))
+
+
+@pytest.mark.parametrize("width, rows, vias", [(0.4, 1, 5), (1.0, 2, 10), (2.0, 3, 20)])
+def test_supply_pin_holds_every_via_that_fits(width, rows, vias):
+    drawn = canvas()
+    params = {"inner_width_um": 5.0, "inner_height_um": 5.0, "ring_width_um": width, "ring_rows": rows}
+    draw_guard_ring(drawn.layout, drawn.cell, params, RULES)
+    assert len(cuts(drawn)) == vias
