@@ -9,9 +9,14 @@ CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
 
-def run_bench(tmp_path, bench, standins, params):
+def run_bench(tmp_path, bench, standins, params, iref=None):
     """Run a bench deck on stand-in cells and return what it prints as name = value."""
     lines = (ROOT / "benches" / "primitives" / bench).read_text().splitlines()
+    if iref is not None:
+        # Rewrite the deck's own .param iref, because ngspice takes the last of two.
+        found = [index for index, line in enumerate(lines) if re.match(r"^\.param iref = \S+$", line)]
+        assert len(found) == 1, f"{bench} holds {len(found)} lines .param iref"
+        lines[found[0]] = f".param iref = {iref}"
     parameters = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, **params}.items())
     deck = [lines[0], f".param {parameters}", f".include {CASES / standins}"] + lines[1:]
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
@@ -45,6 +50,26 @@ def test_mirror_bench_gm_id_of_a_resistor(tmp_path):
     params = dict(MIRRORS, gain1=1, gain2=1, gain3=1, gain4=1)
     figures = run_bench(tmp_path, "mirror_dc.sp", "mirror_standins.sp", params)
     assert figures["gm_id_small"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("gains, worst", [((1.003, 0.995, 1.001, 1.0), -0.5), ((0.999, 1.0, 1.006, 0.997), 0.6)])
+def test_mirror_bench_reads_the_same_errors_at_30u(tmp_path, gains, worst):
+    params = dict(MIRRORS, **{f"gain{index + 1}": gain for index, gain in enumerate(gains)})
+    at_10u = run_bench(tmp_path, "mirror_dc.sp", "mirror_standins.sp", params, iref="10u")
+    at_30u = run_bench(tmp_path, "mirror_dc.sp", "mirror_standins.sp", params, iref="30u")
+    errors = [name for name in at_10u if name.startswith("error_")]
+    assert len(errors) == 10
+    for name in errors:
+        assert at_30u[name] == pytest.approx(at_10u[name], abs=1e-6), name
+    assert at_30u["error_large_pct"] == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("size", ["small", "medium", "large"])
+def test_mirror_bench_gm_id_of_a_resistor_at_30u(tmp_path, size):
+    # 30 uA into 50 kohm: d ln(I) / dV = 1 / 1.5 V
+    params = dict(MIRRORS, gain1=1, gain2=1, gain3=1, gain4=1)
+    figures = run_bench(tmp_path, "mirror_dc.sp", "mirror_standins.sp", params, iref="30u")
+    assert figures[f"gm_id_{size}"] == pytest.approx(1 / 1.5, rel=1e-3)
 
 
 def test_mirror_bench_without_a_cell_prints_nothing(tmp_path):

@@ -3,10 +3,12 @@ mirror_dc: output current of each mirror against its drawn ratio
 * Every output is held by a B-source at the reference's own drain voltage,
 * then at 0.3 V and at 0.6 V, set through vset. The error is
 * I_OUT / (ratio x I_REF) - 1 in per cent, and each mirror reports the
-* output with the largest error, sign kept. A sweep of I_REF by 2 % gives
-* the reference's gm / I_D, which the Pelgrom comparison needs.
+* output with the largest error, sign kept. Two operating points at I_REF
+* 1 % below and above iref give the reference's gm / I_D, which the Pelgrom
+* comparison needs.
 
 .param iref = 10u
+.csparam reference = {iref}
 
 vsupply vdd 0 {vdd}
 vset set 0 0
@@ -36,7 +38,6 @@ vsense_large_3 hold_large_3 out_large_3 0
 vsense_large_4 hold_large_4 out_large_4 0
 
 .control
-let reference = 10e-6
 foreach level 0 0.3 0.6
   alter vset dc = $level
   op
@@ -74,11 +75,18 @@ foreach level 0 0.3 0.6
   end
 end
 
+* The two currents are set by alter from the reference vector, because a dc
+* sweep takes its ends as text, which ngspice rounds to six digits.
 alter vset dc = 0
 foreach size small medium large
-  dc iref_$size 9.9u 10.1u 0.2u
-  let gm_id = ln(10.1 / 9.9) / (v(iref_$size)[1] - v(iref_$size)[0])
+  alter iref_$size dc = reference * 0.99
+  op
+  set below = $curplot
+  alter iref_$size dc = reference * 1.01
+  op
+  let gm_id = ln(1.01 / 0.99) / (v(iref_$size) - {$below}.v(iref_$size))
   echo "gm_id_$size = $&gm_id"
+  alter iref_$size dc = reference
 end
 .endc
 .end

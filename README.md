@@ -43,7 +43,7 @@ Every cell has a closed ptap ring on VSS, every device row ends in a dummy that 
 | `modcellkit/layout` | rules, via stacks, tap rings, the device row, pair and mirror, and `build.py`, which writes every GDS in one KLayout process |
 | `modcellkit/circuits` | Hdl21 generators and `build.py`, which writes every netlist |
 | `modcellkit/sizing` | sizing code that writes `cells/params` |
-| `modcellkit/checks` | the layout check (closed ring, end dummies, centroids) and the Pelgrom comparison |
+| `modcellkit/checks` | the layout check (closed ring, end dummies, centroids), the Pelgrom comparison and the wiring capacitance of the pairs |
 | `modcellkit/views` | the datasheet writer |
 | `benches` | ngspice decks, one folder per design |
 | `signoff` | configurations, locked limits and the pending list |
