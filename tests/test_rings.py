@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from modcellkit.layout.draw import Canvas, via1_array
-from modcellkit.layout.guard_ring import contact_offsets, draw_guard_ring
+from modcellkit.layout.guard_ring import contact_offsets, draw_guard_ring, ring_port, tap_ring
 from modcellkit.layout.rules import kit_rules
 
 RULES = kit_rules("ihp-sg13g2")
@@ -62,3 +62,22 @@ def test_supply_pin_holds_every_via_that_fits(width, rows, vias):
     params = {"inner_width_um": 5.0, "inner_height_um": 5.0, "ring_width_um": width, "ring_rows": rows}
     draw_guard_ring(drawn.layout, drawn.cell, params, RULES)
     assert len(cuts(drawn)) == vias
+
+
+def test_tall_pad_takes_its_endcaps_along_y():
+    drawn = canvas()
+    assert via1_array(drawn, db.Box(0, 0, 260, 2000)) == 5
+    assert {box.left for box in cuts(drawn)} == {35}
+
+
+@pytest.mark.parametrize("side", ["left", "right", "bottom"])
+def test_supply_pin_on_each_side(side):
+    drawn = canvas()
+    outer = tap_ring(drawn, db.Box(0, 0, 5000, 5000), "ptap", 1000, 2)
+    ring_port(drawn, outer, "VSS", 1000, 2, side=side)
+    assert len(cuts(drawn)) == 10
+
+
+def test_unknown_pin_side_is_refused():
+    with pytest.raises(ValueError):
+        ring_port(canvas(), db.Box(0, 0, 5000, 5000), "VSS", side="top")

@@ -111,9 +111,9 @@ def via1_row(canvas, x1, x2, y):
 def via1_array(canvas, box):
     """As many Via1 cuts as fit in `box`, a Metal1 and Metal2 overlap drawn by the caller.
 
-    The cuts keep the endcap enclosure along x and the side enclosure along y.
-    An array of more than three cuts both ways takes the wider array space
-    along y.
+    The cuts keep the endcap enclosure along the box's longer side and the side
+    enclosure across it. An array of more than three cuts both ways takes the
+    wider array space across.
     """
     rules = canvas.rules
     size = rules["via_size"]
@@ -125,10 +125,14 @@ def via1_array(canvas, box):
         first = snap((start + stop) / 2 - ((count - 1) * pitch + size) / 2, grid)
         return [first + index * pitch for index in range(count)]
 
-    columns = fit(box.left, box.right, rules["metal_over_via_end"], rules["via_space"])
-    rows = fit(box.bottom, box.top, rules["metal1_over_via"], rules["via_space"])
-    if len(columns) > rules["via_array_rows"] and len(rows) > rules["via_array_rows"]:
-        rows = fit(box.bottom, box.top, rules["metal1_over_via"], rules["via_space_array"])
+    along, across = (box.left, box.right), (box.bottom, box.top)
+    if box.height() > box.width():
+        along, across = across, along
+    lines = fit(*along, rules["metal_over_via_end"], rules["via_space"])
+    places = fit(*across, rules["metal1_over_via"], rules["via_space"])
+    if len(lines) > rules["via_array_rows"] and len(places) > rules["via_array_rows"]:
+        places = fit(*across, rules["metal1_over_via"], rules["via_space_array"])
+    columns, rows = (lines, places) if box.height() <= box.width() else (places, lines)
     if not columns or not rows:
         raise ValueError(f"no Via1 fits in {box}")
     for left in columns:

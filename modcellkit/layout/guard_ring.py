@@ -66,18 +66,26 @@ def tap_ring(canvas, hole, tap="ptap", width=None, rows=1):
     return outer
 
 
-def ring_port(canvas, outer, name, width=None, rows=1):
-    """Supply pin in the middle of a ring's bottom side: a Metal2 pad over the ring's
+def ring_port(canvas, outer, name, width=None, rows=1, side="bottom"):
+    """Supply pin in the middle of one side of a ring: a Metal2 pad over the ring's
     Metal1, as many Via1 as it holds, and the label."""
     rules = canvas.rules
     width = width or rules["ring_width"]
     near, far = metal_band(rules, width, rows)
-    x = snap((outer.left + outer.right) / 2, rules["grid"])
     half = rules["ring_pin_length"] // 2
-    pad = db.Box(x - half, outer.bottom + width - far, x + half, outer.bottom + width - near)
+    x = snap((outer.left + outer.right) / 2, rules["grid"])
+    y = snap((outer.bottom + outer.top) / 2, rules["grid"])
+    pads = {
+        "bottom": db.Box(x - half, outer.bottom + width - far, x + half, outer.bottom + width - near),
+        "left": db.Box(outer.left + width - far, y - half, outer.left + width - near, y + half),
+        "right": db.Box(outer.right - width + near, y - half, outer.right - width + far, y + half),
+    }
+    if side not in pads:
+        raise ValueError(f"no ring side {side}")
+    pad = pads[side]
     canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
     via1_array(canvas, pad)
-    canvas.label("Metal2.text", name, x, snap(pad.center().y, rules["grid"]))
+    canvas.label("Metal2.text", name, snap(pad.center().x, rules["grid"]), snap(pad.center().y, rules["grid"]))
 
 
 def draw_guard_ring(layout, cell, params, rules):

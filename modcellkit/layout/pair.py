@@ -16,4 +16,4 @@ def unit_order(params):
 
 def draw_pair(layout, cell, params, rules):
     units = [("G" + letter, "D" + letter) for letter in unit_order(params)]
-    return draw_row(layout, cell, params, rules, units, "S", TRACKS)
+    return draw_row(layout, cell, params, rules, units, "S", TRACKS, pins="sides")

@@ -43,7 +43,7 @@ def side_of_gate(net, tracks):
     return sides[0]
 
 
-def draw_row(layout, cell, params, rules, units, source, tracks):
+def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     """Draw the row, its buses and its rings, and label the ports.
 
     `tracks` lists the nets of the Metal2 buses on each side, nearest the row
@@ -52,7 +52,10 @@ def draw_row(layout, cell, params, rules, units, source, tracks):
     sides (the source) is strapped through its stripes. Every bus spans the
     whole row, so two nets whose buses take the same places on either side see
     the same wiring. A source on the cell's supply is strapped to the ring at
-    both ends of each of its buses.
+    both ends of each of its buses. The supply pins sit in the middle of the
+    ring's bottom side, or with `pins` = "sides" on its left (VSS) and right
+    (VDD) sides, where a row mirrored top to bottom sees them alike from
+    either half.
     """
     canvas = Canvas(layout, cell, rules)
     grid = rules["grid"]
@@ -143,11 +146,11 @@ def draw_row(layout, cell, params, rules, units, source, tracks):
     hole = snap_box(cell.bbox().enlarged(clearance, clearance), grid)
     if kind == "pmos":
         ntap = tap_ring(canvas, hole, "ntap")
-        ring_port(canvas, ntap, "VDD")
+        ring_port(canvas, ntap, "VDD", side="right" if pins == "sides" else "bottom")
         hole = snap_box(ntap.enlarged(rules["nwell_to_ptap"], rules["nwell_to_ptap"]), grid)
     width, rows = ring_size(params, rules)
     ptap = tap_ring(canvas, hole, "ptap", width, rows)
-    ring_port(canvas, ptap, "VSS", width, rows)
+    ring_port(canvas, ptap, "VSS", width, rows, side="left" if pins == "sides" else "bottom")
 
     if source == "VSS":
         landing = rules["strap_landing"] // 2
