@@ -328,6 +328,18 @@ def test_good_capacitor_array_passes(tmp_path, active):
     assert capacitor_failures(tmp_path, active=active) == []
 
 
+@pytest.mark.parametrize("active", [2, 4])
+def test_capacitor_array_on_topmetal2_passes(tmp_path, active):
+    assert capacitor_failures(tmp_path, active=active, wiring="TopMetal2") == []
+
+
+# Both B units of a 2 x 2 array, one in each row, so each row's TA line is tried.
+@pytest.mark.parametrize("site", [(2, 1), (1, 2)])
+def test_topmetal2_line_joining_b_unit_to_ta_fails(tmp_path, site):
+    found = capacitor_failures(tmp_path, wiring="TopMetal2", joined=[site])
+    assert mentions(found, "ports TA and TB are shorted")
+
+
 def test_capacitor_array_in_halves_fails(tmp_path):
     found = capacitor_failures(tmp_path, active=4, pattern="halves")
     assert found == ["centroids of TA and TB are 10000.0 nm apart (dx 10000.0 nm, dy 0.0 nm, grid 5 nm)"]

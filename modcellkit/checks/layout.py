@@ -15,7 +15,7 @@ GRID_NM = KIT["grid"]
 LAYERS = {name: KIT["layers"][name] for name in (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text",
     "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell", "PolyRes",
-    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "MIM", "Vmim")}
+    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "MIM", "Vmim")}
 
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -85,7 +85,8 @@ class Extraction:
         # CONNECTIVITY
         stack = [self.diffusion, self.poly, drawn["Cont"], drawn["Metal1"], drawn["Via1"],
                  drawn["Metal2"], drawn["Via2"], drawn["Metal3"], drawn["Via3"], drawn["Metal4"],
-                 drawn["Via4"], drawn["Metal5"], drawn["TopVia1"], drawn["TopMetal1"]]
+                 drawn["Via4"], drawn["Metal5"], drawn["TopVia1"], drawn["TopMetal1"], drawn["TopVia2"],
+                 drawn["TopMetal2"]]
         self.mim = drawn["MIM"]
         self.metal5 = drawn["Metal5"]
         for layer in stack + [self.mim, drawn["Vmim"]]:

@@ -31,9 +31,9 @@ RESISTOR_ARRAYS = {
 }
 
 CAPACITOR_ARRAYS = {
-    "capacitor_array_small": {"unit_um": 5.0, "active": 2},
-    "capacitor_array_medium": {"unit_um": 5.0, "active": 4},
-    "capacitor_array_large": {"unit_um": 5.0, "active": 6},
+    "capacitor_array_small": {"unit_um": 6.2, "active": 2},
+    "capacitor_array_medium": {"unit_um": 6.2, "active": 4},
+    "capacitor_array_large": {"unit_um": 6.2, "active": 6},
 }
 
 GUARD_RINGS = {

@@ -19,10 +19,13 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopVia1": (125, 0),
     "TopMetal1": (126, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
     "MIM": (36, 0),
     "Vmim": (129, 0),
 }
-STACK = ("Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+STACK = ("Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2",
+         "TopMetal2")
 
 # DIMENSIONS IN NM
 LENGTH = 500
@@ -49,8 +52,9 @@ MIM_SIDE = 2000
 CAP_PITCH = 5000
 VMIM = 800
 TOP_VIA = 400
-TOP_WIDTH = 600  # TopMetal1 wires and the Metal5 and TopMetal1 pads of a stack
+TOP_WIDTH = 600  # top metal wires and the Metal5, TopMetal1 and TopMetal2 pads of a stack
 TOP_TRACK = 1000  # edge of a unit to the centre of its nearer TopMetal1 track
+LINE_OFFSET = 500  # centre of a unit to the centre of its TopMetal2 line
 PLATE_MARGIN = 300  # Metal5 plate past the outermost pads
 ISLAND_MARGIN = 200
 ISLAND_SPACE = 400
@@ -114,7 +118,8 @@ class Drawing:
 
     def stack(self, x, y, lowest, highest):
         """Square pads of every metal from `lowest` up to `highest` at (x, y), with the vias between them."""
-        sizes = {"TopVia1": TOP_VIA, "Metal5": TOP_WIDTH, "TopMetal1": TOP_WIDTH}
+        sizes = {"TopVia1": TOP_VIA, "Metal5": TOP_WIDTH, "TopMetal1": TOP_WIDTH, "TopVia2": TOP_VIA,
+                 "TopMetal2": TOP_WIDTH}
         for name in STACK[STACK.index(lowest):STACK.index(highest) + 1]:
             self.square(name, x, y, sizes.get(name, VIA if "Via" in name else VIA + 100))
 
@@ -391,7 +396,7 @@ def capacitor_roles(active, pattern="checkerboard"):
 
 
 def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="checkerboard", roles=None,
-                         shift=None, islands=(), mim=True, ring_gap=None, gap=5):
+                         shift=None, islands=(), mim=True, ring_gap=None, gap=5, wiring="TopMetal1", joined=()):
     """Write a grid of MIM units on one shared Metal5 plate to `path` and return the path.
 
     A unit's role is A or B (top plate on TA or TB), D (a dummy shorted onto the plate), F (a floating
@@ -403,6 +408,10 @@ def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="ch
     A units reach up to a TA track in the channel above their row and B units down to a TB track below
     it. Keep border units on A to the bottom, left and right edges, because the dummies of the top row
     drop onto the plate where a top-row A track would run.
+
+    With `wiring` "TopMetal2" every row has a TA line over the lower half of its units and a TB line over
+    the upper half instead, each unit reaching its line through a TopVia2, and the ports come up to
+    TopMetal2. Every B unit in `joined` also gets a TopVia2 under its row's TA line.
     """
     size = active + 2
     sites = capacitor_roles(active, pattern)
@@ -422,7 +431,12 @@ def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="ch
         drawing.square("MIM", x, y, MIM_SIDE)
         drawing.square("Vmim", x, y, VMIM)
         drawing.square("TopMetal1", x, y, MIM_SIDE)
-        if role in "AB":
+        if role in "AB" and wiring == "TopMetal2":
+            for owner in [role] + (["A"] if (column, row) in joined else []):
+                line = row * CAP_PITCH + (-LINE_OFFSET if owner == "A" else LINE_OFFSET)
+                drawing.square("TopVia2", x, line, TOP_VIA)
+                tracks.setdefault((owner, line), []).append(x)
+        elif role in "AB":
             track = row * CAP_PITCH + (reach if role == "A" else -reach)
             drawing.rect("TopMetal1", x - half, y, x + half, track + (half if role == "A" else -half))
             tracks.setdefault((role, track), []).append(x)
@@ -441,10 +455,10 @@ def draw_capacitor_array(path, cell_name="capacitor_case", active=2, pattern="ch
             continue
         for track in heights:
             xs = tracks[(role, track)] + [spine]
-            drawing.rect("TopMetal1", min(xs) - half, track - half, max(xs) + half, track + half)
-        drawing.rect("TopMetal1", spine - half, heights[0] - half, spine + half, heights[-1] + half)
+            drawing.rect(wiring, min(xs) - half, track - half, max(xs) + half, track + half)
+        drawing.rect(wiring, spine - half, heights[0] - half, spine + half, heights[-1] + half)
         y = (heights[0] + heights[-1]) // 2
-        drawing.stack(spine, y, "Metal2", "TopMetal1")
+        drawing.stack(spine, y, "Metal2", wiring)
         drawing.label(port, spine, y)
 
     # BOTTOM PLATE

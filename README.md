@@ -30,7 +30,7 @@ The flow needs KLayout, ngspice, Magic, Netgen and `signoff` on PATH, and the IH
 | resistor_array_small | rppd A B B A, segments 2 um x 10 um, two a resistor | A1, A2, B1, B2, VSS |
 | resistor_array_medium | rhigh A B B A, segments 1 um x 10 um, two a resistor | A1, A2, B1, B2, VSS |
 | resistor_array_large | rppd ladder of 16 segments 2 um x 8 um, every tap a port | T0 to T16, VSS |
-| capacitor_array_small, _medium, _large | cap_cmim units of 5 um x 5 um, a 2 x 2, 4 x 4 or 6 x 6 checkerboard of A and B in a ring of dummy units | TA, TB, BOT, VSS |
+| capacitor_array_small, _medium, _large | cap_cmim units of 6.2 um x 6.2 um at a pitch of 8 um, a 2 x 2, 4 x 4 or 6 x 6 checkerboard of A and B in a ring of dummy units, top plates wired on TopMetal2 | TA, TB, BOT, VSS |
 | guard_ring_small, _medium, _large | closed ptap ring around a 5, 10 or 20 um square hole | VSS |
 
 Every cell has a closed ptap ring on VSS, every device row ends in a dummy that is shorted or fully off, and every array ends in dummy segments or a ring of dummy units. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
