@@ -107,6 +107,58 @@ Findings on the plan
      - stretch rows ``mirror_0v3_*`` and ``mirror_0v6_*`` in ``signoff/primitives.toml``. The detector's ``current`` row is not built yet.
      - closed
 
+Review of the landed primitives
+-------------------------------
+
+Two reviews read the primitives after they landed. The first (D16) restored the spread rows of the detector quad at every corner, and the project's copy of the locked limits was renewed with it. The second read the built GDS with its own geometry script and the extracted netlists, found every centroid, ring, dummy, segment order and checkerboard right and every binding row met, and raised four layout weaknesses and one bench defect (P1 to P5). Its figures are the review's. Ours after the fix come from ``signoff run signoff/primitives.toml``, recorded in ``doc/primitives.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - D16
+     - serious
+     - The specification holds the quad spread at every corner, but the locked spread rows sampled only tt and ff_cold_high. A detector whose spread fails at 125 C with wcs resistors would have passed CI.
+     - The four spread rows list all six corners, with 40 samples at each in CI, and a shorter ``mismatch`` window holds the cost (D17).
+     - the locked spread rows (detector quad not built yet)
+     - open
+   * - P1
+     - serious
+     - The pair's Metal2 tracks ran S, DA, DB above the row, so DA lay beside S and DB's stubs crossed both. In pair_medium DA had 8.33 fF of wiring against 5.15 fF on DB, and GA had 21.3 um of Metal2 against 15.8 um on GB. A comparator on pair_large turns that into clocked offset.
+     - A's gate, source and drain buses run above the row and B's below it in the same places, every bus spans the whole row, and the supply pins sit on the ring's left and right sides. Binding rows of our own hold the extracted wiring capacitance of DA against DB and of GA against GB within 2 % (``modcellkit/checks/wiring.py``).
+     - rows ``pair_drain_cap_*`` and ``pair_gate_cap_*`` (0.08 % or less), the ``old_track_order`` fault that must fail ``pair_drain_cap_medium``, ``tests/test_wiring.py`` with an ngspice .ac comparison
+     - closed
+   * - P2
+     - serious
+     - mirror_large nested each output in one pair of places around the reference, so it cancelled linear gradients only. The rms distance of the gates from the centre was 2.7 um for IREF and 7.2 to 21.5 um for IOUT1 to IOUT4, and IOUT4 alone sat beside the end dummies.
+     - Every device has four units, spread by an exhaustive search (``modcellkit/sizing/placement.py``) that keeps every centroid on the row's centre and makes the largest difference of second moment from the reference's least. The layout check fails a pair or mirror whose second moments differ by more than 5 % of the squared half-length and prints each device's centroid and rms distance.
+     - the layout check over every built cell (2.1 % at most, on mirror_large), ``tests/test_layout_check.py`` (nested orders fail, spread orders pass, the limit from both sides, the worst output in either order), ``tests/test_placement.py``
+     - closed
+   * - P3
+     - minor
+     - The capacitor arrays wasted about 40 % of their area. Two TopMetal1 buses ran in every channel between rows, for a pitch of 6.7 um by 13.26 um, and MIM covered 25 % of capacitor_array_large.
+     - Units of 6.2 um on a square 8 um pitch, each active row with an A line and a B line on TopMetal2, the A lines on a spine over the left dummy column and the B lines over the right. The kit's cmim draws a top plate tall enough for both vias only from 6.2 um. MIM now covers 45 to 52 % of the cells.
+     - drc, lvs and pex of the three arrays and rows ``capacitor_ratio_*`` in ``signoff/primitives.toml``, ``tests/test_layout_check.py`` (TopMetal2 wiring passes, a B unit on the A line fails)
+     - closed
+   * - P4
+     - minor
+     - Every ring was 0.4 um of Activ with one contact row, and each supply pin was one via.
+     - The ring generator takes a width and a contact-row count. Device and array cells, which will sit beside the detector's RF inputs, get 1 um with two rows, and the ring cells 0.4, 1 and 2 um with one, two and three. Supply pins and the straps of a VSS source carry every Via1 that their pad holds.
+     - ``tests/test_rings.py``, drc of every cell
+     - closed
+   * - P5
+     - minor
+     - ``mirror_dc.sp`` repeated its current in the control block, so at any ``iref`` but 10 uA it read about -70 % everywhere.
+     - The deck reads the current from ``.param iref`` through ``.csparam``, and gm / I_D comes from operating points at plus and minus 1 % of it.
+     - ``tests/test_benches.py`` at 30 uA on stand-in mirrors
+     - closed
+
 Second review of the plan
 -------------------------
 

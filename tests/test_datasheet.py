@@ -57,3 +57,26 @@ def test_run_of_another_design_or_missing_area_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     assert datasheet.main(["--run", str(tmp_path / "none"), "--commit", "abc1234", "--out", str(tmp_path / "out.md")]) == 1
+
+
+def test_pair_wiring_balance_and_total(tmp_path):
+    out = tmp_path / "primitives.md"
+    datasheet.write(CASES / "datasheet_params", CASES / "datasheet_run", "abc1234", out)
+    text = out.read_text()
+    assert "| pair_small | 0.0112 % | -0.0374 % |" in text
+    assert "| 66 | 27.6 |" in text
+
+
+def test_missing_wiring_figures_fail(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "datasheet_run", run)
+    values = run / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines() if "gate_cap" not in line) + "\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+    shutil.copytree(CASES / "datasheet_run", tmp_path / "second")
+    report = json.loads((tmp_path / "second" / "report.json").read_text())
+    del report["figures"]["pair_small.wiring_fF"]
+    (tmp_path / "second" / "report.json").write_text(json.dumps(report))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.write(CASES / "datasheet_params", tmp_path / "second", "abc1234", tmp_path / "out.md")

@@ -74,12 +74,17 @@ def structure(params):
     return STRUCTURE[params["primitive"]].format(**fields)
 
 
-def cell_line(params, values, values_path, areas, libraries):
+def run_figure(figures, name):
+    if name not in figures:
+        raise DatasheetError(f"the run has no figure {name}")
+    return figures[name]
+
+
+def cell_line(params, values, values_path, figures, libraries):
     """The datasheet's table row for one cell."""
     cell = params["cell"]
-    if f"{cell}.area_um2" not in areas:
-        raise DatasheetError(f"the run has no area of {cell}")
-    area = areas[f"{cell}.area_um2"]
+    area = run_figure(figures, f"{cell}.area_um2")
+    wiring = run_figure(figures, f"{cell}.wiring_fF")
     systematic = sigma = predicted = "none"
     if params["primitive"] in ROWS:
         size = cell.split("_")[-1]
@@ -91,7 +96,7 @@ def cell_line(params, values, values_path, areas, libraries):
         sigma = figure(measured, unit)
         predicted = figure(expected, unit)
     ports = ", ".join(params["ports"])
-    return f"| {cell} | {structure(params)} | {area:.0f} | {ports} | {systematic} | {sigma} | {predicted} |"
+    return f"| {cell} | {structure(params)} | {area:.0f} | {wiring:.1f} | {ports} | {systematic} | {sigma} | {predicted} |"
 
 
 def write(params_dir, run_dir, commit, out):
@@ -118,14 +123,27 @@ def write(params_dir, run_dir, commit, out):
         "# Primitives",
         "",
         f"Every figure below comes from `signoff run signoff/primitives.toml` at commit {commit}, whose verdict was SIGNOFF {report['verdict']}. "
-        "Areas are the bounding boxes of the layouts. The systematic error is the worst over the six corners of the run, "
+        "Areas are the bounding boxes of the layouts, and wiring is the total capacitance of the extracted wiring. "
+        "The systematic error is the worst over the six corners of the run, "
         "after extraction with rc and without mismatch. The sigma comes from 40 mismatch samples at tt, and the last column "
         "is Pelgrom's law with the kit's own mismatch coefficients (`modcellkit/checks/pelgrom.py`).",
         "",
-        "| Cell | Structure | Area (um2) | Ports | Systematic error (corner) | Sigma, 40 samples | Pelgrom |",
-        "|---|---|---|---|---|---|---|",
+        "| Cell | Structure | Area (um2) | Wiring (fF) | Ports | Systematic error (corner) | Sigma, 40 samples | Pelgrom |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     lines += [cell_line(params, values, values_path, report["figures"], libraries) for params in cells]
+    pairs = [params for params in cells if params["primitive"] == "pair"]
+    if pairs:
+        lines += ["", "## Wiring balance of the pairs", "",
+                  "Extracted wiring capacitance of DA against DB and of GA against GB, each the sum of the net's "
+                  "wiring capacitors to every other net. Both are binding rows within 2 %, because a comparator built "
+                  "on the pair turns drain imbalance into clocked offset.", "",
+                  "| Cell | C_DA / C_DB - 1 | C_GA / C_GB - 1 |", "|---|---|---|"]
+        for params in pairs:
+            size = params["cell"].split("_")[-1]
+            drain = worst(values, f"pair_drain_cap_{size}")
+            gate = worst(values, f"pair_gate_cap_{size}")
+            lines.append(f"| {params['cell']} | {figure(drain[0], drain[1])} | {figure(gate[0], gate[1])} |")
     mirrors = [params for params in cells if params["primitive"] == "mirror"]
     if mirrors:
         lines += ["", "## Mirror compliance", "",
