@@ -14,7 +14,7 @@ STRUCTURE = {
     "mirror": "NMOS mirror 1:{ratio_text}, finger {finger_width_um:g} um, L {length_um:g} um, {reference_fingers} reference fingers",
     "resistor_array": "{device}, {segment_width_um:g} um x {segment_length_um:g} um segments, {layout_text}",
     "capacitor_array": "cap_cmim {unit_um:g} um x {unit_um:g} um units, {active} x {active} checkerboard in a ring of dummies",
-    "guard_ring": "ptap ring {ring_width_um:g} um wide with {ring_rows} contact rows around a {inner_width_um:g} um x {inner_height_um:g} um hole",
+    "guard_ring": "ptap ring {ring_width_um:g} um wide with {rows_text} around a {inner_width_um:g} um x {inner_height_um:g} um hole",
 }
 
 # row of each cell's systematic error and of its mismatch sigma, by primitive
@@ -67,6 +67,8 @@ def structure(params):
     if params["primitive"] == "mirror":
         fields["ratio_text"] = ":".join(f"{ratio:g}" for ratio in params["ratios"])
         fields["reference_fingers"] = 2 * params["reference_units"]
+    if params["primitive"] == "guard_ring":
+        fields["rows_text"] = f"{params['ring_rows']} contact row" + ("s" if params["ring_rows"] != 1 else "")
     if params["primitive"] == "resistor_array":
         fields["layout_text"] = (f"{params['segments']} in series, taps T0 to T{params['segments']}"
                                  if params["pattern"] == "ladder"
@@ -97,6 +99,22 @@ def cell_line(params, values, values_path, figures, libraries):
         predicted = figure(expected, unit)
     ports = ", ".join(params["ports"])
     return f"| {cell} | {structure(params)} | {area:.0f} | {wiring:.1f} | {ports} | {systematic} | {sigma} | {predicted} |"
+
+
+def section(values, cells, title, text, columns, corners):
+    """A table of the worst value of some rows for each cell, under its own heading."""
+    if not cells:
+        return []
+    lines = ["", f"## {title}", "", text, "", "| Cell | " + " | ".join(columns) + " |",
+             "|---" * (len(columns) + 1) + "|"]
+    for params in cells:
+        size = params["cell"].split("_")[-1]
+        entries = []
+        for row in columns.values():
+            value, unit, where = worst(values, row.format(size=size))
+            entries.append(figure(value, unit) + (f" ({where})" if corners else ""))
+        lines.append(f"| {params['cell']} | " + " | ".join(entries) + " |")
+    return lines
 
 
 def write(params_dir, run_dir, commit, out):
@@ -132,30 +150,19 @@ def write(params_dir, run_dir, commit, out):
         "|---|---|---|---|---|---|---|---|",
     ]
     lines += [cell_line(params, values, values_path, report["figures"], libraries) for params in cells]
-    pairs = [params for params in cells if params["primitive"] == "pair"]
-    if pairs:
-        lines += ["", "## Wiring balance of the pairs", "",
-                  "Extracted wiring capacitance of DA against DB and of GA against GB, each the sum of the net's "
-                  "wiring capacitors to every other net. Both are binding rows within 2 %, because a comparator built "
-                  "on the pair turns drain imbalance into clocked offset.", "",
-                  "| Cell | C_DA / C_DB - 1 | C_GA / C_GB - 1 |", "|---|---|---|"]
-        for params in pairs:
-            size = params["cell"].split("_")[-1]
-            drain = worst(values, f"pair_drain_cap_{size}")
-            gate = worst(values, f"pair_gate_cap_{size}")
-            lines.append(f"| {params['cell']} | {figure(drain[0], drain[1])} | {figure(gate[0], gate[1])} |")
-    mirrors = [params for params in cells if params["primitive"] == "mirror"]
-    if mirrors:
-        lines += ["", "## Mirror compliance", "",
-                  "Largest ratio error with every output held at 0.3 V and at 0.6 V instead of the reference's drain "
-                  "voltage, worst over the six corners. These rows are the datasheet's and gate nothing, because a "
-                  "mirror's user judges its own drain voltages.", "",
-                  "| Cell | At 0.3 V (corner) | At 0.6 V (corner) |", "|---|---|---|"]
-        for params in mirrors:
-            size = params["cell"].split("_")[-1]
-            low = worst(values, f"mirror_0v3_{size}")
-            high = worst(values, f"mirror_0v6_{size}")
-            lines.append(f"| {params['cell']} | {figure(low[0], low[1])} ({low[2]}) | {figure(high[0], high[1])} ({high[2]}) |")
+    lines += section(values, [params for params in cells if params["primitive"] == "pair"],
+                     "Wiring balance of the pairs",
+                     "Extracted wiring capacitance of DA against DB and of GA against GB, each the sum of the net's "
+                     "wiring capacitors to every other net. Both are binding rows within 2 %, because a comparator "
+                     "built on the pair turns drain imbalance into clocked offset. The figures are the same at every "
+                     "corner.",
+                     {"C_DA / C_DB - 1": "pair_drain_cap_{size}", "C_GA / C_GB - 1": "pair_gate_cap_{size}"}, False)
+    lines += section(values, [params for params in cells if params["primitive"] == "mirror"],
+                     "Mirror compliance",
+                     "Largest ratio error with every output held at 0.3 V and at 0.6 V instead of the reference's "
+                     "drain voltage, worst over the six corners. These rows are the datasheet's and gate nothing, "
+                     "because a mirror's user judges its own drain voltages.",
+                     {"At 0.3 V (corner)": "mirror_0v3_{size}", "At 0.6 V (corner)": "mirror_0v6_{size}"}, True)
     lines += [
         "",
         "## Definitions",
