@@ -131,14 +131,14 @@ Two reviews read the primitives after they landed. The first (D16) restored the 
    * - P1
      - serious
      - The pair's Metal2 tracks ran S, DA, DB above the row, so DA lay beside S and DB's stubs crossed both. In pair_medium DA had 8.33 fF of wiring against 5.15 fF on DB, and GA had 21.3 um of Metal2 against 15.8 um on GB. A comparator on pair_large turns that into clocked offset.
-     - A's gate, source and drain buses run above the row and B's below it in the same places, every bus spans the whole row, and the supply pins sit on the ring's left and right sides. Binding rows of our own hold the extracted wiring capacitance of DA against DB and of GA against GB within 2 % (``modcellkit/checks/wiring.py``).
-     - rows ``pair_drain_cap_*`` and ``pair_gate_cap_*`` (0.08 % or less), the ``old_track_order`` fault that must fail ``pair_drain_cap_medium``, ``tests/test_wiring.py`` with an ngspice .ac comparison
+     - The pair is wired as two mirror images, DA and GB above the row and DB and GA below it in the same places, every bus spans the whole row, and the supply pins sit on the ring's left and right sides. Binding rows of our own hold the extracted wiring capacitance of DA against DB within 0.05 % (A1 below) and of GA against GB within 2 % (``modcellkit/checks/wiring.py``).
+     - rows ``pair_drain_cap_*`` (0.017 % or less) and ``pair_gate_cap_*`` (0.08 % or less), the ``old_track_order`` fault that must fail ``pair_drain_cap_medium``, ``tests/test_wiring.py`` with an ngspice .ac comparison
      - closed
    * - P2
      - serious
      - mirror_large nested each output in one pair of places around the reference, so it cancelled linear gradients only. The rms distance of the gates from the centre was 2.7 um for IREF and 7.2 to 21.5 um for IOUT1 to IOUT4, and IOUT4 alone sat beside the end dummies.
-     - Every device has four units, spread by an exhaustive search (``modcellkit/sizing/placement.py``) that keeps every centroid on the row's centre and makes the largest difference of second moment from the reference's least. The layout check fails a pair or mirror whose second moments differ by more than 5 % of the squared half-length and prints each device's centroid and rms distance.
-     - the layout check over every built cell (2.1 % at most, on mirror_large), ``tests/test_layout_check.py`` (nested orders fail, spread orders pass, the limit from both sides, the worst output in either order), ``tests/test_placement.py``
+     - Every device has four units, spread by an exhaustive search (``modcellkit/sizing/placement.py``) that keeps every centroid on the row's centre and makes the largest difference of second moment between any two devices least. The layout check fails a pair or mirror where any two devices' second moments differ by more than 5 % of the squared half-length (A6 below), and prints each device's centroid and rms distance.
+     - the layout check over every built cell (3.3 % at most, on mirror_large), ``tests/test_layout_check.py`` (nested orders fail, spread orders pass, the limit from both sides, the farthest devices in either order), ``tests/test_placement.py``
      - closed
    * - P3
      - minor
@@ -158,6 +158,60 @@ Two reviews read the primitives after they landed. The first (D16) restored the 
      - The deck reads the current from ``.param iref`` through ``.csparam``, and gm / I_D comes from operating points at plus and minus 1 % of it.
      - ``tests/test_benches.py`` at 30 uA on stand-in mirrors
      - closed
+
+Review of the change to the primitives
+--------------------------------------
+
+The fixes of P1 to P5 changed the plan's primitives (spread orders in place of a reference in the middle, pairs wired above and below the row, capacitor units of 6.2 um wired on TopMetal2, wider rings), so the change had a review of its own. One reviewer was given the requirements, the locked limits and the change, read the built GDS and extracted netlists, and ran its own decks (a PMOS-input StrongARM on the extracted pair_large, gradients applied finger by finger, coupling benches). Its decks are not kept in the project, so its figures are quoted as the review's. The fixes were then made and the figures after them come from ``signoff run signoff/primitives.toml`` and ``doc/primitives.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - A1
+     - serious
+     - A 2 % limit on the drain wiring passes a pair with millivolts of clocked offset. One 0.12 fF capacitor from DA to VSS added to the extracted pair_large read 1.87 % and passed, and in a PMOS-input StrongARM it moved the threshold from -8.9 uV to -1884 uV at tt and from -1.5 uV to -1627 uV at ss, 125 C, 1.08 V.
+     - The drain rows hold 0.05 %, about 50 uV at that sensitivity and a quarter of the pair's 200 uV row. The gate rows keep 2 %, since the review measured only the drain side. The comparator's own clocked-offset rows come with the converter.
+     - rows ``pair_drain_cap_*``, ``tests/test_wiring.py`` (cases at 0.049 % and 0.051 %)
+     - closed
+   * - A2
+     - minor
+     - The capacitor arrays' TA to TB coupling rose from 36.7 fF to 74.1 fF in the large array (6.8 % of C_A), because every TopMetal2 line crosses the other capacitor's plates, and the ratio bench holds TA and TB at one potential so it cannot see it.
+     - ``capacitor_ac`` drives TA alone in a second run and prints the coupling, a stretch row per array, and the datasheet shows it. A circuit that drives TA and TB with different signals judges it in its own rows.
+     - stretch rows ``capacitor_coupling_*`` (6.6, 31.4 and 74.1 fF), ``tests/test_benches.py`` on stand-ins
+     - closed
+   * - A3
+     - minor
+     - mirror_large's output buses ran the 100 um row 0.25 um apart, coupling each neighbour pair by 18.8 fF, and IOUT4 had a third less wiring than the other outputs.
+     - Every output bus runs between two VSS shields.
+     - extracted mirror_large: 0.09 fF between outputs, 40.5 to 42.0 fF of wiring each
+     - closed
+   * - A4
+     - minor
+     - With each gate on its own drain's side, the gate to drain wiring of pair_large grew from 0.20 fF to 1.36 fF and the kickback charge into GA for a 1.2 V step on DA from 11.6 fC to 13.0 fC.
+     - Each gate is contacted on the side away from its own drain (DA and GB above, DB and GA below).
+     - extracted pair_large: 0.20 fF from DA to GA, 0.10 fF from DA to GB; rows ``pair_drain_cap_*`` and ``pair_gate_cap_*`` still met
+     - closed
+   * - A5
+     - minor
+     - The spread mirror_large row is 93 um of gates long and cancels linear and nearly quadratic gradients but not cubic ones. A cubic gradient of 1 mV at 50 um gave -0.29 % on the worst output (the old nested order -0.0004 %), and a warm spot 60 um from the centre -0.46 % (old -0.15 %). The gradient sizes are the review's assumptions.
+     - None yet. A row folded in two halves the span, which cuts a cubic term about eight times, and needs a row generator that draws two rows under one ring.
+     - this entry; named in the closing note of the change
+     - open
+   * - A6
+     - minor
+     - The second-moment limit compared each device with the reference only, so an order with IOUT2 at +4.7 % and IOUT3 at -4.7 % passed while the two outputs were 9.4 % apart.
+     - The limit holds the largest difference between any two devices, and the placement search minimises that. The limit stays a fraction of the squared half-length, because no gradient size is known from which to set an absolute one.
+     - ``tests/test_layout_check.py`` (outputs 6 % apart with each within 3 % of the reference must fail)
+     - closed
+
+The review found sound: every centroid on the centre, pair A and B second moments equal, mirror second moments within 3.3 % (and the chosen order the best of all 6883 centred orders of mirror_large), pair offset 0 uV under linear and bowl gradients, the pairs' wire resistance equal on both sides with offset of -1 to -21 uV from 20 to 400 uA of tail, DA to DB coupling down from 1.8 fF to 0.001 fF, the rings closed with every via their pins hold, the capacitor ratio at 5 GHz within 0.002 %, and the mirror bench following ``iref``. It found nothing wrong with signoff. The change costs area. The pairs and mirrors grew from 66 to 394 um2 before it to 151 to 1102 um2 after it and the shields of A3, while the capacitor arrays shrank by a quarter and C_A rose by 43 %.
 
 Second review of the plan
 -------------------------

@@ -127,9 +127,11 @@ def test_resistor_bench_reports_largest_segment_and_tap(tmp_path, changed):
 
 def test_capacitor_bench_reads_known_ratios(tmp_path):
     params = {"small_ca": "100.5f", "small_cb": "100f", "medium_ca": "400f", "medium_cb": "402f",
-              "large_ca": "900f", "large_cb": "900f"}
+              "large_ca": "900f", "large_cb": "900f", "small_cab": "5f", "medium_cab": "30f", "large_cab": "70f"}
     figures = run_bench(tmp_path, "capacitor_ac.sp", "array_standins.sp", params)
     assert figures["error_small_pct"] == pytest.approx(0.5, abs=1e-6)
     assert figures["error_medium_pct"] == pytest.approx((400 / 402 - 1) * 100, abs=1e-6)
     assert figures["error_large_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["ca_small_ff"] == pytest.approx(100.5, rel=1e-6)
+    assert (figures["coupling_small_ff"], figures["coupling_medium_ff"], figures["coupling_large_ff"]) == \
+        pytest.approx((5.0, 30.0, 70.0), rel=1e-6)

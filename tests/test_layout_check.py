@@ -153,13 +153,13 @@ def test_centroids_inside_grid_pass(tmp_path, offset):
 
 def test_spread_pair_passes_and_nested_pair_fails(tmp_path):
     assert failures(tmp_path, pattern="ABBABAAB") == []
-    assert mentions(failures(tmp_path, pattern="ABBAABBA"), "second moment of GB (DB, S)", "limit 5 %")
+    assert mentions(failures(tmp_path, pattern="ABBAABBA"), "second moments of GB (DB, S) and GA (DA, S)", "limit 5 %")
 
 
 @pytest.mark.parametrize("outputs", [(4,), (4, 4, 4, 4)], ids=["1to1", "1to1to1to1to1"])
 def test_nested_mirror_fails(tmp_path, outputs):
     found = mirror_failures(tmp_path, outputs, order=mirror_order(4, outputs))
-    assert len(found) == 1 and mentions(found, "second moment of IREF (IOUT", "from IREF (IREF, VSS)'s")
+    assert len(found) == 1 and mentions(found, "second moments of IREF (I", "limit 5 %")
 
 
 def test_report_gives_centroid_and_rms_distance(tmp_path):
@@ -186,14 +186,20 @@ def test_moments_hand_values():
                                                (-SECOND_MOMENT_LIMIT - 0.001, True)])
 def test_moment_limit(difference, fails):
     figures = {"R": ((0, 0), 1.0, 0.0), "O": ((0, 0), 1.0, difference)}
-    assert bool(check_moments(figures, "R")) is fails
+    assert bool(check_moments(figures)) is fails
 
 
-@pytest.mark.parametrize("first, second, worst", [(0.06, -0.08, "O2"), (-0.08, 0.06, "O1")])
-def test_moment_worst_output_is_reported(first, second, worst):
+def test_outputs_apart_from_each_other_fail():
+    # each output within 3 % of the reference, but 6 % from the other
+    figures = {"R": ((0, 0), 1.0, 0.0), "O1": ((0, 0), 1.0, 0.03), "O2": ((0, 0), 1.0, -0.03)}
+    assert check_moments(figures) == [
+        "second moments of O2 and O1 differ by 6.0 % of the squared half-length (limit 5 %)"]
+
+
+@pytest.mark.parametrize("first, second, pair", [(0.06, -0.01, "O2 and O1"), (-0.01, 0.06, "O1 and O2")])
+def test_moment_farthest_devices_are_reported(first, second, pair):
     figures = {"R": ((0, 0), 1.0, 0.0), "O1": ((0, 0), 1.0, first), "O2": ((0, 0), 1.0, second)}
-    found = check_moments(figures, "R")
-    assert found == [f"second moment of {worst} differs from R's by -8.0 % of the squared half-length (limit 5 %)"]
+    assert check_moments(figures) == [f"second moments of {pair} differ by 7.0 % of the squared half-length (limit 5 %)"]
 
 
 # MIRRORS

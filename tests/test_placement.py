@@ -12,7 +12,7 @@ def test_two_devices_of_four_units_match_exactly():
 
 @pytest.mark.parametrize("devices, limit", [
     ([("IREF", 4), ("IOUT1", 8)], 0.017),
-    ([("IREF", 4)] + [(f"IOUT{index}", 4) for index in range(1, 5)], 0.023),
+    ([("IREF", 4)] + [(f"IOUT{index}", 4) for index in range(1, 5)], 0.034),
 ])
 def test_every_device_centred_and_close_in_second_moment(devices, limit):
     order = interleave(devices)
@@ -20,7 +20,8 @@ def test_every_device_centred_and_close_in_second_moment(devices, limit):
     figures = moments(order)
     assert all(offset == 0 for offset, _ in figures.values())
     half = ((len(order) - 1) / 2) ** 2
-    assert max(abs(moment - figures["IREF"][1]) for _, moment in figures.values()) / half <= limit
+    moments_of = [moment for _, moment in figures.values()]
+    assert (max(moments_of) - min(moments_of)) / half <= limit
 
 
 def test_two_units_each_can_only_nest():
@@ -29,11 +30,10 @@ def test_two_units_each_can_only_nest():
     assert deviation([[0, 3], [1, 2]], 4) == pytest.approx(2 / 2.25)
 
 
-# Mean squares about 2.5 are 2.25 for the reference, 6.25 and 0.25 for the others, so the
-# larger difference, 4, counts whichever side it stands on.
-@pytest.mark.parametrize("groups", [[[1, 4], [0, 5], [2, 3]], [[1, 4], [2, 3], [0, 5]]])
+# Mean squares about 2.5 are 6.25, 2.25 and 0.25, so the largest difference, 6, counts in either order.
+@pytest.mark.parametrize("groups", [[[1, 4], [0, 5], [2, 3]], [[1, 4], [2, 3], [0, 5]], [[0, 5], [1, 4], [2, 3]]])
 def test_deviation_takes_the_largest_difference(groups):
-    assert deviation(groups, 6) == pytest.approx(4 / 6.25)
+    assert deviation(groups, 6) == pytest.approx(6 / 6.25)
 
 
 @pytest.mark.parametrize("devices, message", [

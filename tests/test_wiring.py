@@ -80,18 +80,18 @@ def test_imbalance_sign_both_ways(case, drain, gate):
     assert figures["gate_pct"] == pytest.approx(gate, rel=1e-5)
 
 
-def test_just_past_two_percent():
+def test_just_past_the_limits():
     figures = printed(CASES / "wiring_past_limit.spice")
-    assert figures["drain_pct"] == pytest.approx(2.05, abs=1e-4)
+    assert figures["drain_pct"] == pytest.approx(0.051, abs=1e-5)
     assert figures["gate_pct"] == pytest.approx(-2.05, abs=1e-4)
-    assert figures["drain_pct"] > 2 and figures["gate_pct"] < -2
+    assert figures["drain_pct"] > 0.05 and figures["gate_pct"] < -2
 
 
-def test_just_inside_two_percent():
+def test_just_inside_the_limits():
     figures = printed(CASES / "wiring_inside_limit.spice")
-    assert figures["drain_pct"] == pytest.approx(1.95, abs=1e-4)
+    assert figures["drain_pct"] == pytest.approx(0.049, abs=1e-5)
     assert figures["gate_pct"] == pytest.approx(-1.95, abs=1e-4)
-    assert -2 < figures["gate_pct"] and figures["drain_pct"] < 2
+    assert -2 < figures["gate_pct"] and figures["drain_pct"] < 0.05
 
 
 # INPUTS THAT MUST FAIL

@@ -2,7 +2,9 @@ capacitor_ac: ratio error of the capacitor arrays with their extracted wiring
 
 * BOT is driven at 1 MHz from half the supply, while TA and TB are held there
 * through sense sources, so each top plate's current reads its capacitance to
-* BOT with the plates biased as in use.
+* BOT with the plates biased as in use. A second run drives TA alone, and the
+* current into TB reads the coupling between the two top plates, which the
+* first run cannot see.
 
 vmiddle middle 0 {vdd / 2}
 
@@ -39,5 +41,19 @@ let error_large = (mag(i(vta_large)) / mag(i(vtb_large)) - 1) * 100
 let ca_large = mag(i(vta_large)) / (2 * pi * frequency) * 1e15
 echo "error_large_pct = $&error_large"
 echo "ca_large_ff = $&ca_large"
+
+alter @vbot_small[acmag] = 0
+alter @vbot_medium[acmag] = 0
+alter @vbot_large[acmag] = 0
+alter @vta_small[acmag] = 1
+alter @vta_medium[acmag] = 1
+alter @vta_large[acmag] = 1
+ac lin 1 1meg 1meg
+let coupling_small = mag(i(vtb_small)) / (2 * pi * frequency) * 1e15
+let coupling_medium = mag(i(vtb_medium)) / (2 * pi * frequency) * 1e15
+let coupling_large = mag(i(vtb_large)) / (2 * pi * frequency) * 1e15
+echo "coupling_small_ff = $&coupling_small"
+echo "coupling_medium_ff = $&coupling_medium"
+echo "coupling_large_ff = $&coupling_large"
 .endc
 .end

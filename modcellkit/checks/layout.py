@@ -278,10 +278,10 @@ def device_name(gates):
 
 # A quadratic gradient (a bowl in threshold or sheet resistance centred on the
 # array) moves a device by its gates' mean squared distance from the centre.
-# Matched devices whose second moments differ by 5 % of the squared
+# Any two matched devices whose second moments differ by 5 % of the squared
 # half-length (centre to outermost gate) see at most a twentieth of the
 # gradient's rise from centre to edge as a difference. Spreading four units a
-# device over the row reaches 0 to 2.2 % on our cells, while nesting each device
+# device over the row reaches 0 to 3.3 % on our cells, while nesting each device
 # in one pair of places, as an ABBA pair of two units a device or a mirror with
 # its reference in the middle does, reaches 16 to 99 %.
 SECOND_MOMENT_LIMIT = 0.05
@@ -337,13 +337,15 @@ def moments(points, reference):
     return figures
 
 
-def check_moments(figures, reference):
-    failures = []
-    worst = max((name for name in figures if name != reference), key=lambda name: abs(figures[name][2]), default=None)
-    if worst is not None and abs(figures[worst][2]) > SECOND_MOMENT_LIMIT:
-        failures.append(f"second moment of {worst} differs from {reference}'s by {figures[worst][2] * 100:.1f} % "
-                        f"of the squared half-length (limit {SECOND_MOMENT_LIMIT * 100:g} %)")
-    return failures
+def check_moments(figures):
+    """The largest difference of second moment between any two devices, against the limit."""
+    ordered = sorted(figures, key=lambda name: (figures[name][2], name))
+    low, high = ordered[0], ordered[-1]
+    spread = figures[high][2] - figures[low][2]
+    if spread > SECOND_MOMENT_LIMIT:
+        return [f"second moments of {low} and {high} differ by {spread * 100:.1f} % "
+                f"of the squared half-length (limit {SECOND_MOMENT_LIMIT * 100:g} %)"]
+    return []
 
 
 def reference_device(devices):
@@ -561,7 +563,7 @@ def judge(extraction, kind, ports, report):
         failures += check_centroids(extraction, points)
         reference = reference_device(devices)
         figures = moments(points, reference)
-        failures += check_moments(figures, reference)
+        failures += check_moments(figures)
         for name in sorted(figures):
             (dx, dy), rms, difference = figures[name]
             report.append(f"{name}: centroid off by ({float(extraction.nm(dx)):.1f}, {float(extraction.nm(dy)):.1f}) nm, "

@@ -17,6 +17,7 @@ def unit_order(params):
 def draw_mirror(layout, cell, params, rules):
     order = unit_order(params)
     outputs = [f"IOUT{index + 1}" for index in range(len(params["output_units"]))]
-    tracks = {"top": ["IREF", "VSS"] + outputs, "bottom": ["VSS"]}
+    # VSS shields on both sides of every output keep the outputs apart and load them alike.
+    tracks = {"top": ["IREF", "VSS"] + [net for output in outputs for net in (output, "VSS")], "bottom": ["VSS"]}
     units = [("IREF", drain) for drain in order]
     return draw_row(layout, cell, params, rules, units, "VSS", tracks)

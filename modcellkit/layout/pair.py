@@ -1,8 +1,10 @@
-"""Common-centroid differential pair in one row, A routed above it and B below as its mirror image."""
+"""Common-centroid differential pair in one row, wired above and below it as mirror images."""
 
 from .row import draw_row
 
-TRACKS = {"top": ["GA", "S", "DA"], "bottom": ["GB", "S", "DB"]}
+# Each gate is contacted on the side away from its own drain, which keeps the
+# gate-to-drain wiring (and the kickback it carries) as small as the old layout's.
+TRACKS = {"top": ["GB", "S", "DA"], "bottom": ["GA", "S", "DB"]}
 
 
 def unit_order(params):

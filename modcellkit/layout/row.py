@@ -47,11 +47,12 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     """Draw the row, its buses and its rings, and label the ports.
 
     `tracks` lists the nets of the Metal2 buses on each side, nearest the row
-    first. A gate is contacted on the side that holds its net, and a diffusion
-    stripe runs out to every side that holds its net, so a net listed on both
-    sides (the source) is strapped through its stripes. Every bus spans the
-    whole row, so two nets whose buses take the same places on either side see
-    the same wiring. A source on the cell's supply is strapped to the ring at
+    first. A gate is contacted on the side that holds its net and joins the
+    nearest of its buses there. A diffusion stripe runs out to the farthest bus
+    of its net on every side that holds it, with a via at each, so a net listed
+    on both sides (the source) or more than once (a shield) is strapped through
+    its stripes. Every bus spans the whole row, so two nets whose buses take
+    the same places on either side see the same wiring. A source on the cell's supply is strapped to the ring at
     both ends of each of its buses. The supply pins sit in the middle of the
     ring's bottom side, or with `pins` = "sides" on its left (VSS) and right
     (VDD) sides, where a row mirrored top to bottom sees them alike from
@@ -93,17 +94,20 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     pitch = rules["bus_width"] + rules["bus_space"]
     first_track = cont_far + 600
     via_end = rules["via_size"] // 2 + rules["metal_over_via_end"]
-    track_y = {(side, net): at(side, first_track + index * pitch)
-               for side in SIDES for index, net in enumerate(tracks[side])}
+    track_y = {}
+    for side in SIDES:
+        for index, net in enumerate(tracks[side]):
+            track_y.setdefault((side, net), []).append(at(side, first_track + index * pitch))
 
     # DIFFUSION STRIPES OUT TO THEIR BUSES
     for stripe, net in zip(stripes, diffusion_nets):
         x = stripe.center().x
         for side in SIDES:
             if (side, net) in track_y:
-                y = track_y[(side, net)]
-                canvas.rect("Metal1", stripe.left, at(side, -10), stripe.right, y + outward[side] * via_end)
-                via_stack(canvas, x, y)
+                places = track_y[(side, net)]
+                canvas.rect("Metal1", stripe.left, at(side, -10), stripe.right, places[-1] + outward[side] * via_end)
+                for y in places:
+                    via_stack(canvas, x, y)
 
     # GATE CONTACTS
     pad_half = cont // 2 + rules["poly_over_cont"]
@@ -122,7 +126,7 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
         side = side_of_gate(net, tracks)
         gate_contact(gate, side)
         x = gate.center().x
-        y = track_y[(side, net)]
+        y = track_y[(side, net)][0]
         half = rules["via_size"] // 2 + rules["metal1_over_via"]
         canvas.rect("Metal1", x - half, at(side, metal_near), x + half, y + outward[side] * via_end)
         via_stack(canvas, x, y)
@@ -139,7 +143,8 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     # BUSES
     left = stripes[0].center().x
     right = stripes[-1].center().x
-    buses = {key: bus(canvas, "Metal2", left, right, y) for key, y in track_y.items()}
+    buses = {(side, net, y): bus(canvas, "Metal2", left, right, y)
+             for (side, net), places in track_y.items() for y in places}
 
     # RINGS
     clearance = rules["ring_clearance"]
@@ -158,7 +163,7 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
         for side in SIDES:
             if (side, source) not in track_y:
                 continue
-            y = track_y[(side, source)]
+            y = track_y[(side, source)][0]
             canvas.rect("Metal2", ptap.left, y - rules["bus_width"] // 2, ptap.right, y + rules["bus_width"] // 2)
             for pad in (db.Box(hole.left - far, y - landing, hole.left - near, y + landing),
                         db.Box(hole.right + near, y - landing, hole.right + far, y + landing)):
@@ -167,7 +172,7 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
 
     # PORTS
     labelled = {"VSS", "VDD"}
-    for (_, net), box in buses.items():
+    for (_, net, _), box in buses.items():
         if net not in labelled:
             canvas.label("Metal2.text", net, snap(box.center().x, grid), box.center().y)
             labelled.add(net)

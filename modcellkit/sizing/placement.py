@@ -13,10 +13,10 @@ def second_moment(positions, count):
 
 
 def deviation(groups, count):
-    """Largest difference of a device's second moment from the first device's, over the squared half-length."""
+    """Largest difference of second moment between any two devices, over the squared half-length."""
     half = (count - 1) / 2
     moments = [second_moment(group, count) for group in groups]
-    return max(abs(moment - moments[0]) for moment in moments) / half ** 2
+    return (max(moments) - min(moments)) / half ** 2
 
 
 def centred_subsets(free, size, count):
@@ -29,10 +29,11 @@ def interleave(devices):
 
     Every device's units have their mean exactly at the row's centre, so a
     linear gradient cancels. Among such orders the one whose largest
-    difference of second moment from the reference's is least is chosen, so
-    that a quadratic gradient moves every device nearly alike. Devices of
-    equal unit count after the reference are interchangeable, which the search
-    uses to skip repeats.
+    difference of second moment between any two devices is least is chosen,
+    and of those the one closest to the reference, so that a quadratic
+    gradient moves every device nearly alike. Devices of equal unit count
+    after the reference are interchangeable, which the search uses to skip
+    repeats.
     """
     if not devices:
         raise ValueError("no devices to place")
@@ -51,7 +52,7 @@ def interleave(devices):
 
     def search(free, index, groups, reference):
         if index == len(sizes):
-            cost = (deviation(groups, count), spread(groups))
+            cost = (deviation(groups, count), from_reference(groups))
             if best["cost"] is None or cost < best["cost"]:
                 best["cost"], best["groups"] = cost, list(groups)
             return
@@ -60,15 +61,15 @@ def interleave(devices):
                 continue
             moment = second_moment(group, count)
             if index > 0 and best["cost"] is not None \
-                    and abs(moment - reference) / half_squared > best["cost"][0]:
+                    and abs(moment - reference) / half_squared > best["cost"][0] + 1e-12:
                 continue
             taken = set(group)
             search([position for position in free if position not in taken], index + 1, groups + [group],
                    moment if index == 0 else reference)
 
-    def spread(groups):
+    def from_reference(groups):
         moments = [second_moment(group, count) for group in groups]
-        return (max(moments) - min(moments)) / half_squared
+        return max(abs(moment - moments[0]) for moment in moments) / half_squared
 
     search(list(range(count)), 0, [], None)
     if best["groups"] is None:

@@ -157,6 +157,12 @@ def write(params_dir, run_dir, commit, out):
                      "built on the pair turns drain imbalance into clocked offset. The figures are the same at every "
                      "corner.",
                      {"C_DA / C_DB - 1": "pair_drain_cap_{size}", "C_GA / C_GB - 1": "pair_gate_cap_{size}"}, False)
+    lines += section(values, [params for params in cells if params["primitive"] == "capacitor_array"],
+                     "Coupling of the capacitor arrays' top plates",
+                     "Capacitance between TA and TB with the extracted wiring, largest over the six corners. Every "
+                     "TopMetal2 line crosses the other capacitor's plates, so a circuit that drives TA and TB with "
+                     "different signals sees this coupling, which the ratio rows cannot.",
+                     {"C_TA_TB (corner)": "capacitor_coupling_{size}"}, True)
     lines += section(values, [params for params in cells if params["primitive"] == "mirror"],
                      "Mirror compliance",
                      "Largest ratio error with every output held at 0.3 V and at 0.6 V instead of the reference's "

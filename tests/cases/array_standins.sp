@@ -29,12 +29,15 @@ r16 t15 t16 {segment16}
 .subckt capacitor_array_small ta tb bot vss
 ca ta bot {small_ca}
 cb tb bot {small_cb}
+cab ta tb {small_cab}
 .ends
 .subckt capacitor_array_medium ta tb bot vss
 ca ta bot {medium_ca}
 cb tb bot {medium_cb}
+cab ta tb {medium_cab}
 .ends
 .subckt capacitor_array_large ta tb bot vss
 ca ta bot {large_ca}
 cb tb bot {large_cb}
+cab ta tb {large_cab}
 .ends

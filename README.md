@@ -37,7 +37,7 @@ The flow needs KLayout, ngspice, Magic, Netgen and `signoff` on PATH, and the IH
 
 Every cell has a closed ptap ring on VSS, 1 um wide with two contact rows because the cells will sit beside the detector's RF inputs, and its supply pin carries as many vias as the pin holds. Every device row ends in a dummy that is shorted or fully off, and every array ends in dummy segments or a ring of dummy units.
 
-The units of every matched device are spread over the row so that all devices share one centroid and their second moments about it differ by less than 5 % of the squared half-length, which keeps a quadratic gradient from reaching a mirror output or one side of a pair. The order comes from an exhaustive search in `modcellkit/sizing/placement.py` and is written into the parameter file. A pair is wired as two mirror images, A's gate, source and drain buses above the row and B's below it in the same places, and its binding `pair_drain_cap_*` and `pair_gate_cap_*` rows hold the extracted wiring capacitance of DA against DB and GA against GB within 2 %. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
+The units of every matched device are spread over the row so that all devices share one centroid and their second moments about it differ by less than 5 % of the squared half-length, which keeps a quadratic gradient from reaching a mirror output or one side of a pair. The order comes from an exhaustive search in `modcellkit/sizing/placement.py` and is written into the parameter file. A pair is wired as two mirror images, DA and GB above the row and DB and GA below it in the same places, each gate on the side away from its own drain. Its binding `pair_drain_cap_*` rows hold the extracted wiring capacitance of DA against DB within 0.05 %, and `pair_gate_cap_*` that of GA against GB within 2 %. A mirror's output buses each run between two VSS shields. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
 
 
 ## Layout
@@ -47,7 +47,7 @@ The units of every matched device are spread over the row so that all devices sh
 | `modcellkit/layout` | rules, via stacks, tap rings, the device row, pair and mirror, and `build.py`, which writes every GDS in one KLayout process |
 | `modcellkit/circuits` | Hdl21 generators and `build.py`, which writes every netlist |
 | `modcellkit/sizing` | sizing code that writes `cells/params` |
-| `modcellkit/checks` | the layout check (closed ring, end dummies, centroids), the Pelgrom comparison and the wiring capacitance of the pairs |
+| `modcellkit/checks` | the layout check (closed ring, end dummies, centroids, second moments), the Pelgrom comparison and the wiring capacitance of the pairs |
 | `modcellkit/views` | the datasheet writer |
 | `benches` | ngspice decks, one folder per design |
 | `signoff` | configurations, locked limits and the pending list |
