@@ -153,9 +153,9 @@ def write(params_dir, run_dir, commit, out):
     lines += section(values, [params for params in cells if params["primitive"] == "pair"],
                      "Wiring balance of the pairs",
                      "Extracted wiring capacitance of DA against DB and of GA against GB, each the sum of the net's "
-                     "wiring capacitors to every other net. Both are binding rows within 2 %, because a comparator "
-                     "built on the pair turns drain imbalance into clocked offset. The figures are the same at every "
-                     "corner.",
+                     "wiring capacitors to every other net. Both are binding rows, the drain within 0.05 % and the "
+                     "gate within 2 %, because a comparator built on the pair turns drain imbalance into clocked "
+                     "offset. The figures are the same at every corner.",
                      {"C_DA / C_DB - 1": "pair_drain_cap_{size}", "C_GA / C_GB - 1": "pair_gate_cap_{size}"}, False)
     lines += section(values, [params for params in cells if params["primitive"] == "capacitor_array"],
                      "Coupling of the capacitor arrays' top plates",
