@@ -110,7 +110,7 @@ Findings on the plan
 Review of the landed primitives
 -------------------------------
 
-Two reviews read the primitives after they landed. The first (D16) restored the spread rows of the detector quad at every corner, and the project's copy of the locked limits was renewed with it. The second read the built GDS with its own geometry script and the extracted netlists, found every centroid, ring, dummy, segment order and checkerboard right and every binding row met, and raised four layout weaknesses and one bench defect (P1 to P5). Its figures are the review's. Ours after the fix come from ``signoff run signoff/primitives.toml``, recorded in ``doc/primitives.md``.
+Two reviews read the primitives after they landed. The first (D16) restored the spread rows of the detector quad at every corner, and the project's copy of the locked limits was renewed with it. The second read the built GDS with its own geometry script and the extracted netlists, found every centroid, ring, dummy, segment order and checkerboard right and every binding row met, and raised four layout weaknesses and one bench defect (P1 to P5). Its figures are the review's. Ours after the fix come from ``signoff run signoff/primitives.toml`` at commit 1cd589d, recorded in ``doc/primitives.md``.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +143,7 @@ Two reviews read the primitives after they landed. The first (D16) restored the 
    * - P3
      - minor
      - The capacitor arrays wasted about 40 % of their area. Two TopMetal1 buses ran in every channel between rows, for a pitch of 6.7 um by 13.26 um, and MIM covered 25 % of capacitor_array_large.
-     - Units of 6.2 um on a square 8 um pitch, each active row with an A line and a B line on TopMetal2, the A lines on a spine over the left dummy column and the B lines over the right. The kit's cmim draws a top plate tall enough for both vias only from 6.2 um. MIM now covers 45 to 52 % of the cells.
+     - Units of 6.2 um on a square 8 um pitch, each active row with an A line and a B line on TopMetal2, the A lines on a spine over the left dummy column and the B lines over the right. The kit's cmim draws a top plate tall enough for both vias only from 6.2 um. MIM now covers 42 to 50 % of the cells (16, 36 and 64 units of 38.4 um2 against the areas of ``doc/primitives.md``).
      - drc, lvs and pex of the three arrays and rows ``capacitor_ratio_*`` in ``signoff/primitives.toml``, ``tests/test_layout_check.py`` (TopMetal2 wiring passes, a B unit on the A line fails)
      - closed
    * - P4
@@ -162,7 +162,7 @@ Two reviews read the primitives after they landed. The first (D16) restored the 
 Review of the change to the primitives
 --------------------------------------
 
-The fixes of P1 to P5 changed the plan's primitives (spread orders in place of a reference in the middle, pairs wired above and below the row, capacitor units of 6.2 um wired on TopMetal2, wider rings), so the change had a review of its own. One reviewer was given the requirements, the locked limits and the change, read the built GDS and extracted netlists, and ran its own decks (a PMOS-input StrongARM on the extracted pair_large, gradients applied finger by finger, coupling benches). Its decks are not kept in the project, so its figures are quoted as the review's. The fixes were then made and the figures after them come from ``signoff run signoff/primitives.toml`` and ``doc/primitives.md``.
+The fixes of P1 to P5 changed the plan's primitives (spread orders in place of a reference in the middle, pairs wired above and below the row, capacitor units of 6.2 um wired on TopMetal2, wider rings), so the change had a review of its own. One reviewer was given the requirements, the locked limits and the change, read the built GDS and extracted netlists, and ran its own decks (a PMOS-input StrongARM on the extracted pair_large, gradients applied finger by finger, coupling benches). Its decks are not kept in the project, so its figures are quoted as the review's. The fixes were then made, and the figures after them come from ``signoff run signoff/primitives.toml`` at commit 1cd589d, recorded in ``doc/primitives.md``.
 
 .. list-table::
    :header-rows: 1
@@ -190,13 +190,13 @@ The fixes of P1 to P5 changed the plan's primitives (spread orders in place of a
      - minor
      - mirror_large's output buses ran the 100 um row 0.25 um apart, coupling each neighbour pair by 18.8 fF, and IOUT4 had a third less wiring than the other outputs.
      - Every output bus runs between two VSS shields.
-     - extracted mirror_large: 0.09 fF between outputs, 40.5 to 42.0 fF of wiring each
+     - extracted mirror_large of ``signoff run signoff/primitives.toml`` at commit 1cd589d: 0.09 fF between outputs, 40.5 to 42.0 fF of wiring each
      - closed
    * - A4
      - minor
      - With each gate on its own drain's side, the gate to drain wiring of pair_large grew from 0.20 fF to 1.36 fF and the kickback charge into GA for a 1.2 V step on DA from 11.6 fC to 13.0 fC.
      - Each gate is contacted on the side away from its own drain (DA and GB above, DB and GA below).
-     - extracted pair_large: 0.20 fF from DA to GA, 0.10 fF from DA to GB; rows ``pair_drain_cap_*`` and ``pair_gate_cap_*`` still met
+     - extracted pair_large of ``signoff run signoff/primitives.toml`` at commit 1cd589d: 0.20 fF from DA to GA, 0.10 fF from DA to GB; rows ``pair_drain_cap_*`` and ``pair_gate_cap_*`` still met
      - closed
    * - A5
      - minor
