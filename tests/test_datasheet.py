@@ -26,33 +26,40 @@ def test_datasheet_names_its_commit_and_worst_corner(tmp_path):
     assert "| guard_ring_small |" in text
 
 
-def test_missing_row_fails(tmp_path):
-    run = tmp_path / "run"
+def copied_run(tmp_path, name="run"):
+    run = tmp_path / name
     shutil.copytree(CASES / "datasheet_run", run)
-    values = run / "spec" / "values.csv"
-    values.write_text("\n".join(line for line in values.read_text().splitlines() if "sigma" not in line) + "\n")
-    with pytest.raises(pelgrom.PelgromError):
+    return run
+
+
+def drop_lines(path, word):
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if word not in line) + "\n")
+
+
+def write_fails(tmp_path, run, error):
+    with pytest.raises(error):
         datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+
+
+def test_missing_row_fails(tmp_path):
+    run = copied_run(tmp_path)
+    drop_lines(run / "spec" / "values.csv", "sigma")
+    write_fails(tmp_path, run, pelgrom.PelgromError)
 
 
 def test_garbled_value_fails(tmp_path):
-    run = tmp_path / "run"
-    shutil.copytree(CASES / "datasheet_run", run)
+    run = copied_run(tmp_path)
     (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npair_offset_small,tt,n/a,uV,layout\n")
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+    write_fails(tmp_path, run, datasheet.DatasheetError)
 
 
 def test_run_of_another_design_or_missing_area_fails(tmp_path):
-    run = tmp_path / "run"
-    shutil.copytree(CASES / "datasheet_run", run)
+    run = copied_run(tmp_path)
     report = json.loads((run / "report.json").read_text())
     (run / "report.json").write_text(json.dumps(dict(report, name="detector_quad")))
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+    write_fails(tmp_path, run, datasheet.DatasheetError)
     (run / "report.json").write_text(json.dumps(dict(report, figures={})))
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+    write_fails(tmp_path, run, datasheet.DatasheetError)
 
 
 def test_missing_run_fails(tmp_path):
@@ -68,15 +75,11 @@ def test_pair_wiring_balance_and_total(tmp_path):
 
 
 def test_missing_wiring_figures_fail(tmp_path):
-    run = tmp_path / "run"
-    shutil.copytree(CASES / "datasheet_run", run)
-    values = run / "spec" / "values.csv"
-    values.write_text("\n".join(line for line in values.read_text().splitlines() if "gate_cap" not in line) + "\n")
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
-    shutil.copytree(CASES / "datasheet_run", tmp_path / "second")
-    report = json.loads((tmp_path / "second" / "report.json").read_text())
+    run = copied_run(tmp_path)
+    drop_lines(run / "spec" / "values.csv", "gate_cap")
+    write_fails(tmp_path, run, datasheet.DatasheetError)
+    run = copied_run(tmp_path, "second")
+    report = json.loads((run / "report.json").read_text())
     del report["figures"]["pair_small.wiring_fF"]
-    (tmp_path / "second" / "report.json").write_text(json.dumps(report))
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.write(CASES / "datasheet_params", tmp_path / "second", "abc1234", tmp_path / "out.md")
+    (run / "report.json").write_text(json.dumps(report))
+    write_fails(tmp_path, run, datasheet.DatasheetError)
