@@ -52,11 +52,11 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     of its net on every side that holds it, with a via at each, so a net listed
     on both sides (the source) or more than once (a shield) is strapped through
     its stripes. Every bus spans the whole row, so two nets whose buses take
-    the same places on either side see the same wiring. A source on the cell's supply is strapped to the ring at
-    both ends of each of its buses. The supply pins sit in the middle of the
-    ring's bottom side, or with `pins` = "sides" on its left (VSS) and right
-    (VDD) sides, where a row mirrored top to bottom sees them alike from
-    either half.
+    the same places on either side see the same wiring. A source on the
+    cell's supply has its nearest bus on each side strapped to the ring at
+    both ends. The supply pins sit in the middle of the ring's bottom side, or
+    with `pins` = "sides" on its left (VSS) and right (VDD) sides, where a row
+    mirrored top to bottom sees them alike from either half.
     """
     canvas = Canvas(layout, cell, rules)
     grid = rules["grid"]
