@@ -93,19 +93,12 @@ def via_stack(canvas, x, y, bottom="Metal1", top="Metal2", vertical_bottom=True)
 
 
 def via1_row(canvas, x1, x2, y):
-    """As many Via1 cuts as fit in a row from x1 to x2 at y, with their endcaps inside.
+    """As many Via1 cuts as fit in one row from x1 to x2 at y, with their endcaps inside.
 
     The Metal1 and Metal2 around them are the caller's wires.
     """
-    rules = canvas.rules
-    size = rules["via_size"]
-    pitch = size + rules["via_space"]
-    usable = x2 - x1 - 2 * rules["metal_over_via_end"]
-    count = max(1, (usable - size) // pitch + 1)
-    first = snap((x1 + x2) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
-    for index in range(count):
-        left = first + index * pitch
-        canvas.rect("Via1", left, y - size // 2, left + size, y + size // 2)
+    half = canvas.rules["via_size"] // 2 + canvas.rules["metal1_over_via"]
+    return via1_array(canvas, db.Box(x1, y - half, x2, y + half))
 
 
 def via1_array(canvas, box):
