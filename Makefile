@@ -9,35 +9,24 @@ PYTHON := $(VENV)/bin/python
 TOOLS := klayout ngspice magic netgen signoff
 DESIGNS := primitives
 
-.PHONY: all setup params params-check netlists layouts signoff datasheet test check-layout clean
+CELLS := cells examples
 
-all: setup netlists layouts signoff
+.PHONY: all setup cells signoff datasheet test check-layout clean
+
+all: setup cells signoff
 
 setup: $(VENV)/installed
 	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH"; exit 1; }; done
 
-$(VENV)/installed: requirements.txt
+$(VENV)/installed: requirements.txt pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-deps -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-deps -e .
 	touch $@
 
-params: setup
-	$(PYTHON) -m modcellkit.sizing.primitives cells/params
-
-params-check: setup
-	$(PYTHON) -m modcellkit.sizing.primitives build/params
-	diff -r cells/params build/params
-
-netlists: setup
-	$(PYTHON) -m modcellkit.circuits.build cells/params build/netlist
-
-# The kit's PCell library writes preprocessed modules into the temp folder under
-# fixed names, so two runs at once (signoff's fault builds) collide: each run
-# gets a temp folder of its own.
-layouts:
-	@mkdir -p build
-	tmp=$$(mktemp -d build/klayout.XXXXXX) && TMPDIR=$$PWD/$$tmp klayout -zz -r modcellkit/layout/build.py \
-	    -rd root=. -rd params=cells/params -rd out=build/gds; status=$$?; rm -rf $$tmp; exit $$status
+# Run as a module from the root, so that signoff's patched copies build their own code.
+cells: setup
+	$(PYTHON) -m modcellkit build $(CELLS) --out build
 
 signoff:
 	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status
@@ -49,7 +38,7 @@ datasheet: setup
 	$(PYTHON) -m modcellkit.views.datasheet --commit $$(git rev-parse --short HEAD)
 
 check-layout: setup
-	$(PYTHON) -m modcellkit.checks.layout --params cells/params --gds build/gds
+	$(PYTHON) -m modcellkit.checks.layout --gds build/gds $(CELLS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

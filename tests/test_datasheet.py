@@ -19,7 +19,7 @@ def test_worst_corner_is_the_largest_magnitude_in_either_order():
 
 def test_datasheet_names_its_commit_and_worst_corner(tmp_path):
     out = tmp_path / "primitives.md"
-    datasheet.write(CASES / "datasheet_params", CASES / "datasheet_run", "abc1234", out)
+    datasheet.write(CASES / "datasheet_cells", CASES / "datasheet_run", "abc1234", out)
     text = out.read_text()
     assert "at commit abc1234" in text.splitlines()[0]
     assert "| pair_small |" in text and "-30.2 uV (ss_hot_low)" in text and "4228 uV" in text
@@ -38,7 +38,7 @@ def drop_lines(path, word):
 
 def write_fails(tmp_path, run, error):
     with pytest.raises(error):
-        datasheet.write(CASES / "datasheet_params", run, "abc1234", tmp_path / "out.md")
+        datasheet.write(CASES / "datasheet_cells", run, "abc1234", tmp_path / "out.md")
 
 
 def test_missing_row_fails(tmp_path):
@@ -68,7 +68,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_pair_wiring_balance_and_total(tmp_path):
     out = tmp_path / "primitives.md"
-    datasheet.write(CASES / "datasheet_params", CASES / "datasheet_run", "abc1234", out)
+    datasheet.write(CASES / "datasheet_cells", CASES / "datasheet_run", "abc1234", out)
     text = out.read_text()
     assert "| pair_small | 0.0112 % | -0.0374 % |" in text
     assert "| 66 | 27.6 |" in text

@@ -8,6 +8,7 @@ import pytest
 from cases.layout_cases import (draw_capacitor_array, draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array,
                                 mirror_order)
 from modcellkit.checks.layout import SECOND_MOMENT_LIMIT, check_layout, check_moments, moments
+from modcellkit.describe import load
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pair_case"
@@ -18,7 +19,7 @@ ARRAY = "resistor_case"
 ARRAY_PORTS = ["A1", "A2", "B1", "B2", "VSS"]
 CAPACITOR = "capacitor_case"
 CAPACITOR_PORTS = ["TA", "TB", "BOT", "VSS"]
-PARAMS = sorted((ROOT / "cells" / "params").glob("*.json"))
+DESCRIPTIONS = sorted((ROOT / "cells").glob("*.json")) + sorted((ROOT / "examples").glob("*.json"))
 
 
 def failures(tmp_path, **faults):
@@ -68,17 +69,16 @@ def test_good_pair_passes(tmp_path):
 
 # BUILT CELLS
 
-def test_cells_have_parameter_files():
-    assert PARAMS, f"no parameter files in {ROOT / 'cells' / 'params'}"
+def test_cells_have_descriptions():
+    assert DESCRIPTIONS, f"no descriptions in {ROOT / 'cells'}"
 
 
-@pytest.mark.parametrize("params_path", PARAMS, ids=[path.stem for path in PARAMS])
-def test_built_cell_passes(params_path):
-    cell = params_path.stem
-    path = ROOT / "build" / "gds" / f"{cell}.gds"
-    assert path.is_file(), f"{path} is missing, run make layouts"
-    params = json.loads(params_path.read_text())
-    assert check_layout(path, cell, params["primitive"], params["ports"]) == []
+@pytest.mark.parametrize("description", DESCRIPTIONS, ids=[path.stem for path in DESCRIPTIONS])
+def test_built_cell_passes(description):
+    params = load(description).params()
+    path = ROOT / "build" / "gds" / f"{params['cell']}.gds"
+    assert path.is_file(), f"{path} is missing, run make cells"
+    assert check_layout(path, params["cell"], params["primitive"], params["ports"]) == []
 
 
 # GUARD RING
@@ -490,10 +490,11 @@ def test_unknown_primitive_fails(tmp_path):
 # COMMAND LINE
 
 def run_check(tmp_path, gds_dir):
-    params = tmp_path / "params"
-    params.mkdir()
-    (params / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "primitive": "pair", "ports": PORTS}))
-    command = [sys.executable, "-m", "modcellkit.checks.layout", "--params", str(params), "--gds", str(gds_dir)]
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / f"{CELL}.json").write_text(json.dumps({"primitive": "pair", "cell": CELL, "finger_width_um": 0.5,
+                                                    "length_um": 0.5, "fingers_per_device": 8}))
+    command = [sys.executable, "-m", "modcellkit.checks.layout", "--gds", str(gds_dir), str(cells)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
 

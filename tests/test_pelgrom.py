@@ -57,7 +57,7 @@ def test_missing_values_file_fails(tmp_path):
 def test_signed_off_cells_agree_with_pelgrom():
     values = ROOT / "build/signoff/primitives/spec/values.csv"
     assert values.exists(), "run `make signoff` first: the sampled sigma comes from its run"
-    lines, passed = pelgrom.compare_cells(ROOT / "cells/params", values, pelgrom.kit_libraries())
+    lines, passed = pelgrom.compare_cells(ROOT / "cells", values, pelgrom.kit_libraries())
     print("\n".join(lines))
     assert passed, "\n".join(lines)
 

@@ -593,41 +593,26 @@ def check_layout(gds_path, cell_name, kind, ports=(), report=None):
 
 # COMMAND LINE
 
-def cell_failures(params_dir, gds_dir, name, report):
-    path = os.path.join(params_dir, name + ".json")
-    try:
-        with open(path) as handle:
-            params = json.load(handle)
-    except (OSError, ValueError) as error:
-        return [f"cannot read {path} ({error})"]
-    if params.get("cell", name) != name:
-        return [f"{path} names cell {params.get('cell')}"]
-    return check_layout(os.path.join(gds_dir, name + ".gds"), name, params.get("primitive"), params.get("ports", ()),
-                        report)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m modcellkit.checks.layout",
                                      description="Check the guard ring, dummies and centroids of built layouts.")
-    parser.add_argument("--params", required=True, help="directory of cell parameter files")
     parser.add_argument("--gds", required=True, help="directory of CELL.gds files")
-    parser.add_argument("cells", nargs="*", help="cells to check, all with a parameter file when omitted")
+    parser.add_argument("descriptions", nargs="+", help="cell descriptions (CELL.json) or folders of them")
     args = parser.parse_args(argv)
 
-    known = sorted(name[:-5] for name in os.listdir(args.params) if name.endswith(".json")) \
-        if os.path.isdir(args.params) else []
-    names = args.cells or known
-    if not names:
-        print(f"layout check: no parameter files in {args.params}")
+    from modcellkit.describe import DescriptionError, load_all
+    try:
+        cells = [description.params() for description in load_all(args.descriptions)]
+    except DescriptionError as error:
+        print(error)
+        print("layout check: the descriptions were refused")
         return 1
 
     failed = 0
-    for name in names:
+    for params in cells:
+        name = params["cell"]
         report = []
-        if name in known:
-            failures = cell_failures(args.params, args.gds, name, report)
-        else:
-            failures = [f"no parameter file {name}.json in {args.params}"]
+        failures = check_layout(os.path.join(args.gds, name + ".gds"), name, params["primitive"], params["ports"], report)
         for line in report:
             print(f"{name}: {line}")
         for failure in failures:
@@ -635,9 +620,9 @@ def main(argv=None):
         failed += bool(failures)
 
     if failed:
-        print(f"layout check: {failed} of {len(names)} cells failed")
+        print(f"layout check: {failed} of {len(cells)} cells failed")
         return 1
-    print(f"layout check: {len(names)} cells passed")
+    print(f"layout check: {len(cells)} cells passed")
     return 0
 
 

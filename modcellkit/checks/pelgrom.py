@@ -192,14 +192,18 @@ def predict(params, values_csv, libraries):
 MATCHED = ("pair", "mirror", "resistor_array", "capacitor_array")
 
 
-def compare_cells(params_dir, values_csv, libraries):
+def compare_cells(cells_dir, values_csv, libraries):
     """One result line for each matched cell, and whether all of them agree."""
+    from modcellkit.describe import DescriptionError, load_all
     lines = []
     passed = True
-    cells = [json.loads(path.read_text()) for path in sorted(Path(params_dir).glob("*.json"))]
-    cells = [params for params in cells if params.get("primitive") in MATCHED]
+    try:
+        cells = [description.params() for description in load_all([cells_dir])]
+    except DescriptionError as error:
+        raise PelgromError(str(error)) from None
+    cells = [params for params in cells if params["primitive"] in MATCHED]
     if not cells:
-        raise PelgromError(f"no matched cells among the parameter files in {params_dir}")
+        raise PelgromError(f"no matched cells among the descriptions in {cells_dir}")
     for params in cells:
         predicted, row, unit = predict(params, values_csv, libraries)
         measured = read_sigma(values_csv, row)
@@ -218,11 +222,11 @@ def kit_libraries(pdk_root=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default="cells/params")
+    parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
     parser.add_argument("--values", default="build/signoff/primitives/spec/values.csv")
     args = parser.parse_args(argv)
     try:
-        lines, passed = compare_cells(args.params, args.values, kit_libraries())
+        lines, passed = compare_cells(args.cells, args.values, kit_libraries())
     except (PelgromError, KeyError, OSError, ValueError) as error:
         print(f"pelgrom: {error}")
         return 1

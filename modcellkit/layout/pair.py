@@ -8,14 +8,15 @@ TRACKS = {"top": ["GB", "S", "DA"], "bottom": ["GA", "S", "DB"]}
 
 
 def unit_order(params):
-    """Letters of the row's units from the parameter file, checked against the unit count."""
+    """Letters of the row's units, checked against the unit count. A '-' is a dummy unit on S."""
     order = params["order"]
     units = params["units_per_device"]
-    if sorted(order) != ["A"] * units + ["B"] * units:
+    dummies = ["-"] if units % 2 else []
+    if sorted(order) != dummies + ["A"] * units + ["B"] * units:
         raise ValueError(f"{params['cell']}: order {order} does not hold {units} units of A and of B")
     return order
 
 
 def draw_pair(layout, cell, params, rules):
-    units = [("G" + letter, "D" + letter) for letter in unit_order(params)]
+    units = [("S", "S") if letter == "-" else ("G" + letter, "D" + letter) for letter in unit_order(params)]
     return draw_row(layout, cell, params, rules, units, "S", TRACKS, pins="sides")

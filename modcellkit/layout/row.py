@@ -12,7 +12,8 @@ def row_nets(units, source):
     """Nets of the gates and diffusions of a row, from its units as (gate, drain) in row order.
 
     Gate i lies between diffusion i and diffusion i + 1. The end gates are
-    dummies whose gate and both diffusions sit on the source net.
+    dummies whose gate and both diffusions sit on the source net, and so is a
+    unit given as (source, source).
     """
     gates = [source]
     diffusions = [source, source]
@@ -122,10 +123,28 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
         canvas.rect("Cont", x - cont // 2, at(side, cont_near), x + cont // 2, at(side, cont_far))
         canvas.rect("Metal1", x - cont // 2, at(side, metal_near), x + cont // 2, at(side, metal_far))
 
-    for gate, net in zip(gates[1:-1], gate_nets[1:-1]):
+    for index, (gate, net) in enumerate(zip(gates[1:-1], gate_nets[1:-1]), start=1):
+        if net == source:
+            # A dummy unit inside the row, its gates tied to the stripes on either side.
+            left, right = stripes[index], stripes[index + 1]
+            for side in SIDES:
+                if (side, source) in track_y:
+                    gate_contact(gate, side)
+                    canvas.rect("Metal1", left.left, at(side, metal_near), right.right, at(side, metal_far))
+            continue
         side = side_of_gate(net, tracks)
         gate_contact(gate, side)
         x = gate.center().x
+
+        # A diode's gate next to its own drain stripe on a short gate would put
+        # two vias too close on one bus, so it joins the stripe beside it instead.
+        own = [stripe for stripe, stripe_net in ((stripes[index], diffusion_nets[index]),
+                                                 (stripes[index + 1], diffusion_nets[index + 1]))
+               if stripe_net == net and abs(stripe.center().x - x) < rules["via_size"] + rules["via_space"]]
+        if own:
+            canvas.rect("Metal1", min(own[0].left, x - cont // 2), at(side, metal_near),
+                        max(own[0].right, x + cont // 2), at(side, metal_far))
+            continue
         y = track_y[(side, net)][0]
         half = rules["via_size"] // 2 + rules["metal1_over_via"]
         canvas.rect("Metal1", x - half, at(side, metal_near), x + half, y + outward[side] * via_end)

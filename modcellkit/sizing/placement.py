@@ -24,7 +24,7 @@ def centred_subsets(free, size, count):
     return [group for group in itertools.combinations(free, size) if 2 * sum(group) == size * (count - 1)]
 
 
-def interleave(devices):
+def interleave(devices, spare=()):
     """Row order of units from [(name, units)], the reference first.
 
     Every device's units have their mean exactly at the row's centre, so a
@@ -33,7 +33,8 @@ def interleave(devices):
     and of those the one closest to the reference, so that a quadratic
     gradient moves every device nearly alike. Devices of equal unit count
     after the reference are interchangeable, which the search uses to skip
-    repeats.
+    repeats. Devices named in `spare` (a dummy unit) are placed on the centre
+    too but left out of the second moments.
     """
     if not devices:
         raise ValueError("no devices to place")
@@ -48,11 +49,13 @@ def interleave(devices):
 
     half_squared = ((count - 1) / 2) ** 2
     sizes = [units for _, units in devices]
+    matched = [name not in spare for name, _ in devices]
     best = {"cost": None, "groups": None}
 
     def search(free, index, groups, reference):
         if index == len(sizes):
-            cost = (deviation(groups, count), from_reference(groups))
+            kept = [group for group, keep in zip(groups, matched) if keep]
+            cost = (deviation(kept, count), from_reference(kept))
             if best["cost"] is None or cost < best["cost"]:
                 best["cost"], best["groups"] = cost, list(groups)
             return
@@ -60,7 +63,7 @@ def interleave(devices):
             if index > 1 and sizes[index] == sizes[index - 1] and group < groups[-1]:
                 continue
             moment = second_moment(group, count)
-            if index > 0 and best["cost"] is not None \
+            if index > 0 and matched[index] and best["cost"] is not None \
                     and abs(moment - reference) / half_squared > best["cost"][0] + 1e-12:
                 continue
             taken = set(group)

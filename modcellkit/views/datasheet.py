@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from modcellkit.checks import pelgrom
+from modcellkit.describe import DescriptionError, load_all
 
 STRUCTURE = {
     "pair": "{device_upper} pair, units {order}, finger {finger_width_um:g} um, L {length_um:g} um, {fingers_per_device} fingers a device",
@@ -117,7 +118,7 @@ def section(values, cells, title, text, columns, corners):
     return lines
 
 
-def write(params_dir, run_dir, commit, out):
+def write(cells_dir, run_dir, commit, out):
     run_dir = Path(run_dir)
     try:
         report = json.loads((run_dir / "report.json").read_text())
@@ -129,9 +130,10 @@ def write(params_dir, run_dir, commit, out):
     values = read_values(values_path)
     libraries = pelgrom.kit_libraries()
 
-    cells = [json.loads(path.read_text()) for path in sorted(Path(params_dir).glob("*.json"))]
-    if not cells:
-        raise DatasheetError(f"no parameter files in {params_dir}")
+    try:
+        cells = [description.params() for description in load_all([cells_dir])]
+    except DescriptionError as error:
+        raise DatasheetError(str(error)) from None
     order = list(STRUCTURE)
     cells.sort(key=lambda params: (order.index(params["primitive"]), params["cell"]))
 
@@ -184,13 +186,13 @@ def write(params_dir, run_dir, commit, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", default="cells/params")
+    parser.add_argument("--cells", default="cells", help="folder of cell descriptions")
     parser.add_argument("--run", default="build/signoff/primitives")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--out", default="doc/primitives.md")
     args = parser.parse_args(argv)
     try:
-        write(args.params, args.run, args.commit, args.out)
+        write(args.cells, args.run, args.commit, args.out)
     except (DatasheetError, pelgrom.PelgromError, KeyError) as error:
         print(f"datasheet: {error}")
         return 1

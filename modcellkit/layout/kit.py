@@ -1,0 +1,40 @@
+"""The kit's SG13_dev PCell library, registered in a Python that KLayout did not start."""
+
+import os
+import sys
+import tempfile
+
+import klayout.db as db
+
+
+def pcell_root():
+    if os.environ.get("KLAYOUT_PATH"):
+        return os.environ["KLAYOUT_PATH"].split(os.pathsep)[0]
+    if os.environ.get("PDK_ROOT"):
+        return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    raise RuntimeError("neither KLAYOUT_PATH nor PDK_ROOT is set, so the kit's PCells cannot be found")
+
+
+def load_pcells(rules):
+    """Register the kit's PCell library once per process, unless KLayout's autorun already did."""
+    if db.Library.library_by_name(rules["pcell_library"], rules["technology"]) is not None:
+        return
+    root = pcell_root()
+    package = os.path.join(root, "python", "sg13g2_pycell_lib")
+    if not os.path.isdir(package):
+        raise RuntimeError(f"no SG13_dev PCell library at {package}")
+    for folder in (os.path.join(root, "python"), os.path.join(root, "python", "pycell4klayout-api", "source", "python")):
+        if folder not in sys.path:
+            sys.path.append(folder)
+
+    # The library writes preprocessed modules into the temp folder under fixed
+    # names, so two processes at once would collide: each gets a folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="modcellkit-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            tempfile.tempdir = saved
+    if db.Library.library_by_name(rules["pcell_library"], rules["technology"]) is None:
+        raise RuntimeError(f"the kit's PCell library {rules['pcell_library']} did not register from {package}")
