@@ -37,9 +37,10 @@ class Cell:
         return netlist(self.params)
 
     def write_netlist(self, folder):
+        text = self.netlist()
         path = Path(folder) / f"{self.name}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(self.netlist())
+        path.write_text(text)
         return path
 
     def layout(self):
@@ -48,9 +49,10 @@ class Cell:
         return draw(self.params)
 
     def write_gds(self, folder):
+        layout = self.layout()
         path = Path(folder) / f"{self.name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout().write(str(path))
+        layout.write(str(path))
         return path
 
     def write(self, out="build"):

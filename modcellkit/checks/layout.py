@@ -1,6 +1,5 @@
 import argparse
 import itertools
-import json
 import math
 import os
 import sys

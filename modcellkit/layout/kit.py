@@ -29,12 +29,21 @@ def load_pcells(rules):
 
     # The library writes preprocessed modules into the temp folder under fixed
     # names, so two processes at once would collide: each gets a folder of its own.
+    # Without psutil the library warns once for every conditional module on
+    # standard output, which a caller may be reading, so its warnings go to
+    # standard error.
     saved = tempfile.tempdir
+    sys.stdout.flush()
+    stdout = os.dup(1)
+    os.dup2(2, 1)
     with tempfile.TemporaryDirectory(prefix="modcellkit-pcells-") as private:
         tempfile.tempdir = private
         try:
             import sg13g2_pycell_lib  # noqa: F401
         finally:
             tempfile.tempdir = saved
+            sys.stdout.flush()
+            os.dup2(stdout, 1)
+            os.close(stdout)
     if db.Library.library_by_name(rules["pcell_library"], rules["technology"]) is None:
         raise RuntimeError(f"the kit's PCell library {rules['pcell_library']} did not register from {package}")

@@ -58,6 +58,9 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     both ends. The supply pins sit in the middle of the ring's bottom side, or
     with `pins` = "sides" on its left (VSS) and right (VDD) sides, where a row
     mirrored top to bottom sees them alike from either half.
+
+    A unit given as (source, source) is a dummy whose gates are tied to its
+    stripes on every side that holds the source.
     """
     canvas = Canvas(layout, cell, rules)
     grid = rules["grid"]

@@ -2,14 +2,14 @@
 
 modcellkit is a library of analog layout primitives, and the blocks built from them, on the IHP SG13G2 1.2 V CMOS process. The primitives (common-centroid pairs, mirrors with dummies, resistor and capacitor arrays, guard rings) feed a 5 GHz square-law detector quad and a 4-bit flash converter for a CMOS-only six-port receiver.
 
-Every cell is generated from code. Sizes live in one parameter file per cell (`cells/params/CELL.json`, written by `modcellkit/sizing`). The circuits are Hdl21 generators (`modcellkit/circuits`) that write the schematic netlist, and the layouts are klayout.db scripts (`modcellkit/layout`) that place the kit's SG13_dev PCells and draw the wiring. Both read the same parameter file, so schematic and layout cannot drift apart.
+Every cell is generated from code. Each cell has one description (`cells/CELL.json`), which gives its sizes in fingers and micrometres and is validated by `modcellkit/describe.py`. The circuits are Hdl21 generators (`modcellkit/circuits`) that write the schematic netlist, and the layouts are klayout.db code (`modcellkit/layout`) that places the kit's SG13_dev PCells and draws the wiring. Both read the parameters derived from the same description (ports, units, row order, ratios), so schematic and layout cannot drift apart.
 
 ## Fresh machine
 
     make all     # builds every netlist and layout and signs each design off
     make test    # runs the tests, then the layout check over every built cell
 
-`make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`. Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
+`make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`, and installs modcellkit into it with `pip install -e .`. It then builds the cells of `cells/` and `examples/` in one process (`make cells`). Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
 
 The last line of `make all` reads `SIGNOFF OPEN primitives (not signed off)`, and that is the expected end today. signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
 
@@ -37,16 +37,83 @@ The flow needs KLayout, ngspice, Magic, Netgen and `signoff` on PATH, and the IH
 
 Every cell has a closed ptap ring on VSS, 1 um wide with two contact rows because the cells will sit beside the detector's RF inputs, and its supply pin carries as many vias as the pin holds. Every device row ends in a dummy that is shorted or fully off, and every array ends in dummy segments or a ring of dummy units.
 
-The units of every matched device are spread over the row so that all devices share one centroid and their second moments about it differ by less than 5 % of the squared half-length, which keeps a quadratic gradient from reaching a mirror output or one side of a pair. The order comes from an exhaustive search in `modcellkit/sizing/placement.py` and is written into the parameter file. A pair is wired as two mirror images, DA and GB above the row and DB and GA below it in the same places, each gate on the side away from its own drain. Its binding `pair_drain_cap_*` rows hold the extracted wiring capacitance of DA against DB within 0.05 %, and `pair_gate_cap_*` that of GA against GB within 2 %. A mirror's output buses each run between two VSS shields. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
+The units of every matched device are spread over the row so that all devices share one centroid and their second moments about it differ by less than 5 % of the squared half-length, which keeps a quadratic gradient from reaching a mirror output or one side of a pair. The order comes from an exhaustive search in `modcellkit/sizing/placement.py`, run when the description is read. A pair is wired as two mirror images, DA and GB above the row and DB and GA below it in the same places, each gate on the side away from its own drain. Its binding `pair_drain_cap_*` rows hold the extracted wiring capacitance of DA against DB within 0.05 %, and `pair_gate_cap_*` that of GA against GB within 2 %. A mirror's output buses each run between two VSS shields. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
 
+
+## Building your own cell
+
+The API and the command are in the venv after `make setup` (or after `pip install -e .` in a Python 3.11 environment holding the packages of `requirements.txt`). `PDK_ROOT` (or `KLAYOUT_PATH`) must point at the kit, whose PCell library is registered in the process when it is not yet loaded. A common-centroid NMOS pair of 3 um fingers with 6 fingers a device and a 1:4 mirror are built like this:
+
+```python
+import modcellkit
+
+# First request: L 0.3 um, and a 1:4 mirror with one reference unit
+for make, sizes in [
+    (modcellkit.pair, {"finger_width_um": 3, "length_um": 0.3, "fingers_per_device": 6}),
+    (modcellkit.mirror, {"finger_width_um": 3, "length_um": 0.35, "reference_fingers": 2, "output_fingers": [8]}),
+]:
+    try:
+        make("first_try", **sizes)
+    except modcellkit.DescriptionError as error:
+        print(error)
+
+pair = modcellkit.pair("example_pair", finger_width_um=3, length_um=0.35, fingers_per_device=6)
+mirror = modcellkit.mirror("example_mirror", finger_width_um=3, length_um=0.35,
+                           reference_fingers=6, output_fingers=[24])
+for cell in (pair, mirror):
+    netlist, gds = cell.write("build")
+    print(cell, netlist, gds)
+```
+
+It prints:
+
+```text
+first_try: length_um = 0.3: a gate length must lie between 0.35 and 10 um, because a shorter gate leaves no room for its Via1 between the stripes beside it
+first_try: reference_fingers 2 with output_fingers [8]: no row order keeps every device's centroid on the centre with second moments within 5% (nearest that do: reference_fingers 6 with output_fingers [24])
+<pair example_pair: DA, DB, GA, GB, S, VSS> build/netlist/example_pair.spice build/gds/example_pair.gds
+<mirror example_mirror: IREF, IOUT1, VSS> build/netlist/example_mirror.spice build/gds/example_mirror.gds
+```
+
+A unit is two fingers around its drain, so 6 fingers a device is 3 units, an odd count that has no common centroid in a row of A and B alone. A dummy unit tied to S takes the middle of the row (`cell.params["order"]` reads `ABB-AAB`), and A and B keep one centroid and equal second moments. A gate shorter than 0.35 um leaves no room for its Via1 between the stripes beside it, and a single reference unit against four output units gives second moments 62 % of the squared half-length apart, so both are refused with the nearest sizes that pass. Nothing is written for a refused cell.
+
+The same cells stand as descriptions in `examples/`, one JSON file per cell named after it, and the command builds files or folders of them:
+
+```json
+{
+  "primitive": "pair",
+  "cell": "example_pair",
+  "finger_width_um": 3,
+  "length_um": 0.35,
+  "fingers_per_device": 6
+}
+```
+
+    .venv-hdl21/bin/modcellkit build examples --out build     # or python -m modcellkit build
+    .venv-hdl21/bin/modcellkit show examples/example_pair.json # the derived parameters
+    .venv-hdl21/bin/python -m modcellkit.checks.layout --gds build/gds examples
+
+The layout check reads the built GDS for the closed ring, the end dummies, the centroids and the second moments. A cell is signed off by listing it in a signoff configuration, as `signoff/primitives.toml` lists `example_pair` and `example_mirror` in its `[library]` cells, and running `signoff run signoff/primitives.toml`, which runs DRC, LVS and extraction on every listed cell. Only a run whose last line reads SIGNOFF PASS signs a cell off.
+
+| Primitive | Keys (defaults) |
+|---|---|
+| pair | `device` (nmos) or pmos, `finger_width_um`, `length_um`, `fingers_per_device` |
+| mirror | `finger_width_um`, `length_um`, `reference_fingers`, `output_fingers` (a list, one entry per output), NMOS only |
+| resistor_array | `device` rppd or rhigh, `segment_width_um`, `segment_length_um`, `pattern` ABBA with `segments_per_resistor`, or ladder with `segments` |
+| capacitor_array | `unit_um` (side of a cap_cmim unit), `active` (side of the checkerboard in units) |
+| guard_ring | `inner_width_um`, `inner_height_um` |
+
+Every description takes `cell`, `primitive`, `ring_width_um` (1.0), `ring_rows` (2) and a free `note`. Finger widths and gate lengths are snapped to 10 nm, other lengths to the kit's 5 nm grid, halves rounded up, once and for both the netlist and the layout. Under `klayout -zz -r` the API needs pydantic in KLayout's own Python (`apt-get install python3-pydantic`) and writes the GDS only, because the netlist comes from Hdl21, which is in the venv.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `modcellkit/layout` | rules, via stacks, tap rings, the device row, pair and mirror, and `build.py`, which writes every GDS in one KLayout process |
-| `modcellkit/circuits` | Hdl21 generators and `build.py`, which writes every netlist |
-| `modcellkit/sizing` | sizing code that writes `cells/params` |
+| `cells` | the descriptions of the library's cells |
+| `examples` | the descriptions of the cells built above |
+| `modcellkit/describe.py`, `cell.py`, `command.py` | the validated descriptions, the cell API and the `modcellkit` command |
+| `modcellkit/layout` | rules, the kit's PCell library, via stacks, tap rings, the device row, pair, mirror and arrays |
+| `modcellkit/circuits` | Hdl21 generators |
+| `modcellkit/sizing` | the placement search that orders the units of matched devices |
 | `modcellkit/checks` | the layout check (closed ring, end dummies, centroids, second moments), the Pelgrom comparison and the wiring capacitance of the pairs |
 | `modcellkit/views` | the datasheet writer |
 | `benches` | ngspice decks, one folder per design |
