@@ -247,7 +247,8 @@ class Mirror(Row):
         reference = self.reference_fingers // 2
         outputs = [count // 2 for count in self.output_fingers]
         if reference + sum(outputs) > MOST_UNITS:
-            raise ValueError(f"{reference + sum(outputs)} units in one row, more than the {MOST_UNITS} that the "
+            raise ValueError(f"reference_fingers {self.reference_fingers} with output_fingers {self.output_fingers} "
+                             f"give {reference + sum(outputs)} units in one row, more than the {MOST_UNITS} that the "
                              f"placement search takes")
         if not mirror_pass(reference, outputs):
             ratios = [count / reference for count in outputs]
