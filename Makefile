@@ -9,7 +9,8 @@ PYTHON := $(VENV)/bin/python
 TOOLS := klayout ngspice magic netgen signoff
 DESIGNS := primitives
 
-CELLS := cells examples
+# The library, the README's example, and descriptions just inside each rule
+CELLS := cells examples tests/cases/descriptions/built
 
 .PHONY: all setup cells signoff datasheet test check-layout clean
 

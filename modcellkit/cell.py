@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .describe import validate
+from .describe import DescriptionError, validate
 
 
 class Cell:
@@ -56,31 +56,51 @@ class Cell:
         return path
 
     def write(self, out="build"):
-        """Netlist to OUT/netlist/CELL.spice and layout to OUT/gds/CELL.gds."""
-        return self.write_netlist(Path(out) / "netlist"), self.write_gds(Path(out) / "gds")
+        """Netlist to OUT/netlist/CELL.spice and layout to OUT/gds/CELL.gds.
+
+        Both are made before either is written, and a failure removes the
+        cell's older files, so no netlist is left beside another size's layout.
+        """
+        netlist = Path(out) / "netlist" / f"{self.name}.spice"
+        gds = Path(out) / "gds" / f"{self.name}.gds"
+        try:
+            text = self.netlist()
+            layout = self.layout()
+            for path in (netlist, gds):
+                path.parent.mkdir(parents=True, exist_ok=True)
+            netlist.write_text(text)
+            layout.write(str(gds))
+        except BaseException:
+            for path in (netlist, gds):
+                path.unlink(missing_ok=True)
+            raise
+        return netlist, gds
 
 
-def cell(primitive, name, **sizes):
+def cell(primitive, name, /, **sizes):
+    for key in ("primitive", "cell"):
+        if key in sizes:
+            raise DescriptionError(name, [f"{key} is given by the call, not as a size"])
     return Cell(validate({"primitive": primitive, "cell": name, **sizes}, name))
 
 
-def pair(name, **sizes):
-    """A common-centroid pair, for example pair("my_pair", finger_width_um=3, length_um=0.3, fingers_per_device=8)."""
+def pair(name, /, **sizes):
+    """A common-centroid pair, for example pair("my_pair", finger_width_um=3, length_um=0.35, fingers_per_device=8)."""
     return cell("pair", name, **sizes)
 
 
-def mirror(name, **sizes):
-    """A current mirror, for example mirror("my_mirror", finger_width_um=3, length_um=0.3, reference_fingers=6, output_fingers=[24])."""
+def mirror(name, /, **sizes):
+    """A current mirror, for example mirror("my_mirror", finger_width_um=3, length_um=0.35, reference_fingers=6, output_fingers=[24])."""
     return cell("mirror", name, **sizes)
 
 
-def resistor_array(name, **sizes):
+def resistor_array(name, /, **sizes):
     return cell("resistor_array", name, **sizes)
 
 
-def capacitor_array(name, **sizes):
+def capacitor_array(name, /, **sizes):
     return cell("capacitor_array", name, **sizes)
 
 
-def guard_ring(name, **sizes):
+def guard_ring(name, /, **sizes):
     return cell("guard_ring", name, **sizes)

@@ -1,6 +1,8 @@
 """Validated descriptions of the primitive cells, and the parameters derived from them."""
 
+import functools
 import json
+import math
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 from typing import List, Literal, Optional, Union
@@ -31,10 +33,11 @@ def shortest_gate():
 # Kit and drawing limits, in um
 FINGER_WIDTH = (0.3, 10.0)  # the PCell draws no contacts on a narrower finger
 GATE_LENGTH = (shortest_gate(), 10.0)  # the kit's lv minimum of 0.13 um is shorter
-SEGMENT = (0.5, 1000.0)  # rppd and rhigh minimum width and length
+SEGMENT_WIDTH = (0.5, 1000.0)  # the kit's rppd and rhigh minimum width
+SEGMENT_LENGTH = {"rppd": (0.5, 1000.0), "rhigh": (0.96, 1000.0)}  # the kit's minimum lengths
 CAPACITOR_UNIT = (6.2, 30.0)  # a smaller cmim plate has no room for an A and a B TopVia2
 INNER = (1.0, 200.0)
-RING_ROWS = (1, 6)
+RING_ROWS = (1, 4)  # more rows would make contact arrays that need a wider space
 
 # Keys of the old parameter files that are now derived
 DERIVED = {
@@ -60,6 +63,8 @@ class DescriptionError(ValueError):
 
 def snap_um(value, grid_nm):
     """A length in um on a grid in nm, halves rounded up."""
+    if not math.isfinite(value):
+        raise ValueError("must be a finite number")
     steps = (Decimal(repr(float(value))) * 1000 / grid_nm).quantize(Decimal(1), rounding=ROUND_HALF_UP)
     return float(steps * grid_nm / 1000)
 
@@ -72,16 +77,17 @@ def within(value, limits, what, reason=""):
 
 
 def fingers(value, what="a finger count"):
-    if value % 2:
-        raise ValueError(f"{what} must be even, because a unit is two fingers around its drain "
-                         f"(nearest {value - 1} or {value + 1})")
     if value < 2:
         raise ValueError(f"{what} must be at least 2")
+    if value % 2:
+        raise ValueError(f"{what} must be even, because a unit is two fingers around its drain "
+                         f"(nearest {' or '.join(str(count) for count in (value - 1, value + 1) if count >= 2)})")
     return value
 
 
 # ROW PLACEMENT
 
+@functools.lru_cache(maxsize=None)
 def pair_order(units):
     """Row order of a pair of `units` units a device, and its second-moment spread.
 
@@ -101,15 +107,22 @@ def spread(order, exclude=None):
     return (max(figures) - min(figures)) / half
 
 
+def turned(order):
+    """Whether B's places are A's turned about the row's centre, which makes the DA and DB wiring alike."""
+    return order[::-1] == order.translate(str.maketrans("AB", "BA"))
+
+
 def pair_units_pass(units):
     if units < 1 or 2 * units + units % 2 > MOST_UNITS:
         return False
     try:
-        return pair_order(units)[1] <= SECOND_MOMENT_LIMIT
+        order, moment_spread = pair_order(units)
     except ValueError:
         return False
+    return turned(order) and moment_spread <= SECOND_MOMENT_LIMIT
 
 
+@functools.lru_cache(maxsize=None)
 def mirror_pass(reference, outputs):
     if reference + sum(outputs) > MOST_UNITS:
         return False
@@ -122,9 +135,9 @@ def mirror_pass(reference, outputs):
 
 def nearest(candidates, passes, start):
     """The passing candidates nearest to `start`, one on each side where there is one."""
-    below = [value for value in candidates if value < start and passes(value)]
-    above = [value for value in candidates if value > start and passes(value)]
-    return ([below[-1]] if below else []) + ([above[0]] if above else [])
+    below = next((value for value in sorted(candidates, reverse=True) if value < start and passes(value)), None)
+    above = next((value for value in sorted(candidates) if value > start and passes(value)), None)
+    return [value for value in (below, above) if value is not None]
 
 
 # DESCRIPTIONS
@@ -197,12 +210,16 @@ class Pair(Row):
     @field_validator("fingers_per_device")
     @classmethod
     def common_centroid(cls, value):
-        fingers(value)
+        counts = " or ".join(str(2 * units) for units in nearest(range(1, MOST_UNITS), pair_units_pass, value / 2))
+        if value < 2:
+            raise ValueError(f"a finger count must be at least 2 (nearest counts that build: {counts})")
+        if value % 2:
+            raise ValueError(f"a finger count must be even, because a unit is two fingers around its drain "
+                             f"(nearest counts that build: {counts})")
         if not pair_units_pass(value // 2):
-            counts = [2 * units for units in nearest(range(1, MOST_UNITS), pair_units_pass, value // 2)]
-            raise ValueError(f"{value // 2} units a device give A and B no common centroid with second moments within "
-                             f"{SECOND_MOMENT_LIMIT:.0%} in one row of at most {MOST_UNITS} units "
-                             f"(nearest counts that do: {' or '.join(str(count) for count in counts)})")
+            raise ValueError(f"{value // 2} units a device have no row order of at most {MOST_UNITS} units in which B "
+                             f"is A turned about the centre, with second moments within {SECOND_MOMENT_LIMIT:.0%} "
+                             f"(nearest counts that build: {counts})")
         return value
 
     def params(self):
@@ -250,7 +267,7 @@ class Mirror(Row):
             raise ValueError(f"reference_fingers {self.reference_fingers} with output_fingers {self.output_fingers} "
                              f"give {reference + sum(outputs)} units in one row, more than the {MOST_UNITS} that the "
                              f"placement search takes")
-        if not mirror_pass(reference, outputs):
+        if not mirror_pass(reference, tuple(outputs)):
             ratios = [count / reference for count in outputs]
 
             def scaled(units):
@@ -259,7 +276,7 @@ class Mirror(Row):
 
             def passes(units):
                 counts = scaled(units)
-                return counts is not None and mirror_pass(units, counts)
+                return counts is not None and mirror_pass(units, tuple(counts))
 
             found = nearest(range(1, MOST_UNITS), passes, reference)
             hint = " or ".join(f"reference_fingers {2 * units} with output_fingers {[2 * count for count in scaled(units)]}"
@@ -295,10 +312,18 @@ class ResistorArray(Description):
     @field_validator("segment_width_um", "segment_length_um")
     @classmethod
     def segment_on_grid(cls, value):
-        return within(snap_um(value, RULES["grid"]), SEGMENT, "a resistor segment's width and length")
+        return snap_um(value, RULES["grid"])
 
     @model_validator(mode="after")
     def counts(self):
+        low, high = SEGMENT_WIDTH
+        if not low <= self.segment_width_um <= high:
+            raise ValueError(f"segment_width_um = {self.segment_width_um:g}: a {self.device} segment is {low:g} to "
+                             f"{high:g} um wide")
+        low, high = SEGMENT_LENGTH[self.device]
+        if not low <= self.segment_length_um <= high:
+            raise ValueError(f"segment_length_um = {self.segment_length_um:g}: a {self.device} segment is {low:g} to "
+                             f"{high:g} um long")
         if self.pattern == "ladder":
             if self.segments_per_resistor is not None:
                 raise ValueError("segments_per_resistor belongs to pattern ABBA, a ladder takes segments")
@@ -335,7 +360,8 @@ class CapacitorArray(Description):
     @field_validator("unit_um")
     @classmethod
     def unit_on_grid(cls, value):
-        return within(snap_um(value, RULES["grid"]), CAPACITOR_UNIT, "a capacitor unit's side")
+        # The PCell centres its plates on the unit, so an odd 5 nm side puts them off the grid.
+        return within(snap_um(value, 2 * RULES["grid"]), CAPACITOR_UNIT, "a capacitor unit's side")
 
     @field_validator("active")
     @classmethod
@@ -384,7 +410,7 @@ MESSAGES = {
     "list_type": "must be a list",
     "missing": "is missing",
     "too_short": "needs at least one entry",
-    "too_long": "holds too many entries",
+    "too_long": "holds too many entries (at most 8)",
     "string_pattern_mismatch": "must be a letter followed by letters, digits or _, at most 64 in all",
 }
 

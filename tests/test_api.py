@@ -93,3 +93,12 @@ def test_show_refuses_a_garbled_description(tmp_path):
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 1
     assert "is not JSON" in result.stderr
+
+
+def test_pcells_found_in_the_second_entry_of_klayout_path(tmp_path):
+    code = f"import modcellkit; print(modcellkit.pair('second', **{SIZES!r}).write_gds({str(tmp_path)!r}))"
+    search = os.pathsep.join([str(tmp_path / "nokit"), os.path.join(KIT, "ihp-sg13g2", "libs.tech", "klayout")])
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=300,
+                            env=environment(KLAYOUT_PATH=search), cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "second.gds").is_file()

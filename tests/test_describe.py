@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -32,10 +33,10 @@ REFUSALS = {
     "pair_ports_given": [("ports", None, ["not given", "follow"])],
     "pair_width_text": [("finger_width_um", "3", ["number"])],
     "pair_units_given": [("units_per_device", None, ["not given", "fingers_per_device"])],
-    "pair_fingers_odd": [("fingers_per_device", "7", ["even", "nearest 6 or 8"])],
+    "pair_fingers_odd": [("fingers_per_device", "7", ["even", "nearest counts that build: 6 or 8"])],
     "mirror_one_reference_unit": [("reference_fingers", "2", ["centroid", "second moments",
                                                               "reference_fingers 6 with output_fingers [24]"])],
-    "pair_fingers_abba": [("fingers_per_device", "4", ["second moments", "nearest counts that do: 6"])],
+    "pair_fingers_abba": [("fingers_per_device", "4", ["second moments", "nearest counts that build: 6"])],
     "pair_unknown_key": [("spacing_um", None, ["not a key"])],
     "pair_length_missing": [("length_um", None, ["missing"])],
     "unknown_primitive": [("primitive", "diode", ["one of"])],
@@ -51,6 +52,12 @@ REFUSALS = {
     "mirror_too_many_units": [("output_fingers", "[42]", ["25 units", "24"])],
     "pair_just_too_small": [("length_um", "0.34", ["between", "0.35"]),
                             ("finger_width_um", "0.29", ["between", "0.3"])],
+    "pair_fingers_unturned": [("fingers_per_device", "18", ["turned", "nearest counts that build: 16 or 20"])],
+    "pair_fingers_three": [("fingers_per_device", "3", ["even", "nearest counts that build: 6"])],
+    "pair_length_infinite": [("length_um", "inf", ["finite"])],
+    "resistor_rhigh_short": [("segment_length_um", "0.95", ["rhigh", "0.96"])],
+    "ring_five_rows": [("ring_rows", "5", ["1 to 4"])],
+    "mirror_nine_outputs": [("output_fingers", None, ["at most 8"])],
 }
 
 
@@ -146,7 +153,7 @@ BUILDS = sorted(BUILT.glob("*.json"))
 
 
 def test_built_cases_exist():
-    assert len(BUILDS) == 19
+    assert len(BUILDS) == 28
 
 
 @pytest.mark.parametrize("path", BUILDS, ids=[path.stem for path in BUILDS])
@@ -226,3 +233,29 @@ def test_library_params_hold_what_the_generators_read():
         if params["primitive"] == "resistor_array":
             wanted |= {"segments"} if params["pattern"] == "ladder" else {"segments_per_resistor"}
         assert wanted <= set(params), f"{path.name} lacks {sorted(wanted - set(params))}"
+
+
+# SNAPPING OF THE CAPACITOR UNIT
+
+def test_capacitor_unit_on_an_odd_step_is_snapped_to_ten_nm():
+    assert modcellkit.load(BUILT / "capacitor_odd_unit.json").params()["unit_um"] == 6.21
+
+
+# STALE OUTPUTS
+
+def test_failed_build_leaves_no_older_files(tmp_path):
+    first = tmp_path / "first" / "pair_stale.json"
+    first.parent.mkdir()
+    first.write_text('{"primitive": "pair", "cell": "pair_stale", "finger_width_um": 1, "length_um": 0.5, '
+                     '"fingers_per_device": 6}')
+    out = tmp_path / "out"
+    assert build([first], out).returncode == 0
+    assert len(written(out)) == 2
+
+    first.write_text(first.read_text().replace('"fingers_per_device": 6', '"fingers_per_device": 8'))
+    environment = {key: value for key, value in os.environ.items() if key not in ("KLAYOUT_PATH", "PDK_ROOT")}
+    result = subprocess.run([sys.executable, "-m", "modcellkit", "build", str(first), "--out", str(out)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120, env=environment)
+    assert result.returncode == 1
+    assert "neither KLAYOUT_PATH nor PDK_ROOT" in result.stderr
+    assert written(out) == []

@@ -81,3 +81,27 @@ def test_supply_pin_on_each_side(side):
 def test_unknown_pin_side_is_refused():
     with pytest.raises(ValueError):
         ring_port(canvas(), db.Box(0, 0, 5000, 5000), "VSS", side="top")
+
+
+# Every accepted ring width, on the 5 nm grid from the least for its rows to 3 um
+def accepted_widths(rows):
+    least = 2 * 150 + (rows - 1) * 340
+    return range(least, 3001, RULES["grid"])
+
+
+@pytest.mark.parametrize("rows", [1, 2, 3, 4])
+def test_contacts_on_grid_and_enclosed_at_every_accepted_width(rows):
+    half = RULES["cont_size"] // 2
+    for width in accepted_widths(rows):
+        offsets = contact_offsets(RULES, width, rows)
+        assert all(offset % RULES["grid"] == 0 for offset in offsets), (width, offsets)
+        assert offsets[0] - half >= RULES["activ_over_cont"], (width, offsets)
+        assert width - offsets[-1] - half >= RULES["activ_over_cont"], (width, offsets)
+        assert all(second - first >= RULES["cont_size"] + RULES["cont_space"]
+                   for first, second in zip(offsets, offsets[1:])), (width, offsets)
+
+
+@pytest.mark.parametrize("rows", [1, 2, 3, 4])
+def test_ring_just_under_the_least_width_is_refused(rows):
+    with pytest.raises(ValueError):
+        contact_offsets(RULES, accepted_widths(rows)[0] - RULES["grid"], rows)

@@ -14,15 +14,20 @@ def ring_size(params, rules):
 
 def contact_offsets(rules, width, rows):
     """Distances of the contact rows' centres from the ring's inner edge, spread over its width."""
+    grid = rules["grid"]
     inset = rules["activ_over_cont"] + rules["cont_size"] // 2
     if rows < 1:
         raise ValueError(f"a ring with {rows} contact rows")
+    if width < 2 * inset:
+        raise ValueError(f"a ring {width} nm wide holds no contact row")
+
+    # Rounded down to the grid, so that the outer rows keep their Activ enclosure
     if rows == 1:
-        return [width // 2]
-    pitch = snap((width - 2 * inset) / (rows - 1), rules["grid"])
+        return [width // 2 // grid * grid]
+    pitch = (width - 2 * inset) // (rows - 1) // grid * grid
     if pitch < rules["cont_size"] + rules["cont_space"]:
         raise ValueError(f"{rows} contact rows do not fit a ring {width} nm wide")
-    first = (width - (rows - 1) * pitch) // 2
+    first = inset + (width - 2 * inset - (rows - 1) * pitch) // 2 // grid * grid
     return [first + index * pitch for index in range(rows)]
 
 

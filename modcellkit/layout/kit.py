@@ -7,22 +7,26 @@ import tempfile
 import klayout.db as db
 
 
-def pcell_root():
-    if os.environ.get("KLAYOUT_PATH"):
-        return os.environ["KLAYOUT_PATH"].split(os.pathsep)[0]
+def pcell_roots():
+    """Folders that may hold the kit's KLayout files: every entry of KLAYOUT_PATH, then PDK_ROOT's."""
+    roots = [entry for entry in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if entry]
     if os.environ.get("PDK_ROOT"):
-        return os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    raise RuntimeError("neither KLAYOUT_PATH nor PDK_ROOT is set, so the kit's PCells cannot be found")
+        roots.append(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    if not roots:
+        raise RuntimeError("neither KLAYOUT_PATH nor PDK_ROOT is set, so the kit's PCells cannot be found")
+    return roots
 
 
 def load_pcells(rules):
     """Register the kit's PCell library once per process, unless KLayout's autorun already did."""
     if db.Library.library_by_name(rules["pcell_library"], rules["technology"]) is not None:
         return
-    root = pcell_root()
+    roots = pcell_roots()
+    found = [root for root in roots if os.path.isdir(os.path.join(root, "python", "sg13g2_pycell_lib"))]
+    if not found:
+        raise RuntimeError(f"no SG13_dev PCell library (python/sg13g2_pycell_lib) under {', '.join(roots)}")
+    root = found[0]
     package = os.path.join(root, "python", "sg13g2_pycell_lib")
-    if not os.path.isdir(package):
-        raise RuntimeError(f"no SG13_dev PCell library at {package}")
     for folder in (os.path.join(root, "python"), os.path.join(root, "python", "pycell4klayout-api", "source", "python")):
         if folder not in sys.path:
             sys.path.append(folder)
