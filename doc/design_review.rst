@@ -312,3 +312,99 @@ The rules that the second review put on the converter (``doc/flash_adc.md``) cha
      - open
 
 The review found sound: the latch-pair figure of C2 (15.3 mV from 3.9 mV um), its referral through the preamplifier and the neighbour statistics with AND logic, the detector figures at -25 dBm, REF as a port that draws no current, and the kT/C noise of 0.5 pF (0.05 LSB after the gain).
+
+Review of the library change
+----------------------------
+
+Issue 9 made the primitives a library a designer can call. Sizes moved from the sizing tables and the committed parameter files into one hand-written description per cell (``cells/CELL.json``), validated by pydantic models in ``modcellkit/describe.py``, from which the netlist, the layout and every derived value come. The API (``modcellkit.pair(...)`` and the other primitives), the command ``modcellkit build`` and ``pyproject.toml`` came with it, the layouts are now drawn in the venv's Python with the kit's PCell library registered in the process, a pair of an odd unit count got a dummy unit in the middle of its row, and gates under 0.35 um are refused. The change had one review. The reviewer was given the statement of work, the issue and a description of the change, read the code at commit 3675acb, built its own descriptions and judged them with ``signoff run --only drc,lvs`` and the layout check. Its case files are not kept in the project, so its figures are quoted as the review's. The fixes are in commit 58cad1d, where ``signoff run signoff/primitives.toml`` judged 42 cells with DRC, LVS and extraction, 25 of them descriptions just inside each rule (``tests/cases/descriptions/built``), and passed everything but the three ring cells' lvs, which stand as ``tool:`` rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - serious
+     - Accepted ring sizes failed DRC. Rings of 0.305, 0.405 and 1.005 um with one row, 1.005 um with three rows and 1.33 um with four rows put contacts off the 5 nm grid (``cont_drw_Offgrid``) or within 70 nm of the Activ edge (``Cnt.c``), because the row pitch was rounded to the nearest grid step and the first row was not put on the grid. A sweep of ``contact_offsets`` found 100 to 134 bad widths for each row count except two.
+     - The pitch and the first row are rounded down to the grid from the Activ enclosure. Rows are limited to 4, because five or more rows make contact arrays that need a wider space. The library's rings are unchanged.
+     - ``tests/test_rings.py`` (every accepted width from the least to 3 um for 1 to 4 rows), the ``pair_ring_*`` cells in ``signoff/primitives.toml``
+     - fixed
+   * - L2
+     - moderate
+     - Capacitor units of 6.205, 6.215 and 12.345 um failed DRC (``topvia1_drw_Offgrid``, ``TV1.c``), because the PCell centres its plates on the unit.
+     - ``unit_um`` is snapped to 10 nm.
+     - ``capacitor_odd_unit`` in ``signoff/primitives.toml``, ``tests/test_describe.py``
+     - fixed
+   * - L3
+     - serious
+     - An 18-finger pair (9 units a device, order AABBBBAAB-ABAABABAB) passed the layout check, DRC and LVS but read C_DA / C_DB - 1 = 0.0525 % at 2 um fingers, past the 0.05 % of the pairs' drain rows, because B's places were not A's turned about the centre. No such order exists for 1, 2, 5 or 9 units.
+     - A pair is built only from an order in which B is A turned about the row's centre, so 3, 4, 6, 7, 8, 10, 11 and 12 units a device are accepted and 18 fingers is refused with 16 or 20. The example pair got its own binding drain and gate rows, and read 0.028 % and 0.040 %.
+     - ``pair_fingers_unturned`` in ``tests/test_describe.py``, ``pair_drain_cap_example``
+     - fixed
+   * - L4
+     - serious
+     - ``.ci/run`` still called ``make params-check``, whose target was gone, so CI stopped before the tests.
+     - The step was removed in a later commit of the same change, before the review's report.
+     - ``.ci/run`` on a clean clone
+     - fixed
+   * - L5
+     - moderate
+     - Odd finger counts were refused with neighbours that are refused too (3 gave 2 or 4, 9 gave 8 or 10).
+     - An odd pair count names the nearest counts that build (3 gives 6, 9 gives 8 or 12).
+     - ``pair_fingers_three``, ``pair_fingers_odd`` in ``tests/test_describe.py``
+     - fixed
+   * - L6
+     - minor
+     - A length of 1e400 (infinite once read) crashed in the snapping with ``decimal.InvalidOperation``.
+     - Every size must be finite before it is snapped.
+     - ``pair_length_infinite``
+     - fixed
+   * - L7
+     - moderate
+     - At commit 3675acb no test drove the descriptions, the README was unchanged and the API's docstrings used a refused length of 0.3 um.
+     - The description tests, the README section with its test and the API tests were in later commits of the same change. The docstrings use 0.35 um.
+     - ``tests/test_describe.py``, ``tests/test_readme.py``, ``tests/test_api.py``
+     - fixed
+   * - L8
+     - moderate
+     - A build that failed on the layout left the new netlist beside the older size's GDS.
+     - Netlist and layout are both made before either is written, and a failure removes the cell's older files.
+     - ``test_failed_build_leaves_no_older_files``
+     - fixed
+   * - L9
+     - minor
+     - A ``KLAYOUT_PATH`` of two folders was read as one, and a KLayout path of another kit hid a correct ``PDK_ROOT``.
+     - Every entry of ``KLAYOUT_PATH`` is tried, then ``PDK_ROOT``, and the error names every folder tried.
+     - ``test_pcells_found_in_the_second_entry_of_klayout_path``
+     - fixed
+   * - L10
+     - minor
+     - An rhigh segment of 0.5 um length was accepted, under the kit's least of 0.96 um.
+     - Each resistor device has its own least length (rppd 0.5 um, rhigh 0.96 um).
+     - ``resistor_rhigh_short``, ``resistor_rhigh_least``
+     - fixed
+   * - L11
+     - moderate
+     - The issue's own length of 0.3 um is refused. Forcing it past the rule, L 0.13 to 0.34 um failed ``M1.b`` for NMOS and PMOS pairs and the mirror.
+     - Proposed, not built: on the side away from a unit's drain, its two gates joined across the drain with one contact and via there. A mirror's gates share the side of its drains, so it needs another arrangement.
+     - ``tests/test_describe.py`` (0.305 and 0.304 um, listed misses)
+     - open
+   * - L12
+     - minor
+     - Under ``klayout -zz -r`` ``Cell.write`` writes nothing, because the netlist needs Hdl21, and the kit printed 12 warnings about psutil on standard output.
+     - ``write_gds`` is the call there, as the README says. The warnings go to standard error.
+     - ``test_klayout_writes_the_gds_the_venv_writes``, ``tests/test_readme.py``
+     - fixed
+   * - L13
+     - minor
+     - Nine outputs were refused without the limit of 8, and ``pair(name, primitive=...)`` raised a TypeError.
+     - The message names the limit, and the call refuses the key.
+     - ``mirror_nine_outputs``
+     - fixed
+
+The review found sound: the 15 library cells identical to the old flow in every layer, label and netlist; the issue's malformed inputs all refused with key, value and rule; a folder with one refused description writing nothing; snapping alike in netlist and layout (1.005 um and 0.455 um became 1.01 and 0.46 in both, and LVS passed); DRC and LVS clean for pairs of 0.3 and 10 um fingers, L 0.35 and 10 um, 24 fingers and PMOS with odd units, mirrors of two and three outputs, resistors of 0.5 um and ladders of 1 and 64 segments, and capacitors on a 10 nm grid from 6.2 to 30 um; 33 of 33 cells over L 0.35 to 0.45 um across the diode join; the centre dummy's drain balance within 0.05 % for 3, 7 and 11 units (0.007 to 0.033 %); four builds at once giving identical GDS; and the GDS from ``klayout -zz -r`` equal to the venv's. It found nothing wrong with signoff.
