@@ -102,7 +102,7 @@ The layout check reads the built GDS for the closed ring, the end dummies, the c
 | capacitor_array | `unit_um` (side of a cap_cmim unit), `active` (side of the checkerboard in units) |
 | guard_ring | `inner_width_um`, `inner_height_um` |
 
-Every description takes `cell`, `primitive`, `ring_width_um` (1.0), `ring_rows` (2) and a free `note`. Finger widths and gate lengths are snapped to 10 nm, other lengths to the kit's 5 nm grid, halves rounded up, once and for both the netlist and the layout. Under `klayout -zz -r` the API needs pydantic in KLayout's own Python (`apt-get install python3-pydantic`) and writes the GDS only, because the netlist comes from Hdl21, which is in the venv.
+Every description takes `cell`, `primitive`, `ring_width_um` (1.0), `ring_rows` (2) and a free `note`. Fingers are 0.3 to 10 um wide, gates 0.35 to 10 um long, finger counts even, and a row holds at most 24 units. A pair takes 3, 4, 6, 7, 8, 10, 11 or 12 units a device, the counts whose row order puts B's units where A's fall when the row is turned about its centre, which keeps the DA and DB wiring alike. Resistor segments are at least 0.5 um wide and 0.5 um (rppd) or 0.96 um (rhigh) long, capacitor units 6.2 to 30 um on a 10 nm step, and rings hold 1 to 4 contact rows. `tests/cases/descriptions/built` holds a description just inside each rule, and `signoff/primitives.toml` judges them with the library. Finger widths and gate lengths are snapped to 10 nm, other lengths to the kit's 5 nm grid, halves rounded up, once and for both the netlist and the layout. Under `klayout -zz -r` the API needs pydantic in KLayout's own Python (`apt-get install python3-pydantic`) and writes the GDS only, because the netlist comes from Hdl21, which is in the venv.
 
 ## Layout
 
