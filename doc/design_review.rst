@@ -110,7 +110,7 @@ Findings on the plan
 Review of the landed primitives
 -------------------------------
 
-Two reviews read the primitives after they landed. The first (D16) restored the spread rows of the detector quad at every corner, and the project's copy of the locked limits was renewed with it. The second read the built GDS with its own geometry script and the extracted netlists, found every centroid, ring, dummy, segment order and checkerboard right and every binding row met, and raised four layout weaknesses and one bench defect (P1 to P5). Its figures are the review's. Ours after the fix come from ``signoff run signoff/primitives.toml`` at commit 1cd589d, recorded in ``doc/primitives.md``.
+Two reviews read the primitives after they landed. The first (D16) restored the spread rows of the detector quad at every corner, and the project's copy of the locked limits was renewed with it. The second read the built GDS with its own geometry script and the extracted netlists, found every centroid, ring, dummy, segment order and checkerboard right and every binding row met, and raised four layout weaknesses and one bench defect (P1 to P5). Its figures are the review's. Ours after the fix come from ``signoff run signoff/primitives.toml`` at commit 1cd589d. ``doc/primitives.md`` now records the run at a25ebb4, whose figures for these cells are the same.
 
 .. list-table::
    :header-rows: 1
@@ -162,7 +162,7 @@ Two reviews read the primitives after they landed. The first (D16) restored the 
 Review of the change to the primitives
 --------------------------------------
 
-The fixes of P1 to P5 changed the plan's primitives (spread orders in place of a reference in the middle, pairs wired above and below the row, capacitor units of 6.2 um wired on TopMetal2, wider rings), so the change had a review of its own. One reviewer was given the requirements, the locked limits and the change, read the built GDS and extracted netlists, and ran its own decks (a PMOS-input StrongARM on the extracted pair_large, gradients applied finger by finger, coupling benches). Its decks are not kept in the project, so its figures are quoted as the review's. The fixes were then made, and the figures after them come from ``signoff run signoff/primitives.toml`` at commit 1cd589d, recorded in ``doc/primitives.md``.
+The fixes of P1 to P5 changed the plan's primitives (spread orders in place of a reference in the middle, pairs wired above and below the row, capacitor units of 6.2 um wired on TopMetal2, wider rings), so the change had a review of its own. One reviewer was given the requirements, the locked limits and the change, read the built GDS and extracted netlists, and ran its own decks (a PMOS-input StrongARM on the extracted pair_large, gradients applied finger by finger, coupling benches). Its decks are not kept in the project, so its figures are quoted as the review's. The fixes were then made, and the figures after them come from ``signoff run signoff/primitives.toml`` at commit 1cd589d, the same as those of the run at a25ebb4 that ``doc/primitives.md`` records.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,8 @@
-<!-- Written by modcellkit/views/datasheet.py (make datasheet) from `signoff run signoff/primitives.toml` at commit 1cd589d; do not edit. -->
+<!-- Written by modcellkit/views/datasheet.py (make datasheet) from `signoff run signoff/primitives.toml` at commit a25ebb4; do not edit. -->
 
 # Primitives
 
-Every figure below comes from `signoff run signoff/primitives.toml` at commit 1cd589d, whose verdict was SIGNOFF OPEN. Areas are the bounding boxes of the layouts, and wiring is the total capacitance of the extracted wiring. The systematic error is the worst over the six corners of the run, after extraction with rc and without mismatch. The sigma comes from 40 mismatch samples at tt, and the last column is Pelgrom's law with the kit's own mismatch coefficients (`modcellkit/checks/pelgrom.py`).
+Every figure below comes from `signoff run signoff/primitives.toml` at commit a25ebb4, whose verdict was SIGNOFF OPEN. Areas are the bounding boxes of the layouts, and wiring is the total capacitance of the extracted wiring. The systematic error is the worst over the six corners of the run, after extraction with rc and without mismatch. The sigma comes from 40 mismatch samples at tt, and the last column is Pelgrom's law with the kit's own mismatch coefficients (`modcellkit/checks/pelgrom.py`).
 
 | Cell | Structure | Area (um2) | Wiring (fF) | Ports | Systematic error (corner) | Sigma, 40 samples | Pelgrom |
 |---|---|---|---|---|---|---|---|
