@@ -4,6 +4,8 @@ from pathlib import Path
 
 from .describe import DescriptionError, validate
 
+LAYOUTS = ("pair", "mirror", "resistor_array", "capacitor_array", "guard_ring")
+
 
 class Cell:
     """One primitive cell from a validated description.
@@ -43,6 +45,11 @@ class Cell:
         path.write_text(text)
         return path
 
+    @property
+    def has_layout(self):
+        """Whether a layout generator exists; the detector quad's is not built yet."""
+        return self.params["primitive"] in LAYOUTS
+
     def layout(self):
         """A klayout.db Layout holding the cell and the kit PCells it places."""
         from .layout.build import draw
@@ -65,10 +72,13 @@ class Cell:
         gds = Path(out) / "gds" / f"{self.name}.gds"
         try:
             text = self.netlist()
-            layout = self.layout()
+            layout = self.layout() if self.has_layout else None
             for path in (netlist, gds):
                 path.parent.mkdir(parents=True, exist_ok=True)
             netlist.write_text(text)
+            if layout is None:
+                gds.unlink(missing_ok=True)
+                return netlist, None
             layout.write(str(gds))
         except BaseException:
             for path in (netlist, gds):

@@ -24,7 +24,8 @@ def build(paths, out):
             print(f"build: {cell.name}: {type(error).__name__}: {error}", file=sys.stderr)
             failed += 1
             continue
-        print(f"build: {cell.name} ({cell.params['primitive']}, ports {' '.join(cell.ports)}): {netlist}, {gds}")
+        print(f"build: {cell.name} ({cell.params['primitive']}, ports {' '.join(cell.ports)}): {netlist}, "
+              + (str(gds) if gds else "no layout generator yet"))
     if failed:
         print(f"build: {failed} of {len(cells)} cells failed", file=sys.stderr)
         return 1

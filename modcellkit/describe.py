@@ -5,9 +5,9 @@ import json
 import math
 from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
-from typing import List, Literal, Optional, Union
+from typing import List, Literal, Optional
 
-from pydantic import BaseModel, ConfigDict, Field, TypeAdapter, ValidationError, field_validator, model_validator
+from pydantic import BaseModel, ConfigDict, Field, ValidationError, field_validator, model_validator
 
 from .layout.rules import kit_rules
 from .sizing.placement import MOST_UNITS, interleave, moments
@@ -396,9 +396,83 @@ class GuardRing(Description):
         }
 
 
+class DetectorQuad(Description):
+    """Four square-law detectors with their replicas, followers and one shared bias.
+
+    M1, its replica M1R and the bias diode MB are one size, and RL, RLR and
+    RB one resistor, so that MB runs at M1's drain voltage and the current
+    follows (VDD - V(X)) / RB. All rhigh resistors share one width.
+    """
+
+    primitive: Literal["detector_quad"]
+    rt_width_um: float  # rppd termination
+    rt_length_um: float
+    cc_side_um: float  # cap_cmim coupling, bottom plate on RFIN
+    rhigh_width_um: float
+    rg_length_um: float  # gate feed from VB
+    rl_length_um: float  # drain loads and RB
+    rbn_length_um: float  # follower reference
+    m1_finger_width_um: float
+    m1_length_um: float
+    m1_fingers: int
+    shift_width_um: float  # MS, which holds MB's drain one VGS above VB
+    shift_length_um: float
+    follower_finger_width_um: float
+    follower_length_um: float
+    follower_fingers: int
+    sink_width_um: float  # follower and MS current sinks, and their reference MN
+    sink_length_um: float
+    predicted: Optional[dict] = None  # the sizing code's figures per corner, read by no generator
+
+    @field_validator("rt_width_um", "rt_length_um")
+    @classmethod
+    def termination(cls, value):
+        return within(snap_um(value, RULES["grid"]), SEGMENT_LENGTH["rppd"], "an rppd side")
+
+    @field_validator("cc_side_um")
+    @classmethod
+    def coupling(cls, value):
+        return within(snap_um(value, 2 * RULES["grid"]), (5.0, 60.0), "a cap_cmim side")
+
+    @field_validator("rhigh_width_um")
+    @classmethod
+    def rhigh_width(cls, value):
+        return within(snap_um(value, RULES["grid"]), SEGMENT_WIDTH, "an rhigh width")
+
+    @field_validator("rg_length_um", "rl_length_um", "rbn_length_um")
+    @classmethod
+    def rhigh_length(cls, value):
+        return within(snap_um(value, RULES["grid"]), SEGMENT_LENGTH["rhigh"], "an rhigh length")
+
+    @field_validator("m1_finger_width_um", "shift_width_um", "follower_finger_width_um", "sink_width_um")
+    @classmethod
+    def device_width(cls, value):
+        return within(snap_um(value, RULES["finger_grid"]), FINGER_WIDTH, "a finger width")
+
+    @field_validator("m1_length_um", "shift_length_um", "follower_length_um", "sink_length_um")
+    @classmethod
+    def device_length(cls, value):
+        return within(snap_um(value, RULES["finger_grid"]), GATE_LENGTH, "a gate length",
+                      "a shorter gate leaves no room for its Via1 between the stripes beside it")
+
+    @field_validator("m1_fingers", "follower_fingers")
+    @classmethod
+    def device_fingers(cls, value):
+        if not 1 <= value <= 32:
+            raise ValueError("a device has 1 to 32 fingers")
+        return value
+
+    def params(self):
+        ports = ([f"RFIN{index}" for index in range(1, 5)] + [f"OUT{index}" for index in range(1, 5)]
+                 + [f"REF{index}" for index in range(1, 5)] + ["VDD", "VSS"])
+        sizes = self.model_dump(exclude={"cell", "kit", "note", "primitive", "predicted",
+                                         "ring_width_um", "ring_rows"})
+        return {"cell": self.cell, "kit": self.kit, "primitive": "detector_quad", "ports": ports, **self.ring(),
+                **sizes}
+
+
 PRIMITIVES = {"pair": Pair, "mirror": Mirror, "resistor_array": ResistorArray,
-              "capacitor_array": CapacitorArray, "guard_ring": GuardRing}
-ANY = TypeAdapter(Union[Pair, Mirror, ResistorArray, CapacitorArray, GuardRing])
+              "capacitor_array": CapacitorArray, "guard_ring": GuardRing, "detector_quad": DetectorQuad}
 
 
 # MESSAGES

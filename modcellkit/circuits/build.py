@@ -5,6 +5,7 @@ import io
 import hdl21 as h
 
 from .capacitor_array import capacitor_array
+from .detector import detector_quad
 from .guard_ring import guard_ring
 from .mirror import mirror
 from .pair import pair
@@ -16,6 +17,7 @@ GENERATORS = {
     "guard_ring": guard_ring,
     "resistor_array": resistor_array,
     "capacitor_array": capacitor_array,
+    "detector_quad": detector_quad,
 }
 
 
