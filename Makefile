@@ -7,12 +7,13 @@ PYTHON_BASE ?= python3.11
 VENV := .venv-hdl21
 PYTHON := $(VENV)/bin/python
 TOOLS := klayout ngspice magic netgen signoff
-DESIGNS := primitives
+DESIGNS := primitives detector_quad
 
 # The library, the README's example, and descriptions just inside each rule
 CELLS := cells examples tests/cases/descriptions/built
+BLOCKS := blocks
 
-.PHONY: all setup cells signoff datasheet test check-layout clean
+.PHONY: all setup cells sizing sizing-check signoff datasheet test check-layout clean
 
 all: setup cells signoff
 
@@ -25,9 +26,17 @@ $(VENV)/installed: requirements.txt pyproject.toml
 	$(PYTHON) -m pip install --quiet --no-deps -e .
 	touch $@
 
+# The detector quad's description is written by its sizing code, from the kit's models at every corner.
+sizing: setup
+	$(PYTHON) -m modcellkit.sizing.detector blocks/detector_quad.json
+
+sizing-check: setup
+	$(PYTHON) -m modcellkit.sizing.detector build/sizing/detector_quad.json
+	diff blocks/detector_quad.json build/sizing/detector_quad.json
+
 # Run as a module from the root, so that signoff's patched copies build their own code.
 cells: setup
-	$(PYTHON) -m modcellkit build $(CELLS) --out build
+	$(PYTHON) -m modcellkit build $(CELLS) $(BLOCKS) --out build
 
 signoff:
 	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status

@@ -1,0 +1,491 @@
+"""Sizes of the detector quad from the weak-inversion square law, read from the kit's models at every locked corner.
+
+Run as: python -m modcellkit.sizing.detector blocks/detector_quad.json
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+from modcellkit.checks import pelgrom
+
+LIMITS = "signoff/detector_quad.limits.toml"
+GENERATOR = "Written by modcellkit/sizing/detector.py (make sizing); change the sizing code, not this file."
+
+# Chosen sizes, um. M1, M1R and MB are one device of W L = 30 um2, which keeps
+# the quad spread near 0.5 dB (3 sigma) with the loads' mismatch included.
+FIXED = {
+    "rt_width_um": 10.0,
+    "cc_side_um": 26.0,
+    "rhigh_width_um": 0.5,
+    "rg_length_um": 1.0,
+    "m1_finger_width_um": 5.0,
+    "m1_length_um": 1.0,
+    "m1_fingers": 6,
+    "shift_width_um": 0.5,
+    "shift_length_um": 4.0,
+    "follower_finger_width_um": 2.0,
+    "follower_length_um": 1.0,
+    "follower_fingers": 2,
+    "sink_width_um": 2.0,
+    "sink_length_um": 4.0,
+}
+
+# Targets at tt
+TERMINATION_OHM = 50.0
+DRAIN_CURRENT = 2.0e-6  # M1, M1R and MB
+FOLLOWER_CURRENT = 1.5e-6  # SF, SFR, MS and MN
+
+FREQUENCY = 5e9
+SOURCE_OHM = 50.0
+LOAD_F = 0.5e-12
+POWER_M40 = 1e-3 * 10 ** (-40 / 10)
+POWER_M25 = 1e-3 * 10 ** (-25 / 10)
+
+
+class SizingError(Exception):
+    pass
+
+
+# CORNERS AND NGSPICE
+
+def corners(limits=LIMITS):
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"cannot read the corners of {limits}: {error}") from None
+    found = data.get("corner", [])
+    if not found:
+        raise SizingError(f"{limits} holds no corner")
+    return found
+
+
+def header(corner, pdk_root):
+    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+    resistors = {"bcs": "res_bcs", "wcs": "res_wcs"}.get(corner.get("res"), "res_typ")
+    capacitors = {"bcs": "cap_bcs", "wcs": "cap_wcs"}.get(corner.get("cap"), "cap_typ")
+    return "\n".join([
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib {resistors}",
+        f".lib {models}/cornerCAP.lib {capacitors}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ])
+
+
+def spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(deck, pdk_root, names):
+    """Run one ngspice deck in a folder of its own and return the figures it echoes as 'name = value'."""
+    with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
+        (Path(folder) / ".spiceinit").write_text(spiceinit(pdk_root))
+        (Path(folder) / "run.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SizingError(f"ngspice did not run: {error}") from None
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise SizingError("ngspice failed:\n" + text[-2000:])
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SizingError(f"ngspice printed {len(found)} values of {name}")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise SizingError(f"ngspice printed {name} = {found[0]}") from None
+    return figures
+
+
+def vector_deck(corner, pdk_root, body, control, names):
+    deck = "\n".join(["* sizing", header(corner, pdk_root), body, ".control", control]
+                     + [f'echo "{name} = $&{name}"' for name in names] + [".endc", ".end", ""])
+    return simulate(deck, pdk_root, names)
+
+
+# DEVICE READINGS
+
+def resistors(corner, pdk_root, sizes):
+    """rhigh resistance per um of length at the sizes' width and its ends, and the termination rppd."""
+    width = sizes["rhigh_width_um"]
+    body = "\n".join([
+        "vs a 0 1",
+        f"xshort a 0 0 rhigh w={width}u l=10u",
+        "vl b 0 1",
+        f"xlong b 0 0 rhigh w={width}u l=110u",
+        "vt t 0 1",
+        f"xrt t 0 0 rppd w={sizes['rt_width_um']}u l={sizes['rt_length_um']}u",
+    ])
+    figures = vector_deck(corner, pdk_root, body, "op\nlet short = -1 / i(vs)\nlet long = -1 / i(vl)\nlet rt = -1 / i(vt)",
+                          ["short", "long", "rt"])
+    per_um = (figures["long"] - figures["short"]) / 100
+    return {"rhigh_per_um": per_um, "rhigh_ends": figures["short"] - 10 * per_um, "rt": figures["rt"]}
+
+
+def curve(corner, pdk_root, device, drain, source=0.0, points=601, top=0.6):
+    """Drain current of one device against VGS from 0 to `top`, drain at `drain` volts above ground."""
+    step = top / (points - 1)
+    body = "\n".join([
+        f"vd d 0 {drain}",
+        f"vs s 0 {source}",
+        "vg g 0 0",
+        f"xm d g s 0 sg13_lv_nmos {device}",
+    ])
+    control = f"dc vg {source} {source + top} {step}\nlet id = -i(vd)\nwrdata currents.txt id"
+    deck = "\n".join(["* sizing curve", header(corner, pdk_root), body, ".control", control, ".endc", ".end", ""])
+    with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
+        (Path(folder) / ".spiceinit").write_text(spiceinit(pdk_root))
+        (Path(folder) / "run.sp").write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                    timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SizingError(f"ngspice did not run: {error}") from None
+        table = Path(folder) / "currents.txt"
+        if result.returncode != 0 or not table.exists():
+            raise SizingError("ngspice failed on a device curve:\n" + (result.stdout + result.stderr)[-2000:])
+        rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
+    try:
+        pairs = [(float(row[0]) - source, float(row[1])) for row in rows]
+    except (IndexError, ValueError):
+        raise SizingError("unreadable device curve") from None
+    if len(pairs) != points:
+        raise SizingError(f"device curve holds {len(pairs)} points, {points} were swept")
+    return pairs
+
+
+def mos(width_um, length_um, fingers=1):
+    return f"w={width_um * fingers:g}u l={length_um:g}u ng={fingers}"
+
+
+def gate_voltage(pairs, current):
+    """VGS at which a rising curve carries `current`, by linear interpolation."""
+    for (low_v, low_i), (high_v, high_i) in zip(pairs, pairs[1:]):
+        if low_i <= current <= high_i and high_i > low_i:
+            return low_v + (current - low_i) * (high_v - low_v) / (high_i - low_i)
+    raise SizingError(f"no VGS on the curve carries {current:.3g} A")
+
+
+def derivatives(pairs, vgs):
+    """Current, gm and gm' at `vgs`, from central differences over the swept curve."""
+    step = pairs[1][0] - pairs[0][0]
+    index = min(range(2, len(pairs) - 2), key=lambda item: abs(pairs[item][0] - vgs))
+    values = [current for _, current in pairs[index - 2:index + 3]]
+    gm = (values[3] - values[1]) / (2 * step)
+    gm_slope = (values[4] - 2 * values[2] + values[0]) / (4 * step * step)
+    return values[2], gm, gm_slope
+
+
+def small_signal(corner, pdk_root, sizes, vgs, drain):
+    """Output conductance, gate capacitance at 5 GHz and third derivative ratio of M1 at its operating point."""
+    device = mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"])
+    follower = mos(sizes["follower_finger_width_um"], sizes["follower_length_um"], sizes["follower_fingers"])
+    body = "\n".join([
+        f"vd d 0 {drain}",
+        f"vh h 0 {drain + 0.01}",
+        f"vg g 0 dc {vgs} ac 1",
+        f"xm d g 0 0 sg13_lv_nmos {device}",
+        f"xn h g 0 0 sg13_lv_nmos {device}",
+        f"vq q 0 dc {drain} ac 0",
+        f"vk k 0 dc {vgs}",
+        f"xo q k 0 0 sg13_lv_nmos {device}",
+        f"xf 0 q 0 0 sg13_lv_nmos {follower}",
+    ])
+    # Each analysis makes a new plot, so every figure is printed before the next one runs.
+    control = "\n".join([
+        "op",
+        "let gds = (i(vd) - i(vh)) / 0.01",
+        'echo "gds = $&gds"',
+        f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+        f"let cgg = imag(-i(vg)) / (2 * pi * {FREQUENCY}) / 2",
+        'echo "cgg = $&cgg"',
+        "alter vg ac = 0",
+        "alter vq ac = 1",
+        "ac lin 1 1e6 1e6",
+        "let cdrain = imag(-i(vq)) / (2 * pi * 1e6)",
+    ])
+    return vector_deck(corner, pdk_root, body, control, ["cdrain"]) | simulate_printed(corner, pdk_root, body, control)
+
+
+def simulate_printed(corner, pdk_root, body, control):
+    deck = "\n".join(["* sizing", header(corner, pdk_root), body, ".control", control, ".endc", ".end", ""])
+    return simulate(deck, pdk_root, ["gds", "cgg"])
+
+
+def capacitance(corner, pdk_root, side):
+    body = f"vs a 0 dc 0 ac 1\nxc a 0 cap_cmim w={side}u l={side}u"
+    control = f"ac lin 1 {FREQUENCY} {FREQUENCY}\nlet c = imag(-i(vs)) / (2 * pi * {FREQUENCY})"
+    return vector_deck(corner, pdk_root, body, control, ["c"])["c"]
+
+
+def follower_gain(corner, pdk_root, sizes, drain, current):
+    device = mos(sizes["follower_finger_width_um"], sizes["follower_length_um"], sizes["follower_fingers"])
+    body = "\n".join([
+        "vsupply v 0 {vdd}",
+        f"vg g 0 {drain}",
+        f"xm v g o 0 sg13_lv_nmos {device}",
+        f"isink o 0 {current}",
+    ])
+    control = "\n".join([
+        f"dc vg {drain - 0.001} {drain + 0.001} 0.001",
+        "let gain = (v(o)[2] - v(o)[0]) / 0.002",
+        "let out = v(o)[1]",
+    ])
+    return vector_deck(corner, pdk_root, body, control, ["gain", "out"])
+
+
+# BIAS
+
+def bottom(pairs):
+    """The least current a swept curve reaches, a little over its start."""
+    return 1.001 * max(pairs[0][1], 1e-15)
+
+
+def top(pairs):
+    """The largest current a swept curve reaches, a little under its end."""
+    return 0.999 * pairs[-1][1]
+
+
+def solve(function, low, high, what):
+    """Root of a function that changes sign once over [low, high], by bisection to 1e-12 of the span."""
+    low_value = function(low)
+    if low_value * function(high) > 0:
+        raise SizingError(f"{what}: no solution between {low:.4g} and {high:.4g}")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if (function(middle) > 0) == (low_value > 0):
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def bias(readings, sizes, vdd):
+    """Currents and voltages of the bias from the device curves, with RL and RBN in ohm.
+
+    MN runs as a diode on RBN. MS carries a sink's copy of MN's current and
+    lifts MB's drain one VGS above VB. MB and every M1 then share one current
+    at one drain voltage, VDD - I RL.
+    """
+    rl = readings["rl"]
+    rbn = readings["rbn"]
+    follower = solve(lambda current: current * rbn - (vdd - gate_voltage(readings["sink"], current)),
+                     bottom(readings["sink"]), top(readings["sink"]), "follower reference")
+    shift = gate_voltage(readings["shift"], follower)
+
+    def residual(current):
+        vb = gate_voltage(readings["m1"], current)
+        return current * rl - (vdd - vb - shift)
+
+    current = solve(residual, bottom(readings["m1"]), top(readings["m1"]), "bias current")
+    vb = gate_voltage(readings["m1"], current)
+    return {"current": current, "follower": follower, "vb": vb, "drain": vb + shift}
+
+
+# PREDICTIONS
+
+def responsivity(gm_slope, rds, rl, gain, transfer):
+    """Detected output per available power: the gate amplitude squared times gm' / 4, on RL || rds, through the follower.
+
+    `transfer` is the gate voltage over the source's EMF at 5 GHz, and the EMF
+    for available power P is sqrt(8 RS P).
+    """
+    load = rl * rds / (rl + rds)
+    return gm_slope / 4 * abs(transfer) ** 2 * 8 * SOURCE_OHM * load * gain
+
+
+def input_network(rt, cc, cg, rg):
+    """Input impedance and gate transfer (gate over EMF) of one input at 5 GHz."""
+    omega = 2 * math.pi * FREQUENCY
+    gate = 1 / (1 / rg + 1j * omega * cg)
+    branch = 1 / (1j * omega * cc) + gate
+    zin = rt * branch / (rt + branch)
+    node = zin / (zin + SOURCE_OHM)
+    return zin, node * gate / branch
+
+
+def s11_db(zin):
+    return 20 * math.log10(abs((zin - SOURCE_OHM) / (zin + SOURCE_OHM)))
+
+
+def video_mhz(rl, rds, drain_cap, follower_gm):
+    """-3 dB point of the drain pole and the follower pole into 0.5 pF, two real poles."""
+    first = 1 / (2 * math.pi * rl * rds / (rl + rds) * drain_cap)
+    second = follower_gm / (2 * math.pi * LOAD_F)
+    product, total = first * second, first ** 2 + second ** 2
+    # |H(f)|^2 = 1/2 for two poles: f^4 + (p1^2 + p2^2) f^2 - p1^2 p2^2 = 0
+    squared = (-total + math.sqrt(total ** 2 + 4 * product ** 2)) / 2
+    return math.sqrt(squared) / 1e6
+
+
+def spread_sigma_pct(libraries, sizes, n_vt):
+    """Sigma of one detector's responsivity against the quad mean, in %: M1 against MB, and RL."""
+    area = sizes["m1_finger_width_um"] * sizes["m1_fingers"] * sizes["m1_length_um"]
+    threshold = pelgrom.threshold_coefficient_mv_um("nmos", libraries["mos"]) / math.sqrt(area) / 1000
+    current = threshold / n_vt * 100
+    resistor = pelgrom.resistor_segment_sigma_pct(pelgrom.resistor_coefficients("rhigh", libraries["res"]),
+                                                  sizes["rhigh_width_um"], sizes["rl_length_um"])
+    return math.sqrt(current ** 2 + resistor ** 2) * math.sqrt(3 / 4)
+
+
+def flatness_db(transfer, n_vt):
+    """Expansion at -25 dBm from the next term of the exponential, A^2 / (16 (n V_T)^2), in dB."""
+    amplitude_squared = abs(transfer) ** 2 * 8 * SOURCE_OHM * POWER_M25
+    return 20 * math.log10(1 + amplitude_squared / (16 * n_vt ** 2))
+
+
+# SIZING
+
+def read_devices(corner, pdk_root, sizes, drain):
+    square_law = mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"])
+    sink = mos(sizes["sink_width_um"], sizes["sink_length_um"])
+    shift = mos(sizes["shift_width_um"], sizes["shift_length_um"])
+    vdd = corner["vdd"]
+    return {
+        "m1": curve(corner, pdk_root, square_law, drain),
+        "sink": [(vgs, current) for vgs, current in curve(corner, pdk_root, sink, 0.35)],
+        "shift": curve(corner, pdk_root, shift, vdd, source=0.15),
+    }
+
+
+def lengths_for(resistance, sizes, readings):
+    return (resistance - readings["rhigh_ends"]) / readings["rhigh_per_um"]
+
+
+def choose(pdk_root, tt, sizes):
+    """RL and RBN lengths that give the target currents at tt, and the termination's length."""
+    # RT: rppd of fixed width, length scaled to 50 ohm
+    sizes = dict(sizes, rt_length_um=1.9)
+    for _ in range(3):
+        readings = resistors(tt, pdk_root, sizes)
+        sizes["rt_length_um"] = round(sizes["rt_length_um"] * TERMINATION_OHM / readings["rt"], 2)
+
+    devices = read_devices(tt, pdk_root, sizes, 0.6)
+    vn = gate_voltage(devices["sink"], FOLLOWER_CURRENT)
+    rbn = (tt["vdd"] - vn) / FOLLOWER_CURRENT
+    shift = gate_voltage(devices["shift"], FOLLOWER_CURRENT)
+    vb = gate_voltage(devices["m1"], DRAIN_CURRENT)
+    rl = (tt["vdd"] - vb - shift) / DRAIN_CURRENT
+    sizes["rl_length_um"] = round(lengths_for(rl, sizes, readings), 1)
+    sizes["rbn_length_um"] = round(lengths_for(rbn, sizes, readings), 1)
+    return sizes
+
+
+def predict(corner, pdk_root, sizes, libraries):
+    """Every figure the sizing can give at one corner."""
+    readings = resistors(corner, pdk_root, sizes)
+    rl = readings["rhigh_ends"] + readings["rhigh_per_um"] * sizes["rl_length_um"]
+    rbn = readings["rhigh_ends"] + readings["rhigh_per_um"] * sizes["rbn_length_um"]
+    rg = readings["rhigh_ends"] + readings["rhigh_per_um"] * sizes["rg_length_um"]
+
+    drain = 0.6
+    for _ in range(3):
+        devices = read_devices(corner, pdk_root, sizes, drain)
+        state = bias(dict(devices, rl=rl, rbn=rbn), sizes, corner["vdd"])
+        drain = state["drain"]
+
+    current, gm, gm_slope = derivatives(devices["m1"], state["vb"])
+    n_vt = current / gm
+    plain = curve(corner, pdk_root, mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"]),
+                  state["vb"], points=601)
+    diode_ratio = current / derivatives(plain, state["vb"])[0]
+
+    signal = small_signal(corner, pdk_root, sizes, state["vb"], state["drain"])
+    rds = 1 / signal["gds"]
+    cc = capacitance(corner, pdk_root, sizes["cc_side_um"])
+    zin, transfer = input_network(readings["rt"], cc, signal["cgg"], rg)
+    follower = follower_gain(corner, pdk_root, sizes, state["drain"], state["follower"])
+    follower_gm = state["follower"] / n_vt  # weak inversion, as M1
+
+    per_detector = 2 * state["current"] + 2 * state["follower"] + (state["current"] + 2 * state["follower"]) / 4
+    return {
+        "current_per_detector_ua": round(per_detector * 1e6, 2),
+        "drain_current_ua": round(state["current"] * 1e6, 3),
+        "follower_current_ua": round(state["follower"] * 1e6, 3),
+        "vb_v": round(state["vb"], 3),
+        "drain_v": round(state["drain"], 3),
+        "out_v": round(follower["out"], 3),
+        "n_vt_mv": round(n_vt * 1000, 2),
+        "rds_kohm": round(rds / 1000, 1),
+        "rl_kohm": round(rl / 1000, 1),
+        "plain_diode_ratio": round(diode_ratio, 3),
+        "resp_m40": round(responsivity(gm_slope, rds, rl, follower["gain"], transfer)),
+        "flat_db": round(flatness_db(transfer, n_vt), 3),
+        "spread_3sigma_db": round(3 * 20 * math.log10(1 + spread_sigma_pct(libraries, sizes, n_vt) / 100), 3),
+        "s11_db": round(s11_db(zin), 1),
+        "video_bw_mhz": round(video_mhz(rl, rds, signal["cdrain"], follower_gm), 1),
+    }
+
+
+# Each predicted figure and the row it must meet
+ROWS = {
+    "resp_m40": ("min", 1000),
+    "flat_db": ("max", 1),
+    "spread_3sigma_db": ("max", 1),
+    "s11_db": ("max", -10),
+    "video_bw_mhz": ("min", 2),
+    "current_per_detector_ua": ("max", 25),
+}
+
+
+def misses(predicted):
+    """Rows that a corner's prediction does not meet."""
+    found = []
+    for name, (side, limit) in ROWS.items():
+        value = predicted[name]
+        if (side == "min" and value < limit) or (side == "max" and value > limit):
+            found.append(f"{name} = {value} ({side} {limit})")
+    return found
+
+
+def size(pdk_root, limits=LIMITS):
+    every = corners(limits)
+    typical = next((corner for corner in every if corner["name"] == "tt"), None)
+    if typical is None:
+        raise SizingError(f"{limits} holds no corner tt")
+    sizes = choose(pdk_root, typical, dict(FIXED))
+    libraries = pelgrom.kit_libraries(pdk_root)
+    predicted = {corner["name"]: predict(corner, pdk_root, sizes, libraries) for corner in every}
+    failing = [f"{name}: {miss}" for name, figures in predicted.items() for miss in misses(figures)]
+    if failing:
+        raise SizingError("the sizes miss rows:\n" + "\n".join(failing))
+    return {"primitive": "detector_quad", "cell": "detector_quad", "note": GENERATOR, **sizes, "predicted": predicted}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m modcellkit.sizing.detector")
+    parser.add_argument("out", help="description file to write")
+    parser.add_argument("--limits", default=LIMITS)
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("sizing: PDK_ROOT is not set")
+        return 1
+    try:
+        description = size(pdk_root, args.limits)
+    except (SizingError, pelgrom.PelgromError) as error:
+        print(f"sizing: {error}")
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(json.dumps(description, indent=2) + "\n")
+    print(f"sizing: wrote {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
