@@ -1,0 +1,159 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy
+
+DETECTORS = 4
+LINE = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+
+
+class RecordError(Exception):
+    pass
+
+
+def available_power(dbm):
+    return 1e-3 * 10 ** (dbm / 10)
+
+
+# READING
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def read_schedule(path, names):
+    """The deck's timing and levels, written by print as name = number."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.fullmatch(line)
+        if not match:
+            raise RecordError(f"{path}:{number}: not 'name = number': {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise RecordError(f"{path}:{number}: {name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: {name} is {text}")
+        if name in values:
+            raise RecordError(f"{path}:{number}: {name} is given twice")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_video(path, detectors=DETECTORS):
+    """Time and V(OUTk) - V(REFk) of each detector, from wrdata with one time column and names."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    expected = ["time"] + [f"video{index}" for index in range(1, detectors + 1)]
+    if not lines or lines[0].split() != expected:
+        found = lines[0].split() if lines else "nothing"
+        raise RecordError(f"{path}: the header is {found}, not {expected}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(expected):
+            raise RecordError(f"{path}:{number}: {len(words)} columns, not {len(expected)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise RecordError(f"{path}: {len(rows)} rows")
+    table = numpy.array(rows)
+    if not numpy.all(numpy.isfinite(table)):
+        raise RecordError(f"{path}: holds nan or inf")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise at every row")
+    return time, table[:, 1:].T
+
+
+# AVERAGES
+
+def coherent_average(time, values, end, periods, frequency):
+    """Mean of the piecewise-linear waveform over the whole periods that end at end."""
+    if periods != int(periods) or periods < 1:
+        raise RecordError(f"the average needs a whole number of periods, not {periods}")
+    start = end - periods / frequency
+    # Times are compared with a slack of a thousandth of a period, because the schedule and the
+    # time column are both printed to 11 digits.
+    slack = 1e-3 / frequency
+    if start < time[0] - slack or end > time[-1] + slack:
+        raise RecordError(f"the window {start:.6g} to {end:.6g} s is not inside the record, {time[0]:.6g} to {time[-1]:.6g} s")
+    inside = (time > start) & (time < end)
+    points = numpy.concatenate([[start], time[inside], [end]])
+    samples = numpy.interp(points, time, values)
+    return float(numpy.trapezoid(samples, points) / (end - start))
+
+
+def responsivity(time, video, frequency, power, ton, level, periods):
+    """-(driven - undriven) / power, each an average over whole periods.
+
+    The undriven average ends at ton, where the RF starts, and the driven one at the end of
+    level, the span (start, end) in which this power is applied.
+    """
+    start, end = level
+    if end - periods / frequency < start - 1e-3 / frequency:
+        raise RecordError(f"the driven window, {periods:g} periods to {end:.6g} s, starts before its level at {start:.6g} s")
+    undriven = coherent_average(time, video, ton, periods, frequency)
+    driven = coherent_average(time, video, end, periods, frequency)
+    return -(driven - undriven) / power
+
+
+# FIGURES
+
+def positive(responsivities, level=None):
+    where = "" if level is None else f" at {level:g} dBm"
+    for index, value in enumerate(responsivities, 1):
+        if not value > 0:
+            raise RecordError(f"detector {index} reads {value:.6g} V/W{where}, so no ratio in dB can be formed")
+
+
+def flatness_db(levels, reference):
+    """Largest |20 log10(r / r at the reference level)| over every level and detector.
+
+    levels maps each input level in dBm to the detectors' responsivities.
+    """
+    if reference not in levels:
+        raise RecordError(f"no level at the reference, {reference:g} dBm")
+    for level, responsivities in levels.items():
+        positive(responsivities, level)
+    worst = 0.0
+    for responsivities in levels.values():
+        for value, base in zip(responsivities, levels[reference], strict=True):
+            worst = max(worst, abs(20 * math.log10(value / base)))
+    return worst
+
+
+def deviations_db(responsivities):
+    """20 log10 of each detector's responsivity over the mean of them all."""
+    positive(responsivities)
+    mean = sum(responsivities) / len(responsivities)
+    return [20 * math.log10(value / mean) for value in responsivities]
+
+
+def finish(measure):
+    """Print what measure returns as name = value lines, or exit non-zero with the reason."""
+    try:
+        figures = measure(run_folder())
+    except RecordError as error:
+        sys.exit(f"{Path(sys.argv[0]).name}: {error}")
+    for name, value in figures:
+        print(f"{name} = {value + 0.0:.9g}")

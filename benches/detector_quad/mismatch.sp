@@ -1,0 +1,61 @@
+mismatch: responsivity of each detector against the quad mean at -40 dBm, 5 GHz
+
+* SCHEDULE
+* The run ends 55 ns after the RF starts, well before the output settles at the hot corners,
+* because 240 samples must fit in CI. The four detectors settle alike, and at ss_hot_low the
+* 3 sigma of each deviation came within 0.016 dB of fully settled runs on the same seeds
+* (benches/studies/detector_window).
+.param frequency = 5g
+.param pin = -40
+.param ton = 1n
+.param tstop = 56n
+.param periods = 5
+.param va = {sqrt(8 * 50 * 1e-3 * pow(10, pin / 10))}
+.csparam frequency = {frequency}
+.csparam pin = {pin}
+.csparam ton = {ton}
+.csparam tstop = {tstop}
+.csparam periods = {periods}
+
+* SUPPLY AND QUAD
+vdd vdd 0 {vdd}
+xdut rfin1 rfin2 rfin3 rfin4 out1 out2 out3 out4 ref1 ref2 ref3 ref4 vdd 0 detector_quad
+
+* RF SOURCES
+* The sine starts at its peak, and vcancel takes away the level that a delayed sine holds
+* before it starts. A sine started from zero puts charge on VB in its first half period,
+* which then takes over 150 ns to leave.
+vemf emf cancel dc 0 sin(0 {va} {frequency} {ton} 0 90)
+vcancel cancel 0 pwl(0 {-va} {ton} {-va} {ton + 1p} 0)
+e1 s1 0 emf 0 1
+rs1 s1 rfin1 50
+e2 s2 0 emf 0 1
+rs2 s2 rfin2 50
+e3 s3 0 emf 0 1
+rs3 s3 rfin3 50
+e4 s4 0 emf 0 1
+rs4 s4 rfin4 50
+
+* VIDEO LOADS
+cout1 out1 0 0.5p
+cref1 ref1 0 0.5p
+cout2 out2 0 0.5p
+cref2 ref2 0 0.5p
+cout3 out3 0 0.5p
+cref3 ref3 0 0.5p
+cout4 out4 0 0.5p
+cref4 ref4 0 0.5p
+
+.options reltol=1e-7 vntol=1e-9
+.control
+tran 1p $&tstop 0 5p
+let video1 = v(out1) - v(ref1)
+let video2 = v(out2) - v(ref2)
+let video3 = v(out3) - v(ref3)
+let video4 = v(out4) - v(ref4)
+set wr_singlescale
+set wr_vecnames
+wrdata video.txt video1 video2 video3 video4
+print frequency pin ton tstop periods > schedule.txt
+.endc
+.end

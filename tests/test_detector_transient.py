@@ -1,0 +1,487 @@
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches" / "detector_quad"
+CASES = Path(__file__).parent / "cases" / "detector"
+NETLIST = ROOT / "build" / "netlist" / "detector_quad.spice"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+sys.path.insert(0, str(BENCHES))
+import detection  # noqa: E402
+from detection import RecordError  # noqa: E402
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"detector_{name}", BENCHES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+response = load("response")
+power = load("power")
+mismatch = load("mismatch")
+
+FREQUENCY = 5e9
+STEP = 5e-12
+
+
+# SYNTHETIC RECORDS
+
+def write_schedule(folder, **values):
+    text = "".join(f"{name} = {value:.10e}\n" for name, value in values.items())
+    (folder / "schedule.txt").write_text(text)
+
+
+def write_video(folder, time, columns):
+    lines = [" time " + " ".join(f"video{index}" for index in range(1, len(columns) + 1))]
+    for row in zip(time, *columns):
+        lines.append(" " + " ".join(f"{value: .10e}" for value in row))
+    (folder / "video.txt").write_text("\n".join(lines) + "\n")
+
+
+def settling(time, start, tau=1e-9):
+    return numpy.where(time < start, 0.0, 1 - numpy.exp(-numpy.clip(time - start, 0, None) / tau))
+
+
+def ripple(time, amplitude=2e-5):
+    return amplitude * numpy.sin(2 * numpy.pi * 2 * FREQUENCY * time + 0.3)
+
+
+def response_record(folder, responsivities, offsets=(3e-3, -2e-3, 1e-3, 0.0), tstop=150e-9, pin=-40):
+    """Four detectors that fall by responsivity times P from ton, with ripple at twice the RF."""
+    ton = 5e-9
+    power_watts = detection.available_power(pin)
+    time = numpy.arange(0, round(tstop / STEP) + 1) * STEP
+    columns = [offset - value * power_watts * settling(time, ton) + ripple(time)
+               for value, offset in zip(responsivities, offsets)]
+    write_video(folder, time, columns)
+    write_schedule(folder, frequency=FREQUENCY, pin=pin, ton=ton, tstop=tstop, periods=25)
+
+
+def power_record(folder, table, tlevel=20e-9):
+    """table[level][detector] responsivities for eight levels from -60 dBm in 5 dB steps."""
+    ton = 5e-9
+    time = numpy.arange(0, round((ton + len(table) * tlevel) / STEP) + 1) * STEP
+    columns = []
+    for detector in range(4):
+        video = 0.2 + ripple(time)
+        previous = 0.0
+        for index, row in enumerate(table):
+            drop = row[detector] * detection.available_power(-60 + 5 * index)
+            video = video - (drop - previous) * settling(time, ton + index * tlevel)
+            previous = drop
+        columns.append(video)
+    write_video(folder, time, columns)
+    write_schedule(folder, frequency=FREQUENCY, pin_first=-60, pin_step=5, levels=len(table), pin_reference=-50,
+                   ton=ton, tlevel=tlevel, periods=25, tstop=ton + len(table) * tlevel)
+
+
+def post(script, folder):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, str(BENCHES / script)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def printed(result, name):
+    return [float(value) for found, value in FIGURE.findall(result.stdout) if found == name]
+
+
+# SCHEDULE AND RECORD
+
+def test_schedule_is_read():
+    schedule = detection.read_schedule(CASES / "schedule_response.txt", ["frequency", "pin", "ton", "tstop", "periods"])
+    assert schedule == {"frequency": 5e9, "pin": -40, "ton": 5e-9, "tstop": 150e-9, "periods": 25}
+
+
+@pytest.mark.parametrize("case", [
+    "schedule_garbled.txt", "schedule_not_a_number.txt", "schedule_without_ton.txt", "schedule_twice.txt",
+    "schedule_nan.txt", "schedule_empty.txt", "no_such_schedule.txt",
+])
+def test_bad_schedule_fails(case):
+    with pytest.raises(RecordError):
+        detection.read_schedule(CASES / case, ["frequency", "pin", "ton", "tstop", "periods"])
+
+
+@pytest.mark.parametrize("case", [
+    "video_garbled.txt", "video_short_row.txt", "video_three_detectors.txt", "video_without_header.txt",
+    "video_time_backwards.txt", "video_nan.txt", "video_header_only.txt", "video_empty.txt", "no_such_video.txt",
+])
+def test_bad_video_fails(case):
+    with pytest.raises(RecordError):
+        detection.read_video(CASES / case)
+
+
+# COHERENT AVERAGE
+
+@pytest.mark.parametrize("jitter", [0.0, 0.4])
+def test_average_over_whole_periods_removes_the_carrier(jitter):
+    generator = numpy.random.default_rng(7)
+    time = numpy.arange(0, 4001) * STEP
+    time[1:-1] += jitter * STEP * generator.uniform(-1, 1, len(time) - 2)
+    values = 0.25 + 1e-3 * numpy.sin(2 * numpy.pi * FREQUENCY * time) + 2e-4 * numpy.cos(4 * numpy.pi * FREQUENCY * time)
+    average = detection.coherent_average(time, values, 20e-9, 25, FREQUENCY)
+    # On steps that wander by 40 %, the carrier leaves a ten-thousandth of its amplitude.
+    assert average == pytest.approx(0.25, abs=1e-9 if jitter == 0 else 1e-7)
+
+
+def test_average_of_a_ramp_is_its_middle():
+    time = numpy.arange(0, 2001) * STEP
+    average = detection.coherent_average(time, 3 * time, 10e-9, 10, FREQUENCY)
+    assert average == pytest.approx(3 * 9e-9, rel=1e-12)
+
+
+def test_window_ending_at_the_record_end_is_read():
+    time = numpy.arange(0, 2001) * STEP
+    assert detection.coherent_average(time, numpy.ones_like(time), time[-1], 25, FREQUENCY) == pytest.approx(1.0)
+
+
+def test_window_one_step_past_the_record_end_fails():
+    time = numpy.arange(0, 2001) * STEP
+    with pytest.raises(RecordError, match="not inside the record"):
+        detection.coherent_average(time, numpy.ones_like(time), time[-1] + STEP, 25, FREQUENCY)
+
+
+def test_window_one_step_before_the_record_start_fails():
+    time = numpy.arange(0, 2001) * STEP
+    with pytest.raises(RecordError, match="not inside the record"):
+        detection.coherent_average(time, numpy.ones_like(time), 25 / FREQUENCY - STEP, 25, FREQUENCY)
+
+
+@pytest.mark.parametrize("periods", [24.5, 0, -3])
+def test_average_over_part_of_a_period_fails(periods):
+    time = numpy.arange(0, 2001) * STEP
+    with pytest.raises(RecordError, match="whole number of periods"):
+        detection.coherent_average(time, numpy.ones_like(time), 10e-9, periods, FREQUENCY)
+
+
+# RESPONSIVITY
+
+def test_responsivity_is_the_drop_over_the_power():
+    time = numpy.arange(0, 30001) * STEP
+    video = 0.01 - 6.75e-4 * settling(time, 5e-9) + ripple(time)
+    value = detection.responsivity(time, video, FREQUENCY, 1e-7, 5e-9, (5e-9, 150e-9), 25)
+    assert value == pytest.approx(6750, rel=1e-7)
+
+
+def test_output_that_rises_reads_negative():
+    time = numpy.arange(0, 30001) * STEP
+    video = 6.75e-4 * settling(time, 5e-9)
+    assert detection.responsivity(time, video, FREQUENCY, 1e-7, 5e-9, (5e-9, 150e-9), 25) == pytest.approx(-6750, rel=1e-7)
+
+
+def test_reference_that_follows_the_output_reads_zero():
+    # OUT and REF both fall by the detected voltage, so OUT - REF holds its offset.
+    time = numpy.arange(0, 30001) * STEP
+    out = 0.37 - 6.75e-4 * settling(time, 5e-9) + ripple(time)
+    video = out - (out - 2e-3)
+    assert detection.responsivity(time, video, FREQUENCY, 1e-7, 5e-9, (5e-9, 150e-9), 25) == pytest.approx(0, abs=1e-6)
+
+
+def test_driven_window_reaching_before_its_level_fails():
+    time = numpy.arange(0, 30001) * STEP
+    with pytest.raises(RecordError, match="starts before its level"):
+        detection.responsivity(time, numpy.zeros_like(time), FREQUENCY, 1e-7, 5e-9, (140e-9, 144.8e-9), 25)
+
+
+def test_driven_window_filling_its_level_is_read():
+    time = numpy.arange(0, 30001) * STEP
+    video = -1e-7 * 1000 * settling(time, 140e-9, tau=1e-15)
+    assert detection.responsivity(time, video, FREQUENCY, 1e-7, 5e-9, (140e-9, 145e-9), 25) == pytest.approx(1000, rel=1e-3)
+
+
+# FLATNESS
+
+def flat_table(deviations_db):
+    """Eight levels of four detectors at 5000 V/W, with deviations_db[(level, detector)] applied."""
+    table = {-60 + 5 * index: [5000.0] * 4 for index in range(8)}
+    for (level, detector), deviation in deviations_db.items():
+        table[level][detector] = 5000.0 * 10 ** (deviation / 20)
+    return table
+
+
+@pytest.mark.parametrize("deviation", [1.001, -1.001])
+def test_flatness_just_past_one_db(deviation):
+    assert detection.flatness_db(flat_table({(-25, 2): deviation}), -50) == pytest.approx(1.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("deviation", [0.999, -0.999])
+def test_flatness_just_inside_one_db(deviation):
+    assert detection.flatness_db(flat_table({(-60, 1): deviation}), -50) == pytest.approx(0.999, abs=1e-9)
+
+
+@pytest.mark.parametrize("deviations", [
+    {(-25, 0): -1.2, (-60, 3): 0.8},
+    {(-25, 3): -1.2, (-60, 0): 0.8},
+    {(-60, 0): 1.2, (-25, 3): -0.8},
+    {(-60, 3): 1.2, (-25, 0): -0.8},
+])
+def test_flatness_picks_the_worst_level_and_detector(deviations):
+    assert detection.flatness_db(flat_table(deviations), -50) == pytest.approx(1.2, abs=1e-9)
+
+
+def test_flatness_is_taken_against_each_detectors_own_reference():
+    # Detector 2 sits 3 dB above the others at every level, which is no deviation.
+    table = flat_table({})
+    for level in table:
+        table[level][1] *= 10 ** (3 / 20)
+    assert detection.flatness_db(table, -50) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("value", [0.0, -4000.0])
+def test_flatness_of_a_dead_detector_fails(value):
+    table = flat_table({})
+    table[-35][3] = value
+    with pytest.raises(RecordError, match="detector 4"):
+        detection.flatness_db(table, -50)
+
+
+def test_flatness_without_its_reference_level_fails():
+    with pytest.raises(RecordError, match="reference"):
+        detection.flatness_db(flat_table({}), -52)
+
+
+# DEVIATION FROM THE QUAD MEAN
+
+def test_deviations_against_the_mean_in_both_orders():
+    values = [5200.0, 4800.0, 5100.0, 4500.0]
+    mean = sum(values) / 4
+    expected = [20 * math.log10(value / mean) for value in values]
+    assert detection.deviations_db(values) == pytest.approx(expected, abs=1e-12)
+    assert detection.deviations_db(values[::-1]) == pytest.approx(expected[::-1], abs=1e-12)
+
+
+@pytest.mark.parametrize("target", [1.001, 0.999, -1.001, -0.999])
+def test_deviation_near_one_db(target):
+    # One detector at ratio g to the mean of all four: x / ((x + 3) / 4) = g.
+    ratio = 10 ** (target / 20)
+    odd = 3 * ratio / (4 - ratio)
+    for position in (0, 3):
+        values = [1.0] * 4
+        values[position] = odd
+        assert detection.deviations_db(values)[position] == pytest.approx(target, abs=1e-9)
+
+
+@pytest.mark.parametrize("value", [0.0, -10.0])
+def test_deviation_of_a_dead_detector_fails(value):
+    with pytest.raises(RecordError, match="detector 3"):
+        detection.deviations_db([5000.0, 5000.0, value, 5000.0])
+
+
+# POST SCRIPTS ON WRITTEN RECORDS
+
+@pytest.mark.parametrize("values", [(999.0, 1001.0, 6750.0, 3850.0), (3850.0, 6750.0, 1001.0, 999.0)])
+def test_response_prints_each_detector_in_order(tmp_path, values):
+    response_record(tmp_path, values)
+    result = post("response.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result, "resp_m40") == pytest.approx(values, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [(5200.0, 4800.0, 5100.0, 4500.0), (4500.0, 5100.0, 4800.0, 5200.0)])
+def test_mismatch_prints_each_deviation(tmp_path, values):
+    response_record(tmp_path, values)
+    result = post("mismatch.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    mean = sum(values) / 4
+    for name, value in zip(mismatch.NAMES, values):
+        assert printed(result, name) == pytest.approx([20 * math.log10(value / mean)], abs=1e-6)
+
+
+def test_power_prints_the_worst_deviation(tmp_path):
+    table = [[5000.0] * 4 for _ in range(8)]
+    table[7][2] = 5000.0 * 10 ** (-1.001 / 20)
+    table[0][0] = 5000.0 * 10 ** (0.6 / 20)
+    power_record(tmp_path, table)
+    result = post("power.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result, "flat_db") == pytest.approx([1.001], abs=1e-5)
+
+
+def test_power_reads_every_level(tmp_path):
+    table = [[1000.0 * (index + 1) + detector for detector in range(4)] for index in range(8)]
+    power_record(tmp_path, table)
+    levels, reference = power.level_responsivities(tmp_path)
+    assert reference == -50
+    assert list(levels) == [-60 + 5 * index for index in range(8)]
+    for row, values in zip(table, levels.values()):
+        assert values == pytest.approx(row, rel=1e-6)
+
+
+@pytest.mark.parametrize("script", ["response.py", "mismatch.py", "power.py"])
+@pytest.mark.parametrize("damage", ["no video", "no schedule", "garbled video", "garbled schedule", "no folder"])
+def test_post_on_a_damaged_run_fails(tmp_path, script, damage):
+    if script == "power.py":
+        power_record(tmp_path, [[5000.0] * 4 for _ in range(8)])
+    else:
+        response_record(tmp_path, (5000.0,) * 4)
+    folder = tmp_path
+    if damage == "no video":
+        (tmp_path / "video.txt").unlink()
+    elif damage == "no schedule":
+        (tmp_path / "schedule.txt").unlink()
+    elif damage == "garbled video":
+        (tmp_path / "video.txt").write_text((CASES / "video_garbled.txt").read_text())
+    elif damage == "garbled schedule":
+        (tmp_path / "schedule.txt").write_text((CASES / "schedule_garbled.txt").read_text())
+    else:
+        folder = None
+    result = post(script, folder)
+    assert result.returncode != 0
+    assert result.stderr.strip()
+    assert not FIGURE.findall(result.stdout)
+
+
+@pytest.mark.parametrize("script", ["response.py", "mismatch.py"])
+def test_record_that_stops_before_the_end_fails(tmp_path, script):
+    response_record(tmp_path, (5000.0,) * 4)
+    lines = (tmp_path / "video.txt").read_text().splitlines()
+    (tmp_path / "video.txt").write_text("\n".join(lines[:-100]) + "\n")
+    result = post(script, tmp_path)
+    assert result.returncode != 0
+    assert "not inside the record" in result.stderr
+
+
+@pytest.mark.parametrize("script", ["response.py", "mismatch.py"])
+def test_record_at_another_level_fails(tmp_path, script):
+    response_record(tmp_path, (5000.0,) * 4, pin=-30)
+    result = post(script, tmp_path)
+    assert result.returncode != 0
+    assert "-30 dBm" in result.stderr
+
+
+def test_power_with_an_output_that_rises_fails(tmp_path):
+    table = [[5000.0] * 4 for _ in range(8)]
+    table[1][1] = -500.0
+    power_record(tmp_path, table)
+    result = post("power.py", tmp_path)
+    assert result.returncode != 0
+    assert "detector 2" in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
+def test_power_with_a_dead_level_prints_a_large_deviation(tmp_path):
+    # The record's last digits leave a dead level a few mV/W either side of zero, so it reads
+    # far past the limit or, below zero, fails.
+    table = [[5000.0] * 4 for _ in range(8)]
+    table[1][1] = 0.0
+    power_record(tmp_path, table)
+    result = post("power.py", tmp_path)
+    if result.returncode == 0:
+        assert printed(result, "flat_db")[0] > 60
+    else:
+        assert "detector 2" in result.stderr
+
+
+# DECKS ON STAND-IN QUADS
+
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+
+
+def run_deck(folder, deck, header, osdi=False, edits=()):
+    """Run a bench deck as signoff does: its title, the models and cells, then the rest of the deck."""
+    lines = (BENCHES / deck).read_text().splitlines()
+    for pattern, replacement in edits:
+        found = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line)]
+        assert len(found) == 1, f"{deck} holds {len(found)} lines {pattern}"
+        lines[found[0]] = replacement
+    folder.mkdir(parents=True, exist_ok=True)
+    init = list(SPICEINIT)
+    if osdi:
+        init += [f"osdi {path}" for path in sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / "run.sp").write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert not re.search(r"^Error|error:", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE), result.stdout[-2000:]
+    return folder
+
+
+def standin(gains, compressions=(0, 0, 0, 0), quad="square_law_quad.sp"):
+    values = {f"gain{index}": gain for index, gain in enumerate(gains, 1)}
+    values |= {f"compression{index}": compression for index, compression in enumerate(compressions, 1)}
+    return [".param vdd=1.2 " + " ".join(f"{name}={value}" for name, value in values.items()), f".include {CASES / quad}"]
+
+
+@pytest.mark.parametrize("gains", [(19.98, 20.02, 135, 77), (77, 135, 20.02, 19.98)])
+def test_response_deck_reads_fifty_times_the_gain(tmp_path, gains):
+    run_deck(tmp_path, "response.sp", standin(gains))
+    result = post("response.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result, "resp_m40") == pytest.approx([50 * gain for gain in gains], rel=1e-5)
+
+
+def test_response_deck_with_reference_shorted_to_output_reads_zero(tmp_path):
+    run_deck(tmp_path, "response.sp", [".param vdd=1.2", f".include {CASES / 'replica_follows_quad.sp'}"])
+    result = post("response.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = printed(result, "resp_m40")
+    assert len(values) == 4
+    assert values == pytest.approx([0] * 4, abs=1e-3)
+
+
+@pytest.mark.parametrize("gains", [(104, 96, 100, 100), (100, 100, 96, 104)])
+def test_mismatch_deck_reads_deviations_from_the_mean(tmp_path, gains):
+    run_deck(tmp_path, "mismatch.sp", standin(gains))
+    result = post("mismatch.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    mean = sum(gains) / 4
+    for name, gain in zip(mismatch.NAMES, gains):
+        assert printed(result, name) == pytest.approx([20 * math.log10(gain / mean)], abs=2e-4)
+
+
+def test_power_deck_steps_every_level(tmp_path):
+    # Detector 3 compresses to 1.01 dB below its -50 dBm value at -25 dBm.
+    compression = (1 - 10 ** (-1.01 / 20)) / (75 * detection.available_power(-25))
+    run_deck(tmp_path, "power.sp", standin((100, 100, 100, 100), (0, 0, compression, 0)))
+    levels, reference = power.level_responsivities(tmp_path)
+    for level, values in levels.items():
+        drop = 1 - 75 * compression * detection.available_power(level)
+        assert values == pytest.approx([5000, 5000, 5000 * drop, 5000], rel=2e-4), level
+    expected = -20 * math.log10((1 - 75 * compression * detection.available_power(-25))
+                                / (1 - 75 * compression * detection.available_power(-50)))
+    result = post("power.py", tmp_path)
+    assert printed(result, "flat_db") == pytest.approx([expected], abs=1e-3)
+    assert expected > 1
+
+
+# SOLVER TOLERANCE AT -60 DBM ON THE SCHEMATIC
+
+def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing; build the cells first"
+    models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
+              f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
+              f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
+              f".include {models}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", ".param vdd=1.2",
+              f".include {NETLIST}"]
+    one_level = [(r"\.param levels = \d+", ".param levels = 1"), (r"\.param pin_reference = \S+", ".param pin_reference = -60")]
+
+    def first_level(reltol):
+        folder = tmp_path / f"reltol_{reltol}"
+        edits = one_level + [(r"\.options reltol=\S+ vntol=1e-9", f".options reltol={reltol} vntol=1e-9")]
+        run_deck(folder, "power.sp", header, osdi=True, edits=edits)
+        levels, _ = power.level_responsivities(folder)
+        return levels[-60]
+
+    # At reltol 1e-6 the level reads 2.5 % high, which shows that 1 % can tell the two apart.
+    with ThreadPoolExecutor(3) as pool:
+        loose, default, tight = pool.map(first_level, ["1e-6", "1e-7", "1e-8"])
+    assert all(value > 1000 for value in default), default
+    assert default == pytest.approx(tight, rel=0.01)
+    assert loose != pytest.approx(tight, rel=0.01)
