@@ -13,7 +13,7 @@ DESIGNS := primitives detector_quad
 CELLS := cells examples tests/cases/descriptions/built
 BLOCKS := blocks
 
-.PHONY: all setup cells sizing sizing-check signoff datasheet test check-layout clean
+.PHONY: all setup cells sizing sizing-check signoff datasheet detector-doc test check-layout clean
 
 all: setup cells signoff
 
@@ -46,6 +46,12 @@ datasheet: setup
 	@git diff --quiet HEAD -- . ':(exclude)doc/primitives.md' || { echo "datasheet: commit the sources first"; exit 1; }
 	$(MAKE) --no-print-directory signoff
 	$(PYTHON) -m modcellkit.views.datasheet --commit $$(git rev-parse --short HEAD)
+
+# The detector quad's document names the commit of its run, so it too is written from a clean tree.
+detector-doc: setup
+	@git diff --quiet HEAD -- . ':(exclude)doc/detector_quad.md' || { echo "detector-doc: commit the sources first"; exit 1; }
+	signoff run signoff/detector_quad.toml
+	$(PYTHON) -m modcellkit.views.detector --commit $$(git rev-parse --short HEAD)
 
 check-layout: setup
 	$(PYTHON) -m modcellkit.checks.layout --gds build/gds $(CELLS)

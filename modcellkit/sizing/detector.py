@@ -333,14 +333,34 @@ def video_mhz(rl, rds, drain_cap, follower_gm):
     return math.sqrt(squared) / 1e6
 
 
-def spread_sigma_pct(libraries, sizes, n_vt):
-    """Sigma of one detector's responsivity against the quad mean, in %: M1 against MB, and RL."""
+def spread_sigma_pct(libraries, sizes, n_vt, sensitivity):
+    """Sigma of one detector's responsivity against the quad mean, in %.
+
+    M1's threshold moves its current, of which the responsivity follows the
+    fraction `sensitivity`, and RL moves the responsivity one for one. MB is
+    shared by all four, so only M1 and RL count, and the quad mean takes a
+    quarter of each detector's own deviation away.
+    """
     area = sizes["m1_finger_width_um"] * sizes["m1_fingers"] * sizes["m1_length_um"]
     threshold = pelgrom.threshold_coefficient_mv_um("nmos", libraries["mos"]) / math.sqrt(area) / 1000
-    current = threshold / n_vt * 100
+    current = threshold / n_vt * 100 * sensitivity
     resistor = pelgrom.resistor_segment_sigma_pct(pelgrom.resistor_coefficients("rhigh", libraries["res"]),
                                                   sizes["rhigh_width_um"], sizes["rl_length_um"])
     return math.sqrt(current ** 2 + resistor ** 2) * math.sqrt(3 / 4)
+
+
+def current_sensitivity(pairs, vgs, rl, rds):
+    """Fraction of a change of M1's current that reaches the responsivity.
+
+    gm' follows the current by the ratio of their logarithmic slopes, rds
+    falls as the current rises, and the drain's own move through rds takes
+    back part of the change.
+    """
+    step = 0.005
+    low, high = derivatives(pairs, vgs - step), derivatives(pairs, vgs + step)
+    slope = math.log(high[2] / low[2]) / math.log(high[0] / low[0])
+    load = -rl / (rl + rds)
+    return (slope + load) / (1 + rl / rds)
 
 
 def flatness_db(transfer, n_vt):
@@ -426,7 +446,8 @@ def predict(corner, pdk_root, sizes, libraries):
         "plain_diode_ratio": round(diode_ratio, 3),
         "resp_m40": round(responsivity(gm_slope, rds, rl, follower["gain"], transfer)),
         "flat_db": round(flatness_db(transfer, n_vt), 3),
-        "spread_3sigma_db": round(3 * 20 * math.log10(1 + spread_sigma_pct(libraries, sizes, n_vt) / 100), 3),
+        "spread_3sigma_db": round(3 * 20 * math.log10(1 + spread_sigma_pct(
+            libraries, sizes, n_vt, current_sensitivity(devices["m1"], state["vb"], rl, rds)) / 100), 3),
         "s11_db": round(s11_db(zin), 1),
         "video_bw_mhz": round(video_mhz(rl, rds, signal["cdrain"], follower_gm), 1),
     }

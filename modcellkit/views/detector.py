@@ -33,6 +33,8 @@ PREDICTED = [
 ]
 
 CIRCUIT = """\
+<!-- Written by modcellkit/views/detector.py (make detector-doc) from its sizing and one signoff run; do not edit. -->
+
 # Detector quad
 
 The quad holds four square-law detectors for the six-port receiver, with a replica beside each and one shared bias. Each detector couples its 50 ohm input through CC onto the gate of M1, an sg13_lv_nmos in weak inversion whose gate rectifies the RF, so that its drain current rises with input power and its drain falls on the load RL. The replica M1R is the same device on the same bias with no RF, and followers SF and SFR drive OUT and REF. The detected signal is OUT - REF, which falls with input power, and every responsivity is read as -Delta(V(OUT) - V(REF)) / P from the zero-drive value of the same run.
@@ -110,11 +112,18 @@ def figure(values, row, corner, way):
     return pick(found, way)
 
 
-def spread(values, row, corner):
+def spread_bounds(values, row, corner):
+    """Mean less and plus 3 sigma of one spread row at one corner."""
     for where, found in values.get(row, {}).items():
         if where.split(",")[0].strip() == corner:
-            return pick(found, "greatest"), where.split(",", 1)[1].strip() if "," in where else ""
+            if len(found) != 2:
+                raise DetectorDocError(f"{row} at {corner} has {len(found)} values, mean less and plus 3 sigma are two")
+            return min(found), max(found)
     raise DetectorDocError(f"no figure of {row} at {corner}")
+
+
+def widest_spread(values, corner):
+    return max(max(abs(bound) for bound in spread_bounds(values, row, corner)) for row in SPREAD)
 
 
 def op_levels(run_dir, corner):
@@ -162,6 +171,10 @@ def write(description_path, run_dir, commit, out, studies=""):
         way = next(way for name, _, way, _ in ROWS if name == row)
         cells = [f"{number(predicted[corner][key])} / {number(figure(values, row, corner, way))}" for corner in CORNERS]
         lines.append(f"| {label}, predicted / simulated | " + " | ".join(cells) + " |")
+    cells = [f"{number(predicted[corner]['spread_3sigma_db'])} / {number(widest_spread(values, corner))}"
+             for corner in CORNERS]
+    lines.append("| Spread against the quad mean, 3 sigma (dB), predicted / simulated worst detector | "
+                 + " | ".join(cells) + " |")
 
     lines += ["", "## Schematic figures", "",
               f"Every figure below comes from `signoff run signoff/detector_quad.toml` at commit {commit}, whose "
@@ -174,9 +187,9 @@ def write(description_path, run_dir, commit, out, studies=""):
         cells = [number(figure(values, row, corner, way)) for corner in CORNERS]
         lines.append(f"| {label} ({limit}) | " + " | ".join(cells) + " |")
     for index, row in enumerate(SPREAD, start=1):
-        cells = [number(spread(values, row, corner)[0]) for corner in CORNERS]
-        lines.append(f"| Spread of detector {index} against the quad mean, 40 samples, 3 sigma (dB) (within 1) | "
-                     + " | ".join(cells) + " |")
+        cells = ["{:+.3f} to {:+.3f}".format(*spread_bounds(values, row, corner)) for corner in CORNERS]
+        lines.append(f"| Spread of detector {index} against the quad mean, mean less and plus 3 sigma of 40 samples "
+                     f"(dB) (within -1 to 1) | " + " | ".join(cells) + " |")
 
     lines += ["", "## Output levels", "",
               "The converter takes its input range from these levels (doc/flash_adc.md). They come from the `op` "
