@@ -363,6 +363,23 @@ def test_record_at_another_level_fails(tmp_path, script):
     assert "-30 dBm" in result.stderr
 
 
+@pytest.mark.parametrize("name, value, reason", [
+    ("levels", 7.5, "not a whole number"),
+    ("levels", 0, "not a whole number"),
+    ("pin_step", 0, "comes twice"),
+    ("pin_reference", -52, "reference"),
+])
+def test_power_with_a_bad_schedule_fails(tmp_path, name, value, reason):
+    power_record(tmp_path, [[5000.0] * 4 for _ in range(8)])
+    schedule = (tmp_path / "schedule.txt").read_text()
+    schedule = re.sub(rf"^{name} = .*$", f"{name} = {value:.10e}", schedule, flags=re.MULTILINE)
+    (tmp_path / "schedule.txt").write_text(schedule)
+    result = post("power.py", tmp_path)
+    assert result.returncode != 0
+    assert reason in result.stderr
+    assert not FIGURE.findall(result.stdout)
+
+
 def test_power_with_an_output_that_rises_fails(tmp_path):
     table = [[5000.0] * 4 for _ in range(8)]
     table[1][1] = -500.0

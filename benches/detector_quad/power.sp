@@ -75,7 +75,7 @@ cref3 ref3 0 0.5p
 cout4 out4 0 0.5p
 cref4 ref4 0 0.5p
 
-* The -60 dBm level is 3 to 10 uV, and it read 35 % high at reltol 1e-5.
+* The -60 dBm level is 3 to 10 uV. At reltol 1e-6 it read 2.5 % high at tt.
 .options reltol=1e-7 vntol=1e-9
 .control
 tran 1p $&tstop 0 5p

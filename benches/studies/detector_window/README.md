@@ -1,0 +1,64 @@
+# Detector quad: transient windows and M1's RF model
+
+These runs chose the windows of the response, power and mismatch benches (`benches/detector_quad`), and checked two simplifications: the short mismatch window (D17), and M1 simulated with the plain model. All are on the schematic netlist, with one ngspice thread a run and at most three runs at a time.
+
+| Script | Runs |
+|---|---|
+| `settling.sh` | the response bench to 400 ns and the power bench with 200 ns levels, at all six corners (`settling.toml`), then `settling.py` |
+| `run.sh [CORNERS]` | the mismatch bench and its settled copy on 40 samples at each corner given (default `ss_hot_low`), then `compare.py`; the response bench at tt with M1 at rfmode 0 and 1 (`nqs.toml`), then `nqs.py` |
+
+Both scripts run from any folder and write into `build/studies/detector_window`. The settled mismatch deck and the NQS netlist are made there from the bench deck and from `build/netlist/detector_quad.spice`, so the cells must be built first. The results below came from `settling.sh` and `run.sh ss_hot_low,ff_hot_low`.
+
+## Settling
+
+The RF source starts at the peak of its sine. A sine that starts from zero puts charge on VB in its first half period, and VB, which is shared by the four detectors, takes over 150 ns to return. At -60 dBm that left the level 0.15 % short at 140 ns, so we changed every bench to the peak start, which removes the slow part.
+
+We read settling as the time after which the 25-period average of OUT - REF stays within 0.1 % of its value at the end of a much longer run. The hot corners at low supply are the slowest, with a time constant near 15 ns.
+
+| Corner | Response at -40 dBm: settled after (ns) | Power steps: slowest level settled after (ns) |
+|---|---|---|
+| tt | 79 | 78 |
+| ss_hot_low | 119 | 123 |
+| ff_cold_high | 51 | 51 |
+| ss_cold_low | 60 | 61 |
+| ff_hot_low | 124 | 131 |
+| ff_hot_high | 70 | 74 |
+
+The response bench therefore ends its average 145 ns after the RF starts (tstop 150 ns). There the worst error against the 400 ns value is 0.051 %, at ff_hot_low. The power bench holds each level for 140 ns. Its worst error at the end of a level is 0.074 %, on the -60 dBm level at ff_hot_low, and every other level is within 0.036 %. The plan had assumed about 100 ns and 80 ns, which fall short at ss_hot_low and ff_hot_low.
+
+## D17: short mismatch window
+
+The mismatch bench stops 55 ns after the RF starts (tstop 56 ns, 5-period averages). Its settled copy differs only in tstop, which is 251 ns. Both ran through `signoff sim --samples 40`, so each sample N is drawn with `.option seed=N`, and `compare.py` checks that the two sets hold the same seeds 1 to 40. A detector's 3 sigma in the short window must be within 0.05 dB of the settled one.
+
+ss_hot_low, the corner that D17 names:
+
+| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
+|---|---|---|---|---|---|---|
+| dev_a_db | -0.0065 | 0.1426 | -0.0036 | 0.1272 | +0.0154 | 0.0345 |
+| dev_b_db | -0.0018 | 0.1329 | -0.0045 | 0.1279 | +0.0050 | 0.0338 |
+| dev_c_db | -0.0023 | 0.1597 | -0.0014 | 0.1526 | +0.0071 | 0.0435 |
+| dev_d_db | +0.0100 | 0.1537 | +0.0090 | 0.1562 | -0.0025 | 0.0305 |
+
+ff_hot_low, which settles slowest:
+
+| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
+|---|---|---|---|---|---|---|
+| dev_a_db | -0.0057 | 0.1369 | -0.0036 | 0.1307 | +0.0062 | 0.0291 |
+| dev_b_db | +0.0007 | 0.1124 | -0.0015 | 0.1021 | +0.0102 | 0.0283 |
+| dev_c_db | -0.0043 | 0.0979 | -0.0035 | 0.0978 | +0.0000 | 0.0383 |
+| dev_d_db | +0.0090 | 0.0966 | +0.0084 | 0.0989 | -0.0023 | 0.0264 |
+
+The largest difference of 3 sigma is 0.0154 dB at ss_hot_low and 0.0102 dB at ff_hot_low, so the short window meets D17 at both. A single sample moves by up to 0.044 dB, because the four detectors settle at slightly different rates. The short window mostly widens the spread, which errs on the safe side. The other four corners settle faster and were not compared.
+
+## M1 with rfmode=1
+
+`run.sh` sets `rfmode=1` on the four M1 only (the kit's `sg13g2_lv_nmos_psp_rf`, with NQS, gate and substrate resistance). Replicas, bias and followers keep the plain model. The response bench at tt and -40 dBm read:
+
+| Detector | rfmode=0 (V/W) | rfmode=1 (V/W) | Ratio |
+|---|---|---|---|
+| 1 | 6751.31 | 7096.51 | 1.0511 |
+| 2 | 6751.31 | 7096.51 | 1.0511 |
+| 3 | 6751.31 | 7096.51 | 1.0511 |
+| 4 | 6751.31 | 7096.51 | 1.0511 |
+
+The RF model reads 5.1 % (0.43 dB) higher, and OUT - REF at zero drive moved by less than 0.5 nV. Both runs settle alike within the 150 ns window. The benches keep rfmode 0, the model our standard nmos layout extracts to. If the RF model is the closer one, they under-read responsivity by about 5 %, which is on the safe side of the 1000 V/W bar.
