@@ -2,6 +2,8 @@ import importlib.util
 import math
 import os
 import re
+import shutil
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -289,6 +291,7 @@ def test_response_prints_each_detector_in_order(tmp_path, values):
     result = post("response.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert printed(result, "resp_m40") == pytest.approx(values, rel=1e-6)
+    assert response.measure(tmp_path) == [("resp_m40", pytest.approx(value, rel=1e-6)) for value in values]
 
 
 @pytest.mark.parametrize("values", [(5200.0, 4800.0, 5100.0, 4500.0), (4500.0, 5100.0, 4800.0, 5200.0)])
@@ -502,3 +505,114 @@ def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path):
     assert all(value > 1000 for value in default), default
     assert default == pytest.approx(tight, rel=0.01)
     assert loose != pytest.approx(tight, rel=0.01)
+
+
+# STUDIES
+
+STUDY = ROOT / "benches" / "studies" / "detector_window"
+
+
+def load_study(name):
+    spec = importlib.util.spec_from_file_location(f"detector_window_{name}", STUDY / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+compare = load_study("compare")
+nqs = load_study("nqs")
+settling_study = load_study("settling")
+
+
+def sample_runs(folder, deviations, seeds=None):
+    """Run folders as signoff sim leaves them, deviations[sample] holding four values."""
+    for number, values in enumerate(deviations, 1):
+        run = folder / f"ss_hot_low_sample_{number}"
+        run.mkdir(parents=True)
+        seed = number if seeds is None else seeds[number - 1]
+        (run / "run.sp").write_text(f"* run at ss_hot_low\n.option seed={seed} \n.temp 125\n")
+        (run / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in zip(compare.NAMES, values)))
+    return folder
+
+
+def spread(scale, worst=0):
+    """40 samples whose detector `worst` has its deviations scaled by `scale`."""
+    generator = numpy.random.default_rng(11)
+    table = generator.normal(0, 0.05, (40, 4))
+    table[:, worst] *= scale
+    return table
+
+
+def study_main(tmp_path, short, settled):
+    folders = sample_runs(tmp_path / "short", short), sample_runs(tmp_path / "settled", settled)
+    return compare.main(*folders, "ss_hot_low")
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+@pytest.mark.parametrize("excess, status", [(0.051, 1), (0.049, 0), (-0.051, 1), (-0.049, 0)])
+def test_window_comparison_just_past_and_inside_its_bound(tmp_path, worst, excess, status):
+    settled = spread(1.0)
+    sigma = statistics.stdev(settled[:, worst])
+    short = settled.copy()
+    short[:, worst] *= 1 + excess / (3 * sigma)
+    assert study_main(tmp_path, short, settled) == status
+    _, worst_difference = compare.compare(compare.read(tmp_path / "short", "ss_hot_low"),
+                                          compare.read(tmp_path / "settled", "ss_hot_low"))
+    assert worst_difference == pytest.approx(abs(excess), abs=2e-6)
+
+
+def test_window_comparison_refuses_other_seeds(tmp_path):
+    settled = spread(1.0)
+    with pytest.raises(SystemExit, match="different seeds"):
+        compare.main(sample_runs(tmp_path / "short", settled, seeds=[number + 1 for number in range(1, 41)]),
+                     sample_runs(tmp_path / "settled", settled), "ss_hot_low")
+
+
+@pytest.mark.parametrize("damage", ["no post.log", "no dev_c_db", "garbled value", "39 samples"])
+def test_window_comparison_on_damaged_runs_fails(tmp_path, damage):
+    table = spread(1.0)
+    short = sample_runs(tmp_path / "short", table)
+    settled = sample_runs(tmp_path / "settled", table)
+    run = short / "ss_hot_low_sample_17"
+    if damage == "no post.log":
+        (run / "post.log").unlink()
+    elif damage == "no dev_c_db":
+        (run / "post.log").write_text("dev_a_db = 0.01\ndev_b_db = 0.02\ndev_d_db = 0.03\n")
+    elif damage == "garbled value":
+        (run / "post.log").write_text("dev_a_db = 0.01\ndev_b_db = 0.02\ndev_c_db = 0.0x3\ndev_d_db = 0.03\n")
+    else:
+        shutil.rmtree(short / "ss_hot_low_sample_40")
+    with pytest.raises(SystemExit, match="compare.py"):
+        compare.main(short, settled, "ss_hot_low")
+
+
+def test_rf_model_ratio(tmp_path, capsys):
+    (tmp_path / "plain.log").write_text("resp_m40 = 6000\nresp_m40 = 6100\nresp_m40 = 5900\nresp_m40 = 6050\n")
+    (tmp_path / "nqs.log").write_text("resp_m40 = 6300\nresp_m40 = 6100\nresp_m40 = 6490\nresp_m40 = 6050\n")
+    nqs.main(tmp_path / "plain.log", tmp_path / "nqs.log")
+    rows = [line.split("|")[1:-1] for line in capsys.readouterr().out.splitlines()[2:]]
+    assert [float(row[3]) for row in rows] == pytest.approx([1.05, 1.0, 1.1, 1.0], abs=1e-5)
+
+
+@pytest.mark.parametrize("text", ["resp_m40 = 6000\nresp_m40 = 6100\nresp_m40 = 5900\n", "resp_m40 = 6000\nresp_m40 = 6x00\n"
+                                  "resp_m40 = 5900\nresp_m40 = 6050\n", None])
+def test_rf_model_ratio_on_damaged_logs_fails(tmp_path, text):
+    (tmp_path / "plain.log").write_text("resp_m40 = 6000\nresp_m40 = 6100\nresp_m40 = 5900\nresp_m40 = 6050\n")
+    if text is not None:
+        (tmp_path / "nqs.log").write_text(text)
+    with pytest.raises(SystemExit, match="nqs.py"):
+        nqs.main(tmp_path / "plain.log", tmp_path / "nqs.log")
+
+
+@pytest.mark.parametrize("tau", [10e-9, 15e-9])
+def test_settling_time_of_one_pole(tau):
+    # The 25-period average of 1 - exp(-t / tau) is within 0.1 % once exp(-t / tau) times
+    # the window's gain, tau (exp(5 ns / tau) - 1) / 5 ns, falls to 1e-3.
+    time = numpy.arange(0, 100001) * STEP
+    video = -1e-3 * settling(time, 5e-9, tau)
+    schedule = {"frequency": FREQUENCY, "ton": 5e-9, "periods": 25}
+    settled, last, _ = settling_study.settle(time, video, schedule, 1e-7, (5e-9, time[-1]))
+    window = 25 / FREQUENCY
+    expected = tau * math.log(1e3 * tau * (math.exp(window / tau) - 1) / window)
+    assert last == pytest.approx(1e4, rel=1e-9)
+    assert expected - 1e-9 < settled <= expected + 1e-9
