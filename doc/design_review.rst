@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any cell was built, and its findings D1 to D15 are kept here with the test or run that covers each in this project. A finding whose covering part is not built yet stays open, and its part stands in ``signoff/pending``. Later reviews of the plan and of changes to it are added below, with their own identifiers.
+The plan was reviewed before any cell was built, and its findings D1 to D15 are kept here, with the detector quad's D16 to D22 from later reviews of the plan, with the test or run that covers each in this project. A finding whose covering part is not built yet stays open, and its part stands in ``signoff/pending``. Later reviews of the plan and of changes to it are added below, with their own identifiers.
 
 Findings on the plan
 --------------------
@@ -20,25 +20,25 @@ Findings on the plan
      - serious
      - At ff, 1.32 V, 125 C with bcs resistors the detector draws 30 to 34 uA against the 25 uA limit. RB falls to 0.6 times typical, and a diode MB at VDS = VGS makes M1 carry 1.45 times its current.
      - Corner ff_hot_high in the locked limits. MB runs at the drain voltage of M1, and the sizing code models the mirror at both drain voltages and the rhigh temperature coefficient, about 10 uA at tt.
-     - ``current`` row at ff_hot_high, sizing test against the ``op`` bench (detector quad)
-     - open
+     - ``current`` row at ff_hot_high, met on the schematic at every corner in the schematic run recorded in ``doc/detector_quad.md``; the sizing code's ``plain_diode_ratio`` (1.57 to 2.41 for a plain diode, in ``blocks/detector_quad.json``); ``tests/test_sizing_detector.py`` against the ``op`` bench at tt. The extracted row waits for the layout.
+     - met on the schematic
    * - D2
      - serious
      - At reltol 1e-5 the -60 dBm response reads 6400 to 7000 V/W against a true 4700 to 5000 V/W, so flatness reads 2 dB on a good design. A smaller time step doesn't show it.
      - Every RF transient at reltol 1e-7 and vntol 1e-9, the difference formed in one expression, and a guard that reruns -60 dBm at reltol 1e-8 within 1 %.
-     - test of the ``power`` deck at two tolerances (detector quad)
-     - open
+     - ``test_first_power_level_holds_at_a_tighter_tolerance`` in ``tests/test_detector_transient.py`` (reltol 1e-7 against 1e-8 within 1 % at -60 dBm, and 1e-6 shown to read 2.5 % high)
+     - closed
    * - D3
      - serious
      - A quad transient at reltol 1e-7 costs 0.1 to 0.15 s of one core per simulated ns, which put CI past 60 minutes on two cores.
      - One stepped ``power`` transient, 100 ns ``response`` and ``mismatch`` runs, spread rows at tt and ff_cold_high only in CI, bench times measured on the extracted quad.
-     - ``doc/ci_time.md`` from a timed clean-clone CI run, so far for the primitives only (detector quad benches open)
-     - open
+     - ``doc/ci_time.md`` from a timed clean-clone CI run with the detector quad's benches on the schematic. The windows grew from measured settling (``benches/studies/detector_window``), and the spread rows run at all six corners after D16. The extracted quad's times wait for the layout.
+     - open (extracted times)
    * - D4
      - serious
      - CI ran ``make test`` and ``make signoff`` only, so on a clean clone signoff found no GDS, the failures fell under pending rows, and CI was green. A patched generator with no rebuild changed no built file.
      - ``.ci/run`` runs ``make all`` first, the layout check fails for a configured cell with no GDS, and every ``[[fault]]`` has a ``build`` step.
-     - clean-clone CI, ``tests/test_layout_check.py`` (missing GDS), ``build = "make layouts"`` on both faults of ``signoff/primitives.toml``
+     - clean-clone CI, ``tests/test_layout_check.py`` (missing GDS), ``build = "make cells"`` on every fault of ``signoff/primitives.toml``
      - closed
    * - D5
      - serious
@@ -74,8 +74,8 @@ Findings on the plan
      - minor
      - RL mismatch was left out of the spread budget. rhigh adds about 0.9 % against the quad mean, which takes the -40 C spread to 0.76 dB before the error of a 40-sample sigma.
      - Sizing includes rhigh mismatch and targets 0.6 dB at -40 C.
-     - ``spread_*`` rows at ff_cold_high (detector quad)
-     - open
+     - ``spread_sigma_pct`` in ``modcellkit/sizing/detector.py`` (M1 and RL against the quad mean), and the ``spread_*`` rows at all six corners, met on the schematic in the schematic run recorded in ``doc/detector_quad.md``
+     - met on the schematic
    * - D11
      - serious
      - An end dummy that shares a drain diffusion and is only gated off leaks into that drain. At ff and 125 C it gave 11.3 mV of pair offset and 6.2 % of mirror error.
@@ -104,7 +104,49 @@ Findings on the plan
      - serious
      - The mirror row holds outputs at the reference's drain voltage, where the drain-voltage error is zero by construction.
      - The binding row stays a layout row. Each mirror's ratio error at 0.3 V and 0.6 V is a stretch row, and the drain-voltage error belongs to each user's rows.
-     - stretch rows ``mirror_0v3_*`` and ``mirror_0v6_*`` in ``signoff/primitives.toml``. The detector's ``current`` row is not built yet.
+     - stretch rows ``mirror_0v3_*`` and ``mirror_0v6_*`` in ``signoff/primitives.toml``. The detector's ``current`` row is met on the schematic (D1).
+     - closed
+   * - D16
+     - serious
+     - The specification holds the quad spread at every corner, but the locked spread rows sampled only tt and ff_cold_high. A detector whose spread fails at 125 C with wcs resistors would have passed CI.
+     - The four spread rows list all six corners, with 40 samples at each in CI, and a shorter ``mismatch`` window holds the cost (D17).
+     - the locked spread rows, met on the schematic at all six corners in the schematic run recorded in ``doc/detector_quad.md``
+     - met on the schematic
+   * - D17
+     - serious
+     - The short ``mismatch`` window is not exact: each detector settles through its own poles, and a check without mismatch compares zero with zero.
+     - The short window (56 ns) is compared with settled runs (251 ns) on the same 40 seeds, each detector's 3 sigma within 0.05 dB.
+     - ``benches/studies/detector_window`` (``run.sh``), recorded in its README and in ``doc/detector_quad.md``
+     - closed
+   * - D18
+     - serious
+     - With the replica output shorted to the detector output, a responsivity read from OUT alone passes at every corner.
+     - ``resp_m40``, ``power`` and ``mismatch`` read -Delta(V(OUT) - V(REF)) / P, and a post-script test in which REF follows OUT reads zero.
+     - the ``replica_shorted`` fault of ``signoff/detector_quad.toml`` (caught), ``test_response_deck_with_reference_shorted_to_output_reads_zero``
+     - closed
+   * - D19
+     - serious
+     - The plan's OUT and REF range of 0.25 to 0.4 V is not what the kit gives.
+     - ``op`` prints OUT and REF at every corner, the quad's document states the range from that run, and the converter's rules take it from there.
+     - the ``op`` bench, ``doc/detector_quad.md`` (Output levels), ``doc/flash_adc.md``
+     - closed
+   * - D20
+     - serious
+     - With ``layout = ""``, signoff reads drc, lvs, pex and lef as not applicable, so pending rows for them cover nothing and fail the run.
+     - The pending list names each extracted spec item (``detector_quad:spec:ROW``) with the missing layout as its reason. Items that signoff does not run while the layout is missing stand under keys of the project's own (``detector_quad_layout:*``), which signoff leaves alone.
+     - ``signoff run signoff/detector_quad.toml`` ending SIGNOFF OPEN, recorded in ``doc/detector_quad.md``
+     - closed
+   * - D21
+     - serious
+     - CI has almost no margin once the detector's benches run.
+     - Every bench's cost is measured, and the two-core total is kept in ``doc/ci_time.md`` with the converter's share left open.
+     - ``doc/ci_time.md`` (schematic benches). The extracted quad's times wait for the layout.
+     - open (extracted times)
+   * - D22
+     - serious
+     - The bare sizing formula leaves out M1's output resistance and read 1.8 times a transient.
+     - The sizing code uses RL || rds, the model's own gm' and the gate amplitude from the input network at 5 GHz, each read from the kit model per corner.
+     - ``test_sizing_agrees_with_the_benches_at_tt`` in ``tests/test_sizing_detector.py`` (within 25 %), and the predicted against simulated table of ``doc/detector_quad.md``
      - closed
 
 Review of the landed primitives
@@ -122,12 +164,6 @@ Two reviews read the primitives after they landed. The first (D16) restored the 
      - Fix
      - Covered by
      - Status
-   * - D16
-     - serious
-     - The specification holds the quad spread at every corner, but the locked spread rows sampled only tt and ff_cold_high. A detector whose spread fails at 125 C with wcs resistors would have passed CI.
-     - The four spread rows list all six corners, with 40 samples at each in CI, and a shorter ``mismatch`` window holds the cost (D17).
-     - the locked spread rows (detector quad not built yet)
-     - open
    * - P1
      - serious
      - The pair's Metal2 tracks ran S, DA, DB above the row, so DA lay beside S and DB's stubs crossed both. In pair_medium DA had 8.33 fF of wiring against 5.15 fF on DB, and GA had 21.3 um of Metal2 against 15.8 um on GB. A comparator on pair_large turns that into clocked offset.

@@ -4,7 +4,7 @@ The converter is not built yet. This note holds the rules that its build must ke
 
 ## Detector interface
 
-The converter takes one detector's OUT and REF. OUT and REF sit between 0.25 V and 0.4 V over corners, the offset of OUT - REF at zero drive has a sigma of 14 to 18 mV, and the detected signal at -25 dBm, the top of the square-law range, is 14.9 mV at tt (4700 V/W) and 8.4 mV at ss_hot_low (2660 V/W). REF is driven by a source follower of a few microamps, so it can't supply a ladder current and can't make a voltage above itself. REF is a port of flash_adc and draws no DC current.
+The converter takes one detector's OUT and REF. OUT and REF sit between 0.21 V and 0.42 V over corners, as the detector's `op` bench reads them (`doc/detector_quad.md`, Output levels). The offset of OUT - REF at zero drive has a sigma of 14 to 18 mV. The plan's detected signal at -25 dBm, the top of the square-law range, was 14.9 mV at tt (4700 V/W) and 8.4 mV at ss_hot_low (2660 V/W); the sized quad's schematic reads more (`doc/detector_quad.md`), and the converter's gain is checked against the quad's figures when the converter is built. REF is driven by a source follower of a few microamps, so it can't supply a ladder current and can't make a voltage above itself. REF is a port of flash_adc and draws no DC current.
 
 ## Signal path
 
@@ -20,7 +20,7 @@ The converter takes one detector's OUT and REF. OUT and REF sit between 0.25 V a
 | `square_law_codes` | at least 4 codes between zero drive and -25 dBm for a detector 1 dB below the quad mean at ss_hot_low, and no full scale for one 1 dB above it at ff_cold_high | combined bench of quad and converter | C3, R1 |
 | `ladder_span` | LSB of 16 mV within 5 % | the three converter corners | R2 |
 | `ladder_sink` | sink current at the bottom tap at least 95 % of nominal | ss_hot_low | R3 |
-| `ref_tracking` | transition voltages move by at most 0.25 LSB while REF moves over 0.25 to 0.4 V, with one null at 0.325 V | tt | C1, R7 |
+| `ref_tracking` | transition voltages move by at most 0.25 LSB while REF moves over 0.21 to 0.42 V, the quad's range from its `op` bench, with one null at 0.315 V | tt | C1, R7, D19 |
 | `threshold_sigma` | clocked threshold sigma of the extracted comparator at most 2 mV from 40 samples, found by bisection at each comparator's tap level, at least at both ladder ends | the three converter corners | C2, R4, R5 |
 | `threshold_position` | offset of each of the 15 comparators in its place, without mismatch, in one run | the three converter corners | R5 |
 | `missing_codes_mismatch` | no missing code in 40 mismatch samples, from the sampled thresholds through a bit-exact model of the logic and one full transient a corner, ramp steps of 0.25 LSB or less | before every release | C2, R6 |

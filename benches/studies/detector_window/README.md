@@ -7,7 +7,7 @@ These runs chose the windows of the response, power and mismatch benches (`bench
 | `settling.sh` | the response bench to 400 ns and the power bench with 200 ns levels, at all six corners (`settling.toml`), then `settling.py` |
 | `run.sh [CORNERS]` | the mismatch bench and its settled copy on 40 samples at each corner given (default `ss_hot_low`), then `compare.py`; the response bench at tt with M1 at rfmode 0 and 1 (`nqs.toml`), then `nqs.py` |
 
-Both scripts run from any folder and write into `build/studies/detector_window`. The settled mismatch deck and the NQS netlist are made there from the bench deck and from `build/netlist/detector_quad.spice`, so the cells must be built first. The results below came from `settling.sh` and `run.sh ss_hot_low,ff_hot_low`.
+Both scripts run from any folder and write into `build/studies/detector_window`. The settled mismatch deck and the NQS netlist are made there from the bench deck and from `build/netlist/detector_quad.spice`, so the cells must be built first. The results below came from `settling.sh` and `run.sh ss_hot_low,ff_hot_low` on the first sizes of the quad (RL 77 um, commit cdfe624), and from `CORES=8 run.sh ss_hot_low,ss_cold_low` on the sizes of commit 5c011cc (RL 83.1 um), which the last section gives.
 
 ## Settling
 
@@ -62,3 +62,29 @@ The largest difference of 3 sigma is 0.0154 dB at ss_hot_low and 0.0102 dB at ff
 | 4 | 6751.31 | 7096.51 | 1.0511 |
 
 The RF model reads 5.1 % (0.43 dB) higher, and OUT - REF at zero drive moved by less than 0.5 nV. Both runs settle alike within the 150 ns window. The benches keep rfmode 0, the model our standard nmos layout extracts to. If the RF model is the closer one, they under-read responsivity by about 5 %, which is on the safe side of the 1000 V/W bar.
+
+## Rerun on the sized quad
+
+`CORES=8 bash benches/studies/detector_window/run.sh ss_hot_low,ss_cold_low` at commit 5c011cc, whose `blocks/detector_quad.json` is the sizing code's (RL 83.1 um). ss_cold_low has the widest spread of the six corners, so it was added to the corner that D17 names.
+
+ss_hot_low, seeds 1 to 40:
+
+| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
+|---|---|---|---|---|---|---|
+| dev_a_db | -0.0079 | 0.1487 | -0.0048 | 0.1315 | +0.0173 | 0.0369 |
+| dev_b_db | -0.0005 | 0.1322 | -0.0034 | 0.1269 | +0.0053 | 0.0362 |
+| dev_c_db | -0.0023 | 0.1607 | -0.0013 | 0.1524 | +0.0083 | 0.0463 |
+| dev_d_db | +0.0101 | 0.1570 | +0.0090 | 0.1597 | -0.0027 | 0.0325 |
+
+ss_cold_low, seeds 1 to 40:
+
+| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
+|---|---|---|---|---|---|---|
+| dev_a_db | -0.0141 | 0.3189 | -0.0135 | 0.3150 | +0.0038 | 0.0123 |
+| dev_b_db | -0.0004 | 0.3129 | -0.0008 | 0.3148 | -0.0019 | 0.0133 |
+| dev_c_db | +0.0031 | 0.2905 | +0.0030 | 0.2875 | +0.0030 | 0.0160 |
+| dev_d_db | +0.0090 | 0.3189 | +0.0090 | 0.3210 | -0.0021 | 0.0120 |
+
+The largest difference of 3 sigma is 0.0173 dB at ss_hot_low and 0.0038 dB at ss_cold_low, within the 0.05 dB of D17. The other four corners were not compared on these sizes.
+
+M1 with rfmode=1 at tt and -40 dBm read 6473.28 V/W against 6149.57 V/W with rfmode 0 on every detector, a ratio of 1.0526 (0.45 dB).
