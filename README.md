@@ -9,9 +9,9 @@ Every cell is generated from code. Each cell has one description (`cells/CELL.js
     make all     # builds every netlist and layout and signs each design off
     make test    # runs the tests, then the layout check over every built cell
 
-`make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`, and installs modcellkit into it with `pip install -e .`. It then builds the cells of `cells/` and `examples/` in one process (`make cells`). Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
+`make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`, and installs modcellkit into it with `pip install -e .`. It then builds the cells of `cells/`, `examples/`, `blocks/` and the range cases of `tests/cases/descriptions/built` in one process (`make cells`). Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
 
-The last line of `make all` reads `SIGNOFF OPEN primitives (not signed off)`, and that is the expected end today. signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
+`make all` signs off two designs, `primitives` and `detector_quad`, and each run ends `SIGNOFF OPEN` today. The detector quad is a schematic so far: every row of its specification is met on the schematic at all six corners, and each extracted row, its layout checks and its layout fault stand in `signoff/pending` until the layout is built. For the primitives, signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
 
 ## Tools
 
@@ -39,6 +39,17 @@ Every cell has a closed ptap ring on VSS, 1 um wide with two contact rows becaus
 
 The units of every matched device are spread over the row so that all devices share one centroid and their second moments about it differ by less than 5 % of the squared half-length, which keeps a quadratic gradient from reaching a mirror output or one side of a pair. The order comes from an exhaustive search in `modcellkit/sizing/placement.py`, run when the description is read. A pair is wired as two mirror images, DA and GB above the row and DB and GA below it in the same places, each gate on the side away from its own drain. Its binding `pair_drain_cap_*` rows hold the extracted wiring capacitance of DA against DB within 0.05 %, and `pair_gate_cap_*` that of GA against GB within 2 %. A mirror's output buses each run between two VSS shields. `doc/primitives.md` gives each cell's area and matching figures from one signoff run, and `make datasheet` writes it again from a clean tree.
 
+
+## Detector quad
+
+The quad holds four weak-inversion square-law detectors, each with a replica, source followers onto OUT and REF, and one shared bias whose diode runs at the detectors' drain voltage. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its seven benches (`benches/detector_quad`) run on the schematic netlist, and `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the benches and every row at every corner.
+
+| Port | Direction | Notes |
+|---|---|---|
+| RFIN1 to RFIN4 | in | 50 ohm RF inputs |
+| OUT1 to OUT4 | out | detector outputs, fall with input power |
+| REF1 to REF4 | out | replica outputs; the detected signal is OUT - REF |
+| VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
 ## Building your own cell
 
@@ -110,12 +121,13 @@ Every description takes `cell`, `primitive`, `ring_width_um` (1.0), `ring_rows` 
 |---|---|
 | `cells` | the descriptions of the library's cells |
 | `examples` | the descriptions of the cells built above |
+| `blocks` | the detector quad's description, written by its sizing code |
 | `modcellkit/describe.py`, `cell.py`, `command.py` | the validated descriptions, the cell API and the `modcellkit` command |
 | `modcellkit/layout` | rules, the kit's PCell library, via stacks, tap rings, the device row, pair, mirror and arrays |
-| `modcellkit/circuits` | Hdl21 generators |
-| `modcellkit/sizing` | the placement search that orders the units of matched devices |
+| `modcellkit/circuits` | Hdl21 generators of the primitives and the detector quad |
+| `modcellkit/sizing` | the placement search that orders the units of matched devices, and the detector quad's sizing |
 | `modcellkit/checks` | the layout check (closed ring, end dummies, centroids, second moments), the Pelgrom comparison and the wiring capacitance of the pairs |
-| `modcellkit/views` | the datasheet writer |
+| `modcellkit/views` | the primitives' datasheet and the detector quad's document |
 | `benches` | ngspice decks, one folder per design |
 | `signoff` | configurations, locked limits and the pending list |
 | `tests` | pytest suites, `cases` (inputs we write), `fixtures` (files taken from elsewhere), `faults` (planted-bug patches) |
