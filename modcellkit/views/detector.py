@@ -210,7 +210,7 @@ RFMODE = ("On the sized quad the kit's RF model (rfmode 1, with NQS and gate res
           "under-read by about that much if it is the closer model.")
 
 STUDY_TEXT = """\
-- **Transient windows.** The response bench averages up to 145 ns after the RF starts and each power level lasts 140 ns, because the hot corners at low supply settle to 0.1 % only after 119 to 131 ns (`benches/studies/detector_window`, `settling.sh`). The RF starts at the peak of its sine, since a sine from zero pushes the shared VB off for over 150 ns.
+- **Transient windows.** The response bench averages up to 145 ns after the RF starts and each power level lasts 140 ns, because the hot corners at low supply settled to 0.1 % only after 119 to 131 ns on the first sizes of the quad (`benches/studies/detector_window`, `settling.sh` at commit cdfe624). The RF starts at the peak of its sine, since a sine from zero pushes the shared VB off for over 150 ns.
 - **Short mismatch window (D17).** The mismatch bench stops 55 ns after the RF starts. Against runs to 251 ns on the same 40 seeds, each detector's 3 sigma agreed within 0.0173 dB at ss_hot_low and 0.0038 dB at ss_cold_low (`run.sh` at commit 5c011cc), against the 0.05 dB allowed. The other corners settle faster and were not compared on these sizes.
 - **RF on VB.** At 5 GHz VB carries about 8 % of a gate's RF (v(VB) / v(G1) = 0.056 - j0.062 at tt), because RG is 3.56 kohm at tt and VB is held only by the gate capacitance of nine devices. It reaches the other detectors' gates through their RG, about 1 % in amplitude, and the replicas. The response bench drives all four inputs alike and does not show it, and the receiver bench of milestone 0.3 is where input-to-input coupling is judged.
 """
