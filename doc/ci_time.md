@@ -8,15 +8,28 @@ CI must end within 60 minutes on a two-core machine. We measure it on a clean cl
 
 ## Measured
 
-Run at commit a671bf1, two cores (`nproc` read 2 under taskset).
+Run at commit 2a8133f, two cores (`nproc` read 2 under taskset).
 
 | Step | Seconds | Contents |
 |---|---|---|
-| `make all` | 138 | the three lines below |
-| `make setup` | 24 | venv from `requirements.txt`, `pip install -e .`, tools on PATH |
-| `make cells` | 4 | 45 netlists and GDS in one process (15 library cells, 2 examples, 28 descriptions just inside each rule), the placement search included |
-| `make signoff` | 103 | `signoff run signoff/primitives.toml` over 42 cells, of which drc 16, lvs 28, pex 36 (rc), spec 82 and faults 20 as signoff prints them |
-| `make test` | 27 | pytest (392 tests and 2 listed misses, ngspice on stand-in cells and KLayout's own Python among them) and the layout check over the 45 built cells |
-| Total | 165 | |
+| `make all` | 1343 | the four lines below |
+| `make setup` | 31 | venv from `requirements.txt`, `pip install -e .`, tools on PATH |
+| `make cells` | 5 | 46 netlists and 45 GDS in one process (15 library cells, 2 examples, 28 descriptions just inside each rule, and the detector quad's netlist), the placement search included |
+| `signoff run signoff/primitives.toml` | 107 | 42 cells: drc, lvs, pex (rc), spec and faults |
+| `signoff run signoff/detector_quad.toml` | 1215 | the quad's seven benches on the schematic at six corners, 240 mismatch runs, the replica fault |
+| `make sizing-check` | 14 | the detector quad's sizing from the kit's models at six corners, compared with `blocks/detector_quad.json` |
+| `make test` | 248 | pytest (565 tests and 2 listed misses, ngspice on the schematic quad and on stand-ins, KLayout's own Python) and the layout check over the 45 built cells |
+| Total | 1605 | about 27 minutes |
 
-The `make all` and `make test` lines come from `build/ci_times.txt` of the CI run. The three lines under `make all` come from running those targets one by one on a second clean clone of the same commit, also on two cores. signoff's own check times overlap, so they add up to more than its line. The spec line holds seven benches at six corners (four of them the wiring benches, which run once) and 40 mismatch samples of each sampled row at tt. The detector quad and converter steps of the plan's budget are not built yet and not measured.
+The `make all`, `make sizing-check` and `make test` lines come from `build/ci_times.txt` of the CI run. The four lines under `make all` come from running those steps one by one on a second clean clone of the same commit, pinned to two other cores at the same time. At that commit six tests of the detector document failed at once, because their `run.log` fixtures had not been committed (`.gitignore` hides `*.log`); they were added in the next commit, so the test line is short by their run time, under a second.
+
+The detector quad's benches, as signoff ran them at tt on one core while other runs shared the machine (`benches/studies/detector_window` and the benches' own measurements):
+
+| Bench | Seconds a corner |
+|---|---|
+| `op`, `sparam`, `video`, `noise` | under 1.1 each |
+| `response` | 15 to 20 |
+| `power` | 108 to 122 |
+| `mismatch` | 6.1 a sample, 238 to 250 for 40 |
+
+The mismatch runs (six corners of 40 samples) are two thirds of the quad's time. The quad's benches run on the schematic, and their times after extraction, with the layout, are not measured yet (D3, D21). The converter's steps are not built yet and not measured, so about 33 minutes of the hour are left for the extracted quad and the converter.
