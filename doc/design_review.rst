@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any cell was built, and its findings D1 to D15 are kept here, with the detector quad's D16 to D22 from later reviews of the plan, with the test or run that covers each in this project. A finding whose covering part is not built yet stays open, and its part stands in ``signoff/pending``. Later reviews of the plan and of changes to it are added below, with their own identifiers.
+The plan was reviewed before any cell was built. Its findings D1 to D15, and D16 to D22 from later readings of the plan's detector quad, are kept here with the test or run that covers each in this project. A finding whose covering part is not built yet stays open, and its part stands in ``signoff/pending``. Later reviews of the plan and of changes to it are added below, with their own identifiers.
 
 Findings on the plan
 --------------------

@@ -4,8 +4,6 @@ from pathlib import Path
 
 from .describe import DescriptionError, validate
 
-LAYOUTS = ("pair", "mirror", "resistor_array", "capacitor_array", "guard_ring")
-
 
 class Cell:
     """One primitive cell from a validated description.
@@ -48,7 +46,8 @@ class Cell:
     @property
     def has_layout(self):
         """Whether a layout generator exists; the detector quad's is not built yet."""
-        return self.params["primitive"] in LAYOUTS
+        from .layout.build import GENERATORS
+        return self.params["primitive"] in GENERATORS
 
     def layout(self):
         """A klayout.db Layout holding the cell and the kit PCells it places."""

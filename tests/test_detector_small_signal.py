@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from modcellkit import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "detector_quad"
 CASES = Path(__file__).parent / "cases" / "detector"
@@ -19,9 +21,6 @@ SIZES = json.loads((ROOT / "blocks" / "detector_quad.json").read_text())
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 CARRIER = 5e9
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [
-    f"osdi {KIT}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
-
 # Every NMOS whose source is on VSS, so together they carry the whole supply current
 SUNK = ["mb", "sink_ms", "mn"] + [f"{device}{index}" for index in range(1, 5)
                                   for device in ("m1_", "m1r_", "sink", "sinkr")]
@@ -36,40 +35,16 @@ def run_deck(directory, deck, header, before_end=()):
         ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
         assert len(ends) == 1, f"{deck} holds {len(ends)} lines .endc"
         lines[ends[0]:ends[0]] = list(before_end)
-    init = directory / "init"
-    init.mkdir(parents=True, exist_ok=True)
-    (init / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    (directory / "run.sp").write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=directory, capture_output=True, text=True,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(init)))
+    result = spice.run(directory, "\n".join([lines[0], *header, *lines[1:]]) + "\n")
     figures = {}
     for name, value in FIGURE.findall(result.stdout):
         figures.setdefault(name, []).append(float(value))
     return figures, result.stdout + result.stderr
 
 
-def corner_header(corner):
-    """The kit's corner libraries, temperature and supply, as signoff's run.sp has them."""
-    models = KIT / "models"
-    spread = {"bcs": "bcs", "wcs": "wcs"}
-    process = corner["process"]
-    return [
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{spread.get(corner.get('res'), 'typ')}",
-        f".lib {models}/cornerCAP.lib cap_{spread.get(corner.get('cap'), 'typ')}",
-        f".lib {models}/cornerHBT.lib hbt_{spread.get(corner.get('hbt'), 'typ')}",
-        f".lib {models}/cornerDIO.lib dio_{process}",
-        f".include {models}/sg13g2_bondpad.lib",
-        ".option seed=1",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ]
-
-
 def simulate(directory, deck, corner, netlist, params=None, before_end=()):
     """Run a deck on the quad's netlist at a corner; any ngspice error fails the test."""
-    header = corner_header(corner)
+    header = spice.corner_header(corner)
     if params:
         header.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     header.append(f".include {netlist}")
@@ -164,7 +139,7 @@ def test_s11_against_hand_calculation(tmp_path, netlist, corner):
         device = f"m1_{index}"
         gate = values[f"{device}_cgg"] + values[f"{device}_cgsol"] + values[f"{device}_cgdol"]
         hand = s11_hand_db(values["rt_ohm"], values["cc_f"], gate, values["rg_ohm"])
-        assert s11 == pytest.approx(hand, abs=1), f"input {index}: {s11:.2f} dB simulated, {hand:.2f} dB by hand"
+        assert s11 == pytest.approx(hand, abs=1), f"input {index}: {s11:.2f} dB simulated, {hand:.2f} dB from the formula"
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner["name"] for corner in CORNERS])
@@ -175,7 +150,7 @@ def test_noise_against_hand_sum(tmp_path, netlist, corner):
     for index, density in enumerate(simulated, start=1):
         hand = noise_hand_nv(values, index, corner["temp"] + 273.15)
         # 5 %, tighter than the 30 % first asked: V(OUT) alone reads 9.5 to 15.7 % low and must fail
-        assert density == pytest.approx(hand, rel=0.05), f"detector {index}: {density:.1f} simulated, {hand:.1f} by hand"
+        assert density == pytest.approx(hand, rel=0.05), f"detector {index}: {density:.1f} simulated, {hand:.1f} from the formula"
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner["name"] for corner in CORNERS])

@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy
 import pytest
 
+from modcellkit import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "detector_quad"
 CASES = Path(__file__).parent / "cases" / "detector"
@@ -24,8 +26,8 @@ import detection  # noqa: E402
 from detection import RecordError  # noqa: E402
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(f"detector_{name}", BENCHES / f"{name}.py")
+def load(name, folder=BENCHES, prefix="detector"):
+    spec = importlib.util.spec_from_file_location(f"{prefix}_{name}", folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -408,9 +410,6 @@ def test_power_with_a_dead_level_prints_a_large_deviation(tmp_path):
 
 # DECKS ON STAND-IN QUADS
 
-SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-
-
 def run_deck(folder, deck, header, osdi=False, edits=()):
     """Run a bench deck as signoff does: its title, the models and cells, then the rest of the deck."""
     lines = (BENCHES / deck).read_text().splitlines()
@@ -418,15 +417,7 @@ def run_deck(folder, deck, header, osdi=False, edits=()):
         found = [index for index, line in enumerate(lines) if re.fullmatch(pattern, line)]
         assert len(found) == 1, f"{deck} holds {len(found)} lines {pattern}"
         lines[found[0]] = replacement
-    folder.mkdir(parents=True, exist_ok=True)
-    init = list(SPICEINIT)
-    if osdi:
-        init += [f"osdi {path}" for path in sorted((PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    (folder / "run.sp").write_text("\n".join([lines[0], *header, *lines[1:]]) + "\n")
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=300)
+    result = spice.run(folder, "\n".join([lines[0], *header, *lines[1:]]) + "\n", osdi=osdi, timeout=300)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert not re.search(r"^Error|error:", result.stdout + result.stderr, re.MULTILINE | re.IGNORECASE), result.stdout[-2000:]
     return folder
@@ -484,12 +475,8 @@ def test_power_deck_steps_every_level(tmp_path):
 
 def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path):
     assert NETLIST.is_file(), f"{NETLIST} is missing; build the cells first"
-    models = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-    header = [f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
-              f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
-              f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
-              f".include {models}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", ".param vdd=1.2",
-              f".include {NETLIST}"]
+    typical = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    header = spice.corner_header(typical, PDK_ROOT) + [f".include {NETLIST}"]
     one_level = [(r"\.param levels = \d+", ".param levels = 1"), (r"\.param pin_reference = \S+", ".param pin_reference = -60")]
 
     def first_level(reltol):
@@ -512,16 +499,9 @@ def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path):
 STUDY = ROOT / "benches" / "studies" / "detector_window"
 
 
-def load_study(name):
-    spec = importlib.util.spec_from_file_location(f"detector_window_{name}", STUDY / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-compare = load_study("compare")
-nqs = load_study("nqs")
-settling_study = load_study("settling")
+compare = load("compare", STUDY, "detector_window")
+nqs = load("nqs", STUDY, "detector_window")
+settling_study = load("settling", STUDY, "detector_window")
 
 
 def sample_runs(folder, deviations, seeds=None):

@@ -14,6 +14,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
+from modcellkit import spice
 from modcellkit.checks import pelgrom
 
 LIMITS = "signoff/detector_quad.limits.toml"
@@ -68,38 +69,26 @@ def corners(limits=LIMITS):
 
 
 def header(corner, pdk_root):
-    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
-    resistors = {"bcs": "res_bcs", "wcs": "res_wcs"}.get(corner.get("res"), "res_typ")
-    capacitors = {"bcs": "cap_bcs", "wcs": "cap_wcs"}.get(corner.get("cap"), "cap_typ")
-    return "\n".join([
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib {resistors}",
-        f".lib {models}/cornerCAP.lib {capacitors}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-    ])
+    return "\n".join(spice.corner_header(corner, pdk_root))
 
 
-def spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(deck, pdk_root, names):
-    """Run one ngspice deck in a folder of its own and return the figures it echoes as 'name = value'."""
+def ngspice(deck, pdk_root):
+    """Run a deck in a folder of its own; return its output and the text of each file it wrote."""
     with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
-        (Path(folder) / ".spiceinit").write_text(spiceinit(pdk_root))
-        (Path(folder) / "run.sp").write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=600)
+            result = spice.run(folder, deck, pdk_root)
         except (OSError, subprocess.TimeoutExpired) as error:
             raise SizingError(f"ngspice did not run: {error}") from None
+        written = {path.name: path.read_text() for path in Path(folder).glob("*.txt")}
     text = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise SizingError("ngspice failed:\n" + text[-2000:])
+    return text, written
+
+
+def simulate(deck, pdk_root, names):
+    """Run one ngspice deck and return the figures it echoes as 'name = value'."""
+    text, _ = ngspice(deck, pdk_root)
     figures = {}
     for name in names:
         found = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
@@ -148,18 +137,10 @@ def curve(corner, pdk_root, device, drain, source=0.0, points=601, top=0.6):
     ])
     control = f"dc vg {source} {source + top} {step}\nlet id = -i(vd)\nwrdata currents.txt id"
     deck = "\n".join(["* sizing curve", header(corner, pdk_root), body, ".control", control, ".endc", ".end", ""])
-    with tempfile.TemporaryDirectory(prefix="sizing-") as folder:
-        (Path(folder) / ".spiceinit").write_text(spiceinit(pdk_root))
-        (Path(folder) / "run.sp").write_text(deck)
-        try:
-            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                    timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise SizingError(f"ngspice did not run: {error}") from None
-        table = Path(folder) / "currents.txt"
-        if result.returncode != 0 or not table.exists():
-            raise SizingError("ngspice failed on a device curve:\n" + (result.stdout + result.stderr)[-2000:])
-        rows = [line.split() for line in table.read_text().splitlines() if line.strip()]
+    _, written = ngspice(deck, pdk_root)
+    if "currents.txt" not in written:
+        raise SizingError("ngspice wrote no device curve")
+    rows = [line.split() for line in written["currents.txt"].splitlines() if line.strip()]
     try:
         pairs = [(float(row[0]) - source, float(row[1])) for row in rows]
     except (IndexError, ValueError):
