@@ -410,18 +410,22 @@ class DetectorQuad(Description):
     cc_side_um: float  # cap_cmim coupling, bottom plate on RFIN
     rhigh_width_um: float
     rg_length_um: float  # gate feed from VB
-    rl_length_um: float  # drain loads and RB
+    rl_length_um: float  # drain loads and RB, each in rl_segments equal segments in series
+    rl_segments: int
     rbn_length_um: float  # follower reference
+    rbn_segments: int
     m1_finger_width_um: float
     m1_length_um: float
     m1_fingers: int
-    shift_width_um: float  # MS, which holds MB's drain one VGS above VB
+    shift_finger_width_um: float  # MS, which holds MB's drain one VGS above VB
     shift_length_um: float
+    shift_fingers: int
     follower_finger_width_um: float
     follower_length_um: float
     follower_fingers: int
-    sink_width_um: float  # follower and MS current sinks, and their reference MN
+    sink_finger_width_um: float  # follower and MS current sinks, and their reference MN
     sink_length_um: float
+    sink_fingers: int
     predicted: Optional[dict] = None  # the sizing code's figures per corner, read by no generator
 
     @field_validator("rt_width_um", "rt_length_um")
@@ -444,7 +448,7 @@ class DetectorQuad(Description):
     def rhigh_length(cls, value):
         return within(snap_um(value, RULES["grid"]), SEGMENT_LENGTH["rhigh"], "an rhigh length")
 
-    @field_validator("m1_finger_width_um", "shift_width_um", "follower_finger_width_um", "sink_width_um")
+    @field_validator("m1_finger_width_um", "shift_finger_width_um", "follower_finger_width_um", "sink_finger_width_um")
     @classmethod
     def device_width(cls, value):
         return within(snap_um(value, RULES["finger_grid"]), FINGER_WIDTH, "a finger width")
@@ -455,12 +459,39 @@ class DetectorQuad(Description):
         return within(snap_um(value, RULES["finger_grid"]), GATE_LENGTH, "a gate length",
                       "a shorter gate leaves no room for its Via1 between the stripes beside it")
 
-    @field_validator("m1_fingers", "follower_fingers")
+    @field_validator("m1_fingers")
     @classmethod
-    def device_fingers(cls, value):
-        if not 1 <= value <= 32:
-            raise ValueError("a device has 1 to 32 fingers")
+    def array_fingers(cls, value):
+        if value != 6:
+            raise ValueError("M1, M1R and MB have 6 fingers, one source-drain-source unit in each of the "
+                             "matched array's three rows")
         return value
+
+    @field_validator("follower_fingers", "sink_fingers", "shift_fingers")
+    @classmethod
+    def unit_fingers(cls, value):
+        if value != 2:
+            raise ValueError("the followers, sinks and MS are one source-drain-source unit of 2 fingers each")
+        return value
+
+    @field_validator("rl_segments", "rbn_segments")
+    @classmethod
+    def segment_count(cls, value):
+        if not 1 <= value <= 8:
+            raise ValueError("a resistor is drawn in 1 to 8 segments")
+        return value
+
+    @model_validator(mode="after")
+    def segments_on_grid(self):
+        for name in ("rl", "rbn"):
+            length = getattr(self, f"{name}_length_um")
+            segments = getattr(self, f"{name}_segments")
+            piece = round(length * 1000 / segments, 6)
+            if piece % RULES["grid"]:
+                raise ValueError(f"{name}_length_um = {length:g} in {segments} segments gives {piece:g} nm a "
+                                 f"segment, off the {RULES['grid']} nm grid")
+            within(piece / 1000, SEGMENT_LENGTH["rhigh"], f"an {name} segment")
+        return self
 
     def params(self):
         ports = ([f"RFIN{index}" for index in range(1, 5)] + [f"OUT{index}" for index in range(1, 5)]

@@ -22,6 +22,20 @@ def rhigh(params, length_um):
     return kit.IhpResParams(w=micro(params["rhigh_width_um"]), l=micro(length_um))
 
 
+SINK_DEVICES = 10  # sink1..4, sinkr1..4, sink_ms and mn, two to a row
+
+
+def segments(module, params, kind, name, top, bottom, vss):
+    """An RL-sized or RBN-sized rhigh as the layout draws it: equal segments in series from `top` to `bottom`."""
+    count = params[f"{kind}_segments"]
+    length = params[f"{kind}_length_um"] / count
+    joints = [module.add(h.Signal(name=f"{name.upper()}_{index}")) for index in range(1, count)]
+    nodes = [top] + joints + [bottom]
+    for index in range(count):
+        module.add(kit.RHIGH(rhigh(params, length))(p=nodes[index], n=nodes[index + 1], b=vss),
+                   name=f"{name}_{index + 1}" if count > 1 else name)
+
+
 def detector_quad(params):
     module, ports = module_with_ports(params)
     vdd, vss = ports["VDD"], ports["VSS"]
@@ -29,9 +43,8 @@ def detector_quad(params):
 
     square_law = mos(params["m1_finger_width_um"], params["m1_length_um"], params["m1_fingers"])
     follower = mos(params["follower_finger_width_um"], params["follower_length_um"], params["follower_fingers"])
-    sink = mos(params["sink_width_um"], params["sink_length_um"])
-    shift = mos(params["shift_width_um"], params["shift_length_um"])
-    load = rhigh(params, params["rl_length_um"])
+    sink = mos(params["sink_finger_width_um"], params["sink_length_um"], params["sink_fingers"])
+    shift = mos(params["shift_finger_width_um"], params["shift_length_um"], params["shift_fingers"])
     feed = rhigh(params, params["rg_length_um"])
     termination = kit.IhpResParams(w=micro(params["rt_width_um"]), l=micro(params["rt_length_um"]))
     coupling = kit.IhpCapParams(w=micro(params["cc_side_um"]), l=micro(params["cc_side_um"]))
@@ -40,11 +53,11 @@ def detector_quad(params):
     vb = module.add(h.Signal(name="VB"))
     vn = module.add(h.Signal(name="VN"))
     held = module.add(h.Signal(name="X"))
-    module.add(kit.RHIGH(load)(p=vdd, n=held, b=vss), name="rb")
+    segments(module, params, "rl", "rb", vdd, held, vss)
     module.add(nmos(square_law)(d=held, g=vb, s=vss, b=vss), name="mb")
     module.add(nmos(shift)(d=vdd, g=held, s=vb, b=vss), name="ms")
     module.add(nmos(sink)(d=vb, g=vn, s=vss, b=vss), name="sink_ms")
-    module.add(kit.RHIGH(rhigh(params, params["rbn_length_um"]))(p=vdd, n=vn, b=vss), name="rbn")
+    segments(module, params, "rbn", "rbn", vdd, vn, vss)
     module.add(nmos(sink)(d=vn, g=vn, s=vss, b=vss), name="mn")
 
     # DETECTORS
@@ -59,14 +72,29 @@ def detector_quad(params):
         module.add(kit.CAP_CMIM(coupling)(p=gate, n=rfin), name=f"cc{index}")
         module.add(kit.RHIGH(feed)(p=gate, n=vb, b=vss), name=f"rg{index}")
         module.add(nmos(square_law)(d=drain, g=gate, s=vss, b=vss), name=f"m1_{index}")
-        module.add(kit.RHIGH(load)(p=vdd, n=drain, b=vss), name=f"rl{index}")
+        segments(module, params, "rl", f"rl{index}", vdd, drain, vss)
 
         module.add(kit.RHIGH(feed)(p=replica_gate, n=vb, b=vss), name=f"rgr{index}")
         module.add(nmos(square_law)(d=replica_drain, g=replica_gate, s=vss, b=vss), name=f"m1r_{index}")
-        module.add(kit.RHIGH(load)(p=vdd, n=replica_drain, b=vss), name=f"rlr{index}")
+        segments(module, params, "rl", f"rlr{index}", vdd, replica_drain, vss)
 
         module.add(nmos(follower)(d=vdd, g=drain, s=out, b=vss), name=f"sf{index}")
         module.add(nmos(follower)(d=vdd, g=replica_drain, s=ref, b=vss), name=f"sfr{index}")
         module.add(nmos(sink)(d=out, g=vn, s=vss, b=vss), name=f"sink{index}")
         module.add(nmos(sink)(d=ref, g=vn, s=vss, b=vss), name=f"sinkr{index}")
+
+    # DUMMIES
+    # One finger at each end of every device row, and one segment at each end
+    # of each resistor column, as the layout draws them. A row's dummies sit
+    # on its shared diffusion net: VSS, the followers' VDD, MS's VB.
+    rows = [("array", "m1", vss)] * (params["m1_fingers"] // 2) + [("follower", "follower", vdd)]
+    rows += [("sink", "sink", vss)] * (SINK_DEVICES // 2) + [("shift", "shift", vb)]
+    for number, (name, device, net) in enumerate(rows, start=1):
+        dummy = mos(params[f"{device}_finger_width_um"], params[f"{device}_length_um"])
+        for side in ("left", "right"):
+            module.add(nmos(dummy)(d=net, g=net, s=net, b=vss), name=f"dummy_{name}{number}_{side}")
+    for kind in ("rl", "rbn"):
+        segment = rhigh(params, params[f"{kind}_length_um"] / params[f"{kind}_segments"])
+        for side in ("left", "right"):
+            module.add(kit.RHIGH(segment)(p=vss, n=vss, b=vss), name=f"dummy_{kind}_{side}")
     return module

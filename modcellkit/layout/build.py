@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from .capacitor_array import draw_capacitor_array
+from .detector_quad import draw_detector_quad
 from .guard_ring import draw_guard_ring
 from .kit import load_pcells
 from .mirror import draw_mirror
@@ -16,6 +17,7 @@ GENERATORS = {
     "guard_ring": draw_guard_ring,
     "resistor_array": draw_resistor_array,
     "capacitor_array": draw_capacitor_array,
+    "detector_quad": draw_detector_quad,
 }
 
 

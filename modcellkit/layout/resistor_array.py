@@ -46,59 +46,98 @@ def assign_tracks(intervals):
     return tracks
 
 
+class Segments:
+    """Equal resistor segments side by side, a dummy at each end, joined in series on Metal2 tracks.
+
+    Segment i of `order` sits at position i + 1, after the left dummy. Each
+    joint leaves its pads on Metal1 as wide as the pad, so that the stubs of a
+    near and a far track differ by a fraction of an ohm.
+    """
+
+    def __init__(self, canvas, device, width, length, order, jumper=None, name="resistor array"):
+        rules = canvas.rules
+        layout, cell = canvas.layout, canvas.cell
+        grid = rules["grid"]
+        self.canvas = canvas
+        self.order = order
+        cut = layout.create_cell(rules["device_cells"][device], rules["pcell_library"],
+                                 {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u", "b": "0"})
+        if cut is None:
+            raise RuntimeError(f"PCell {device} did not load; is KLAYOUT_PATH set?")
+        pads = sorted(canvas.shapes_of(cut, "Metal1"), key=lambda box: box.bottom)
+        if len(pads) != 2:
+            raise RuntimeError(f"{name}: {device} PCell drew {len(pads)} Metal1 pads")
+        self.bottom_pad, self.top_pad = pads
+        self.pitch = width + rules["segment_space"]
+        self.count = len(order) + 2
+        for index in range(self.count):
+            cell.insert(db.CellInstArray(cut.cell_index(), db.Trans(db.Vector(index * self.pitch, 0))))
+        self.centre = [snap(index * self.pitch + width / 2, grid) for index in range(self.count)]
+        self.pad_y = {"bottom": self.bottom_pad.center().y, "top": self.top_pad.center().y}
+        self.jumper = jumper or rules["jumper_width"]
+        self.track_pitch = self.jumper + rules["bus_space"]
+
+        # SERIES JOINTS ON METAL2 TRACKS
+        self.links = series_links(order)
+        self.joints = {}
+        for end_name in ("top", "bottom"):
+            chosen = [link for link in self.links if link[2] == end_name]
+            tracks = assign_tracks([(first, second) for first, second, _ in chosen])
+            for (first, second, _), index in zip(chosen, tracks):
+                y = self.track(end_name, index)
+                left, _ = self.stub(first + 1, end_name, y)
+                _, right = self.stub(second + 1, end_name, y)
+                canvas.rect("Metal2", left, y - self.jumper // 2, right, y + self.jumper // 2)
+                self.joints[(first, second)] = (snap((self.centre[first + 1] + self.centre[second + 1]) / 2, grid), y)
+
+    def track(self, end_name, index):
+        rules = self.canvas.rules
+        direction = 1 if end_name == "top" else -1
+        start = (self.top_pad.top if end_name == "top" else self.bottom_pad.bottom) \
+            + direction * (rules["bus_space"] + self.jumper // 2)
+        return start + direction * index * self.track_pitch
+
+    def pad_span(self, position):
+        return self.bottom_pad.left + position * self.pitch, self.bottom_pad.right + position * self.pitch
+
+    def stub(self, position, end_name, y):
+        left, right = self.pad_span(position)
+        direction = 1 if end_name == "top" else -1
+        self.canvas.rect("Metal1", left, self.pad_y[end_name], right, y + direction * self.jumper // 2)
+        via1_row(self.canvas, left, right, y)
+        return left, right
+
+    def ends(self, name):
+        """(position, end) of the two free ends of one resistor's chain."""
+        positions = [index + 1 for index, item in enumerate(self.order) if item == name]
+        used = {}
+        for first, second, end_name in self.links:
+            if self.order[first] == name:
+                used.setdefault(first + 1, set()).add(end_name)
+                used.setdefault(second + 1, set()).add(end_name)
+        free = []
+        for position in positions:
+            for end_name in ("bottom", "top"):
+                if end_name not in used.get(position, set()):
+                    free.append((position, end_name))
+        return free
+
+    def tie_dummies(self, hole, reach):
+        """Both heads of each end dummy run out on Metal1 to the ring around `hole`."""
+        for position in (0, self.count - 1):
+            left, right = self.pad_span(position)
+            self.canvas.rect("Metal1", left, hole.bottom - reach, right, self.pad_y["bottom"])
+            self.canvas.rect("Metal1", left, self.pad_y["top"], right, hole.top + reach)
+
+
 def draw_resistor_array(layout, cell, params, rules):
     canvas = Canvas(layout, cell, rules)
     grid = rules["grid"]
     width = snap(params["segment_width_um"] * 1000, grid)
     length = snap(params["segment_length_um"] * 1000, grid)
-    device = layout.create_cell(rules["device_cells"][params["device"]], rules["pcell_library"],
-                                {"w": f"{width / 1000:.3f}u", "l": f"{length / 1000:.3f}u", "b": "0"})
-    if device is None:
-        raise RuntimeError(f"PCell {params['device']} did not load; is KLAYOUT_PATH set?")
-    pads = sorted(canvas.shapes_of(device, "Metal1"), key=lambda box: box.bottom)
-    if len(pads) != 2:
-        raise RuntimeError(f"{params['cell']}: {params['device']} PCell drew {len(pads)} Metal1 pads")
-    bottom_pad, top_pad = pads
-    pad_left, pad_right = bottom_pad.left, bottom_pad.right
-
     order = segment_order(params)
-    pitch = width + rules["segment_space"]
-    count = len(order) + 2
-    for index in range(count):
-        cell.insert(db.CellInstArray(device.cell_index(), db.Trans(db.Vector(index * pitch, 0))))
-    centre = [snap(index * pitch + width / 2, grid) for index in range(count)]
-    pad_y = {"bottom": bottom_pad.center().y, "top": top_pad.center().y}
-
-    # SERIES JOINTS ON METAL2 TRACKS
-    # Segment i of the order sits at position i + 1, after the left dummy. Each
-    # joint leaves its pads on Metal1 as wide as the pad, so that the stubs of
-    # a near and a far track differ by a fraction of an ohm.
-    jumper = rules["jumper_width"]
-    track_pitch = jumper + rules["bus_space"]
-    links = series_links(order)
-
-    def track(end_name, index):
-        direction = 1 if end_name == "top" else -1
-        start = (top_pad.top if end_name == "top" else bottom_pad.bottom) + direction * (rules["bus_space"] + jumper // 2)
-        return start + direction * index * track_pitch
-
-    def stub(position, end_name, y):
-        left, right = pad_left + position * pitch, pad_right + position * pitch
-        direction = 1 if end_name == "top" else -1
-        canvas.rect("Metal1", left, pad_y[end_name], right, y + direction * jumper // 2)
-        via1_row(canvas, left, right, y)
-        return left, right
-
-    joints = {}
-    for end_name in ("top", "bottom"):
-        chosen = [link for link in links if link[2] == end_name]
-        tracks = assign_tracks([(first, second) for first, second, _ in chosen])
-        for (first, second, _), index in zip(chosen, tracks):
-            y = track(end_name, index)
-            left, _ = stub(first + 1, end_name, y)
-            _, right = stub(second + 1, end_name, y)
-            canvas.rect("Metal2", left, y - jumper // 2, right, y + jumper // 2)
-            joints[(first, second)] = (snap((centre[first + 1] + centre[second + 1]) / 2, grid), y)
+    segments = Segments(canvas, params["device"], width, length, order, name=params["cell"])
+    centre, pitch, pad_y, jumper = segments.centre, segments.pitch, segments.pad_y, segments.jumper
 
     # PORTS
     if params["pattern"] == "ladder":
@@ -106,13 +145,13 @@ def draw_resistor_array(layout, cell, params, rules):
         # same stubs and vias as the inner ones.
         ends = [(1, "bottom", -1), (len(order), "bottom" if len(order) % 2 == 0 else "top", 1)]
         for (position, end_name, outward), tap in zip(ends, (0, len(order))):
-            y = track(end_name, 0)
-            left, right = stub(position, end_name, y)
+            y = segments.track(end_name, 0)
+            left, right = segments.stub(position, end_name, y)
             x = snap(centre[position] + outward * pitch / 2, grid)
             canvas.rect("Metal2", min(left, x), y - jumper // 2, max(right, x), y + jumper // 2)
             canvas.label("Metal2.text", f"T{tap}", x, y)
-        for tap, (first, second, _) in enumerate(links, start=1):
-            x, y = joints[(first, second)]
+        for tap, (first, second, _) in enumerate(segments.links, start=1):
+            x, y = segments.joints[(first, second)]
             canvas.label("Metal2.text", f"T{tap}", x, y)
     else:
         for name in ("A", "B"):
@@ -127,9 +166,5 @@ def draw_resistor_array(layout, cell, params, rules):
     width, rows = ring_size(params, rules)
     ring = tap_ring(canvas, hole, "ptap", width, rows)
     ring_port(canvas, ring, "VSS", width, rows)
-    reach = width // 2
-    for position in (0, count - 1):
-        left, right = pad_left + position * pitch, pad_right + position * pitch
-        canvas.rect("Metal1", left, hole.bottom - reach, right, pad_y["bottom"])
-        canvas.rect("Metal1", left, pad_y["top"], right, hole.top + reach)
+    segments.tie_dummies(hole, width // 2)
     return cell

@@ -47,17 +47,67 @@ def side_of_gate(net, tracks):
 def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     """Draw the row, its buses and its rings, and label the ports.
 
+    A source on the cell's supply has its nearest bus on each side strapped
+    to the ring at both ends. The supply pins sit in the middle of the ring's
+    bottom side, or with `pins` = "sides" on its left (VSS) and right (VDD)
+    sides, where a row mirrored top to bottom sees them alike from either half.
+    """
+    canvas = Canvas(layout, cell, rules)
+    grid = rules["grid"]
+    kind = params["device"]
+    track_y, buses = draw_row_devices(layout, cell, params, rules, units, source, tracks)
+
+    # RINGS
+    clearance = rules["ring_clearance"]
+    hole = snap_box(cell.bbox().enlarged(clearance, clearance), grid)
+    if kind == "pmos":
+        ntap = tap_ring(canvas, hole, "ntap")
+        ring_port(canvas, ntap, "VDD", side="right" if pins == "sides" else "bottom")
+        hole = snap_box(ntap.enlarged(rules["nwell_to_ptap"], rules["nwell_to_ptap"]), grid)
+    width, rows = ring_size(params, rules)
+    ptap = tap_ring(canvas, hole, "ptap", width, rows)
+    ring_port(canvas, ptap, "VSS", width, rows, side="left" if pins == "sides" else "bottom")
+
+    if source == "VSS":
+        for side in SIDES:
+            if (side, source) in track_y:
+                strap_to_ring(canvas, hole, ptap, track_y[(side, source)][0], width, rows)
+
+    # PORTS
+    labelled = {"VSS", "VDD"}
+    for (_, net, _), box in buses.items():
+        if net not in labelled:
+            canvas.label("Metal2.text", net, snap(box.center().x, grid), box.center().y)
+            labelled.add(net)
+    return cell
+
+
+def strap_to_ring(canvas, hole, ring, y, width, rows, sides=("left", "right")):
+    """A Metal2 bus at height y carried across the ring's hole and landed on the ring on the given sides."""
+    rules = canvas.rules
+    landing = rules["strap_landing"] // 2
+    near, far = metal_band(rules, width, rows)
+    left = ring.left if "left" in sides else hole.left
+    right = ring.right if "right" in sides else hole.right
+    canvas.rect("Metal2", left, y - rules["bus_width"] // 2, right, y + rules["bus_width"] // 2)
+    pads = {"left": db.Box(hole.left - far, y - landing, hole.left - near, y + landing),
+            "right": db.Box(hole.right + near, y - landing, hole.right + far, y + landing)}
+    for side in sides:
+        pad = pads[side]
+        canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
+        via1_array(canvas, pad)
+
+
+def draw_row_devices(layout, cell, params, rules, units, source, tracks):
+    """Draw the row's device and its Metal2 buses; return the buses' heights and boxes.
+
     `tracks` lists the nets of the Metal2 buses on each side, nearest the row
     first. A gate is contacted on the side that holds its net and joins the
     nearest of its buses there. A diffusion stripe runs out to the farthest bus
     of its net on every side that holds it, with a via at each, so a net listed
     on both sides (the source) or more than once (a shield) is strapped through
     its stripes. Every bus spans the whole row, so two nets whose buses take
-    the same places on either side see the same wiring. A source on the
-    cell's supply has its nearest bus on each side strapped to the ring at
-    both ends. The supply pins sit in the middle of the ring's bottom side, or
-    with `pins` = "sides" on its left (VSS) and right (VDD) sides, where a row
-    mirrored top to bottom sees them alike from either half.
+    the same places on either side see the same wiring.
 
     A unit given as (source, source) is a dummy whose gates are tied to its
     stripes on every side that holds the source.
@@ -168,34 +218,4 @@ def draw_row(layout, cell, params, rules, units, source, tracks, pins="bottom"):
     buses = {(side, net, y): bus(canvas, "Metal2", left, right, y)
              for (side, net), places in track_y.items() for y in places}
 
-    # RINGS
-    clearance = rules["ring_clearance"]
-    hole = snap_box(cell.bbox().enlarged(clearance, clearance), grid)
-    if kind == "pmos":
-        ntap = tap_ring(canvas, hole, "ntap")
-        ring_port(canvas, ntap, "VDD", side="right" if pins == "sides" else "bottom")
-        hole = snap_box(ntap.enlarged(rules["nwell_to_ptap"], rules["nwell_to_ptap"]), grid)
-    width, rows = ring_size(params, rules)
-    ptap = tap_ring(canvas, hole, "ptap", width, rows)
-    ring_port(canvas, ptap, "VSS", width, rows, side="left" if pins == "sides" else "bottom")
-
-    if source == "VSS":
-        landing = rules["strap_landing"] // 2
-        near, far = metal_band(rules, width, rows)
-        for side in SIDES:
-            if (side, source) not in track_y:
-                continue
-            y = track_y[(side, source)][0]
-            canvas.rect("Metal2", ptap.left, y - rules["bus_width"] // 2, ptap.right, y + rules["bus_width"] // 2)
-            for pad in (db.Box(hole.left - far, y - landing, hole.left - near, y + landing),
-                        db.Box(hole.right + near, y - landing, hole.right + far, y + landing)):
-                canvas.rect("Metal2", pad.left, pad.bottom, pad.right, pad.top)
-                via1_array(canvas, pad)
-
-    # PORTS
-    labelled = {"VSS", "VDD"}
-    for (_, net, _), box in buses.items():
-        if net not in labelled:
-            canvas.label("Metal2.text", net, snap(box.center().x, grid), box.center().y)
-            labelled.add(net)
-    return cell
+    return track_y, buses

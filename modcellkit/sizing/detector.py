@@ -30,13 +30,17 @@ FIXED = {
     "m1_finger_width_um": 5.0,
     "m1_length_um": 1.0,
     "m1_fingers": 6,
-    "shift_width_um": 0.5,
+    "shift_finger_width_um": 0.3,
     "shift_length_um": 4.0,
+    "shift_fingers": 2,
     "follower_finger_width_um": 2.0,
     "follower_length_um": 1.0,
     "follower_fingers": 2,
-    "sink_width_um": 2.0,
+    "sink_finger_width_um": 1.0,
     "sink_length_um": 4.0,
+    "sink_fingers": 2,
+    "rl_segments": 2,
+    "rbn_segments": 4,
 }
 
 # Targets at tt
@@ -354,8 +358,8 @@ def flatness_db(transfer, n_vt):
 
 def read_devices(corner, pdk_root, sizes, drain):
     square_law = mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"])
-    sink = mos(sizes["sink_width_um"], sizes["sink_length_um"])
-    shift = mos(sizes["shift_width_um"], sizes["shift_length_um"])
+    sink = mos(sizes["sink_finger_width_um"], sizes["sink_length_um"], sizes["sink_fingers"])
+    shift = mos(sizes["shift_finger_width_um"], sizes["shift_length_um"], sizes["shift_fingers"])
     vdd = corner["vdd"]
     return {
         "m1": curve(corner, pdk_root, square_law, drain),
@@ -364,8 +368,13 @@ def read_devices(corner, pdk_root, sizes, drain):
     }
 
 
-def lengths_for(resistance, sizes, readings):
-    return (resistance - readings["rhigh_ends"]) / readings["rhigh_per_um"]
+def lengths_for(resistance, readings, segments=1):
+    """Total body length of an rhigh drawn as `segments` equal segments in series, each with its own ends."""
+    return (resistance - segments * readings["rhigh_ends"]) / readings["rhigh_per_um"]
+
+
+def segmented(readings, length, segments=1):
+    return segments * readings["rhigh_ends"] + readings["rhigh_per_um"] * length
 
 
 def choose(pdk_root, tt, sizes):
@@ -382,17 +391,17 @@ def choose(pdk_root, tt, sizes):
     shift = gate_voltage(devices["shift"], FOLLOWER_CURRENT)
     vb = gate_voltage(devices["m1"], DRAIN_CURRENT)
     rl = (tt["vdd"] - vb - shift) / DRAIN_CURRENT
-    sizes["rl_length_um"] = round(lengths_for(rl, sizes, readings), 1)
-    sizes["rbn_length_um"] = round(lengths_for(rbn, sizes, readings), 1)
+    sizes["rl_length_um"] = round(lengths_for(rl, readings, sizes["rl_segments"]), 1)
+    sizes["rbn_length_um"] = round(lengths_for(rbn, readings, sizes["rbn_segments"]), 1)
     return sizes
 
 
 def predict(corner, pdk_root, sizes, libraries):
     """Every figure the sizing can give at one corner."""
     readings = resistors(corner, pdk_root, sizes)
-    rl = readings["rhigh_ends"] + readings["rhigh_per_um"] * sizes["rl_length_um"]
-    rbn = readings["rhigh_ends"] + readings["rhigh_per_um"] * sizes["rbn_length_um"]
-    rg = readings["rhigh_ends"] + readings["rhigh_per_um"] * sizes["rg_length_um"]
+    rl = segmented(readings, sizes["rl_length_um"], sizes["rl_segments"])
+    rbn = segmented(readings, sizes["rbn_length_um"], sizes["rbn_segments"])
+    rg = segmented(readings, sizes["rg_length_um"])
 
     drain = 0.6
     for _ in range(3):
