@@ -13,7 +13,7 @@ DESIGNS := primitives detector_quad
 CELLS := cells examples tests/cases/descriptions/built
 BLOCKS := blocks
 
-.PHONY: all setup cells sizing sizing-check signoff datasheet detector-doc test check-layout clean
+.PHONY: all setup cells blocks sizing sizing-check signoff datasheet detector-doc test check-layout clean
 
 all: setup cells signoff
 
@@ -37,6 +37,10 @@ sizing-check: setup
 # Run as a module from the root, so that signoff's patched copies build their own code.
 cells: setup
 	$(PYTHON) -m modcellkit build $(CELLS) $(BLOCKS) --out build
+
+# The blocks alone, for the faults that patch a block's generators
+blocks: setup
+	$(PYTHON) -m modcellkit build $(BLOCKS) --out build
 
 signoff:
 	@status=0; for design in $(DESIGNS); do signoff run signoff/$$design.toml || status=1; done; exit $$status
