@@ -426,7 +426,14 @@ class DetectorQuad(Description):
     sink_finger_width_um: float  # follower and MS current sinks, and their reference MN
     sink_length_um: float
     sink_fingers: int
+    ring_contact_pitch_um: float  # the quad's rings, sparser than a primitive's
     predicted: Optional[dict] = None  # the sizing code's figures per corner, read by no generator
+
+    @field_validator("ring_contact_pitch_um")
+    @classmethod
+    def contact_pitch(cls, value):
+        least = (RULES["cont_size"] + RULES["cont_space"]) / 1000
+        return within(snap_um(value, RULES["grid"]), (least, 10.0), "a ring's contact pitch")
 
     @field_validator("rt_width_um", "rt_length_um")
     @classmethod

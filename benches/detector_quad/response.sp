@@ -44,7 +44,10 @@ cref3 ref3 0 0.5p
 cout4 out4 0 0.5p
 cref4 ref4 0 0.5p
 
-.options reltol=1e-7 vntol=1e-9
+* KLU factors the extracted quad's RC network several times faster than the default solver,
+* and it needs rshunt to stay stable: Magic joins device bulks to VSS through up to 1e15 ohm.
+* 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
+.options reltol=1e-7 vntol=1e-9 klu rshunt=1e12
 .control
 tran 1p $&tstop 0 5p
 let video1 = v(out1) - v(ref1)

@@ -101,7 +101,8 @@ class Block:
         clearance = rules["ring_clearance"]
         self.hole = snap_box(self.cell.bbox().enlarged(clearance, clearance), rules["grid"])
         self.width, self.rows = ring_size(params, rules)
-        self.ring = tap_ring(self.canvas, self.hole, "ptap", self.width, self.rows)
+        pitch = snap(params["ring_contact_pitch_um"] * 1000, rules["grid"])
+        self.ring = tap_ring(self.canvas, self.hole, "ptap", self.width, self.rows, pitch)
         for net, (x, heights) in landings.items():
             low, high = min(heights), max(heights)
             if net in up:

@@ -149,14 +149,14 @@ def bus(canvas, layer, x1, x2, y_centre):
     return canvas.rect(layer, x1 - end, y_centre - half, x2 + end, y_centre + half)
 
 
-def contact_line(canvas, start, stop, across, vertical=False):
+def contact_line(canvas, start, stop, across, vertical=False, pitch=None):
     """As many contacts as fit between start and stop, centred, at the ring's pitch.
 
     A horizontal line runs along x at y = across, a vertical one along y at x = across.
     """
     rules = canvas.rules
     size = rules["cont_size"]
-    pitch = rules["ring_cont_pitch"]
+    pitch = pitch or rules["ring_cont_pitch"]
     count = max(1, (stop - start - size) // pitch + 1)
     first = snap((start + stop) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
     for index in range(count):

@@ -38,10 +38,11 @@ def metal_band(rules, width, rows):
     return offsets[0] - reach, offsets[-1] + reach
 
 
-def tap_ring(canvas, hole, tap="ptap", width=None, rows=1):
+def tap_ring(canvas, hole, tap="ptap", width=None, rows=1, pitch=None):
     """Draw a ring whose hole is the box `hole` and return its outer box.
 
-    An ntap ring also gets an NWell over itself and its whole hole.
+    An ntap ring also gets an NWell over itself and its whole hole. Contacts
+    sit `pitch` apart along each row, by default as close as the rules allow.
     """
     rules = canvas.rules
     width = width or rules["ring_width"]
@@ -64,10 +65,10 @@ def tap_ring(canvas, hole, tap="ptap", width=None, rows=1):
 
     margin = rules["cont_space"]
     for offset in offsets:
-        contact_line(canvas, outer.left + margin, outer.right - margin, hole.bottom - offset)
-        contact_line(canvas, outer.left + margin, outer.right - margin, hole.top + offset)
-        contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.left - offset, vertical=True)
-        contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.right + offset, vertical=True)
+        contact_line(canvas, outer.left + margin, outer.right - margin, hole.bottom - offset, pitch=pitch)
+        contact_line(canvas, outer.left + margin, outer.right - margin, hole.top + offset, pitch=pitch)
+        contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.left - offset, vertical=True, pitch=pitch)
+        contact_line(canvas, hole.bottom + margin, hole.top - margin, hole.right + offset, vertical=True, pitch=pitch)
     return outer
 
 

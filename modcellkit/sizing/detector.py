@@ -41,6 +41,9 @@ FIXED = {
     "sink_fingers": 2,
     "rl_segments": 2,
     "rbn_segments": 4,
+    "ring_width_um": 0.6,
+    "ring_rows": 1,
+    "ring_contact_pitch_um": 2.0,
 }
 
 # Targets at tt
