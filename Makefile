@@ -54,7 +54,7 @@ detector-doc: setup
 	$(PYTHON) -m modcellkit.views.detector --commit $$(git rev-parse --short HEAD)
 
 check-layout: setup
-	$(PYTHON) -m modcellkit.checks.layout --gds build/gds $(CELLS)
+	$(PYTHON) -m modcellkit.checks.layout --gds build/gds $(CELLS) $(BLOCKS)
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -7,8 +7,10 @@ import pytest
 
 from cases.layout_cases import (draw_capacitor_array, draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array,
                                 mirror_order)
+from cases.quad_cases import build_patched, build_quad, cut_ring, drop_label, shift_gate
 from modcellkit.checks.layout import SECOND_MOMENT_LIMIT, check_layout, check_moments, moments
 from modcellkit.describe import load
+from modcellkit.layout import detector_quad
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pair_case"
@@ -20,6 +22,8 @@ ARRAY_PORTS = ["A1", "A2", "B1", "B2", "VSS"]
 CAPACITOR = "capacitor_case"
 CAPACITOR_PORTS = ["TA", "TB", "BOT", "VSS"]
 DESCRIPTIONS = sorted((ROOT / "cells").glob("*.json")) + sorted((ROOT / "examples").glob("*.json"))
+QUAD = ROOT / "blocks" / "detector_quad.json"
+QUAD_DEVICES = [f"{device}_{index}" for index in range(1, 5) for device in ("M1", "M1R")] + ["MB"]
 
 
 def failures(tmp_path, **faults):
@@ -459,6 +463,80 @@ def test_capacitor_array_without_mim_fails(tmp_path):
 def test_ring_cell_judged_as_capacitor_array_fails(tmp_path):
     path = draw_guard_ring(tmp_path / f"{RING_CELL}.gds", RING_CELL)
     assert check_layout(path, RING_CELL, "capacitor_array", CAPACITOR_PORTS) == ["no MIM units in the cell"]
+
+
+# DETECTOR QUAD
+
+def quad_failures(path, report=None):
+    params = load(QUAD).params()
+    return check_layout(path, params["cell"], "detector_quad", params["ports"], report)
+
+
+def test_built_quad_passes(tmp_path):
+    report = []
+    assert quad_failures(build_quad(QUAD, tmp_path), report) == []
+    assert [line.split()[0] for line in report] == QUAD_DEVICES
+    assert all("off the array's centre by (0.0, 0.0) nm" in line for line in report)
+
+
+def test_quad_with_detector_on_one_side_fails(tmp_path, monkeypatch):
+    # Detector 1 and its replica swap their third-row places, so every row keeps one unit a place.
+    monkeypatch.setitem(detector_quad.DETECTOR_PLACES, 1, (1, 2, 3))
+    found = quad_failures(build_quad(QUAD, tmp_path))
+    assert len(found) == 2
+    assert mentions(found, "centroids of M1_1 ") and mentions(found, "centroids of M1R_1 ")
+
+
+# One of M1_1's six gates moved by d shifts its centroid by d / 6 and the array's
+# centre by d / 54, so 34 nm leaves them 5.04 nm apart and 33 nm 4.89 nm.
+@pytest.mark.parametrize("shift, fails", [(34, True), (-34, True), (33, False), (-33, False)])
+def test_quad_gate_moved_past_one_grid(tmp_path, shift, fails):
+    gate = 1 + 2 * (detector_quad.DETECTOR_PLACES[1][0] + 4)
+    found = quad_failures(shift_gate(build_quad(QUAD, tmp_path), "detector_quad", 0, gate, shift))
+    if fails:
+        assert len(found) == 1 and mentions(found, "centroids of M1_1 ", "5.0 nm apart (dx 5.0 nm, dy 0.0 nm")
+    else:
+        assert found == []
+
+
+def test_quad_end_dummy_made_a_device_fails(tmp_path):
+    found = quad_failures(build_patched(QUAD, "tests/faults/quad_dummy_device.patch", tmp_path))
+    assert mentions(found, "left end: gate on", "and is not a dummy")
+
+
+def test_quad_device_of_two_units_fails(tmp_path):
+    found = quad_failures(build_patched(QUAD, "tests/faults/quad_unit_moved.patch", tmp_path))
+    assert mentions(found, "M1_1 ", "has 4 gates, not 6") and mentions(found, "M1_2 ", "has 8 gates, not 6")
+
+
+@pytest.mark.parametrize("row, text", [(0, "no closed ptap ring around the 60 gates of the matched array"),
+                                       (3, "no closed ptap ring around the 18 gates of the row at")],
+                         ids=["array", "followers"])
+def test_quad_ring_with_grid_gap_fails(tmp_path, row, text):
+    found = quad_failures(cut_ring(build_quad(QUAD, tmp_path), "detector_quad", row))
+    assert mentions(found, text)
+
+
+def test_quad_without_out1_label_fails(tmp_path):
+    found = quad_failures(drop_label(build_quad(QUAD, tmp_path), "detector_quad", "OUT1"))
+    assert mentions(found, "no net labelled OUT1")
+    assert mentions(found, "0 devices join VDD and OUT1, so M1_1 cannot be named")
+
+
+def test_quad_without_rfin1_label_fails(tmp_path):
+    found = quad_failures(drop_label(build_quad(QUAD, tmp_path), "detector_quad", "RFIN1"))
+    assert found == ["no net labelled RFIN1"]
+
+
+def test_missing_quad_gds_fails(tmp_path):
+    path = tmp_path / "detector_quad.gds"
+    assert quad_failures(path) == [f"no GDS file {path}"]
+
+
+def test_truncated_quad_gds_fails(tmp_path):
+    path = build_quad(QUAD, tmp_path)
+    path.write_bytes(path.read_bytes()[:-100])
+    assert mentions(quad_failures(path), "cannot read")
 
 
 # UNREADABLE INPUT

@@ -14,7 +14,7 @@ GRID_NM = KIT["grid"]
 LAYERS = {name: KIT["layers"][name] for name in (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text",
     "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell", "PolyRes",
-    "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "MIM", "Vmim")}
+    "Via3", "Metal4", "Via4", "Metal5", "Metal5.text", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "MIM", "Vmim")}
 
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -40,6 +40,8 @@ PRIMITIVES = {
     "guard_ring": Primitive(("VSS",)),
     "resistor_array": Primitive(("VSS",)),
     "capacitor_array": Primitive(("TA", "TB", "BOT", "VSS")),
+    "detector_quad": Primitive(tuple(f"{port}{index}" for port in ("RFIN", "OUT", "REF") for index in range(1, 5))
+                               + ("VDD", "VSS")),
 }
 
 
@@ -95,7 +97,7 @@ class Extraction:
             self.l2n.connect(lower, upper)
         for lower, upper in zip(stack[2:], stack[3:]):
             self.l2n.connect(lower, upper)
-        for metal in ("Metal1", "Metal2", "Metal3"):
+        for metal in ("Metal1", "Metal2", "Metal3", "Metal5"):
             self.l2n.connect(drawn[metal], drawn[metal + ".text"])
         self.l2n.extract_netlist()
 
@@ -510,9 +512,101 @@ def judge_capacitor_array(extraction, kind, ports):
     return failures
 
 
+# DETECTOR QUAD
+
+ARRAY_UNIT_GATES = 6  # three two-finger units a device
+
+
+def detector_devices(devices, port_nets):
+    """M1_k and M1R_k of the matched array by name, as keys of `devices`, and the failures met finding them.
+
+    The array's nets carry no label, so each device is found from its follower:
+    the device between VDD and OUTk (REFk) has M1_k's (M1R_k's) drain as its gate.
+    """
+    named = {}
+    failures = []
+    vss, vdd = port_nets.get("VSS"), port_nets.get("VDD")
+    for index in range(1, 5):
+        for device, port in ((f"M1_{index}", f"OUT{index}"), (f"M1R_{index}", f"REF{index}")):
+            followers = [gate for gate, diffusions in devices if diffusions == {vdd, port_nets.get(port)}]
+            if len(followers) != 1:
+                failures.append(f"{len(followers)} devices join VDD and {port}, so {device} cannot be named")
+                continue
+            found = [key for key in devices if key[1] == {vss, followers[0]}]
+            if len(found) != 1:
+                failures.append(f"{len(found)} devices join VSS and the gate of the follower on {port}, "
+                                f"so {device} cannot be named")
+                continue
+            named[device] = found[0]
+    return named, failures
+
+
+def judge_detector_quad(extraction, kind, ports, report):
+    if extraction.gates.is_empty():
+        raise CheckError("no gates in the cell")
+    rows = []
+    for row in extraction.activ.merged().each():
+        if not (db.Region(row) & extraction.gates).is_empty():
+            rows.append((row, device_type(extraction, row), *read_row(extraction, row)))
+    failures = check_ports(extraction, ports)
+
+    # DUMMIES
+    for row, row_kind, row_gates, ends in rows:
+        for gate, end, last in ((row_gates[0], ends[0], False), (row_gates[-1], ends[1], True)):
+            failure = check_dummy(extraction, row, row_kind, gate, end, last)
+            if failure:
+                failures.append(failure)
+
+    # MATCHED ARRAY
+    # Its rows are those holding M1 or M1R, and MB is the one other device in
+    # them. Rows whose gates and drains carry no port would also take in the
+    # sink row of VN and VB.
+    port_nets = {name: net.cluster_id for net in extraction.nets for name in labels_of(net)}
+    named, missing = detector_devices(devices_of([gate for row in rows for gate in row[2]]), port_nets)
+    failures += missing
+    keys = set(named.values())
+    array_rows = [row for row in rows if any(key in keys for key in devices_of(row[2]))]
+    devices = devices_of([gate for row in array_rows for gate in row[2]])
+    others = sorted((key for key in devices if key not in keys), key=lambda key: device_name(devices[key]))
+    if len(others) == 1:
+        named["MB"] = others[0]
+    elif array_rows:
+        names = ", ".join(device_name(devices[key]) for key in others)
+        failures.append(f"the matched array holds {len(others)} devices besides M1 and M1R, not one MB ({names})")
+
+    # RINGS
+    if array_rows:
+        inside = db.Region()
+        for row in array_rows:
+            inside += extraction.gates & db.Region(row[0])
+        failures += check_ring(extraction, inside, "gates of the matched array")
+    for row in rows:
+        if all(row is not other for other in array_rows):
+            failures += check_ring(extraction, extraction.gates & db.Region(row[0]),
+                                   f"gates of the row at {extraction.where(row[0].bbox())}")
+
+    # CENTROIDS AGAINST THE ARRAY'S CENTRE
+    points = {}
+    for name, key in named.items():
+        label = f"{name} {device_name(devices[key])}"
+        if len(devices[key]) != ARRAY_UNIT_GATES:
+            failures.append(f"{label} has {len(devices[key])} gates, not {ARRAY_UNIT_GATES}")
+        points[label] = [(gate.x, gate.y) for gate in devices[key]]
+    if points:
+        every = [point for group in points.values() for point in group]
+        for label in points:
+            failures += check_centroids(extraction, {label: points[label], "the matched array": every})
+        for label, ((dx, dy), rms, _) in moments(points, next(iter(points))).items():
+            report.append(f"{label}: centroid off the array's centre by ({float(extraction.nm(dx)):.1f}, "
+                          f"{float(extraction.nm(dy)):.1f}) nm, rms distance {float(extraction.nm(rms)) / 1000:.3f} um")
+    return failures
+
+
 # CELL CHECK
 
 def judge(extraction, kind, ports, report):
+    if kind == "detector_quad":
+        return judge_detector_quad(extraction, kind, ports, report)
     if kind == "resistor_array":
         return judge_resistor_array(extraction, kind, ports)
     if kind == "capacitor_array":
