@@ -47,10 +47,22 @@ datasheet: setup
 	$(MAKE) --no-print-directory signoff
 	$(PYTHON) -m modcellkit.views.datasheet --commit $$(git rev-parse --short HEAD)
 
-# The detector quad's document names the commit of its run, so it too is written from a clean tree.
-detector-doc: setup
-	@git diff --quiet HEAD -- . ':(exclude)doc/detector_quad.md' || { echo "detector-doc: commit the sources first"; exit 1; }
+# The detector quad's document names the commit of its runs, so it too is written from a clean tree.
+# Each schematic sim is copied aside, because the next sim of the same bench overwrites its folder.
+DETECTOR_BENCHES := response power mismatch op sparam video noise
+SCHEMATIC_RUNS := build/detector_doc/schematic
+
+detector-doc: cells
+	@git diff --quiet HEAD -- . ':(exclude)doc/detector_quad.md' ':(exclude)doc/detector_quad_floorplan.svg' || { echo "detector-doc: commit the sources first"; exit 1; }
+	rm -rf $(SCHEMATIC_RUNS)
+	@for bench in $(DETECTOR_BENCHES); do \
+		samples=; [ $$bench = mismatch ] && samples="--samples 40"; \
+		echo "signoff sim signoff/detector_quad.toml $$bench --schematic $$samples"; \
+		signoff sim signoff/detector_quad.toml $$bench --schematic $$samples || exit 1; \
+		mkdir -p $(SCHEMATIC_RUNS) && cp -r build/signoff/detector_quad.sim.$$bench/spec $(SCHEMATIC_RUNS)/$$bench || exit 1; \
+	done
 	signoff run signoff/detector_quad.toml
+	$(PYTHON) -m modcellkit.views.floorplan build/gds/detector_quad.gds detector_quad doc/detector_quad_floorplan.svg
 	$(PYTHON) -m modcellkit.views.detector --commit $$(git rev-parse --short HEAD)
 
 check-layout: setup

@@ -42,7 +42,7 @@ The units of every matched device are spread over the row so that all devices sh
 
 ## Detector quad
 
-The quad holds four weak-inversion square-law detectors, each with a replica, source followers onto OUT and REF, and one shared bias whose diode runs at the detectors' drain voltage. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its seven benches (`benches/detector_quad`) run on the schematic netlist, and `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the benches and every row at every corner.
+The quad holds four weak-inversion square-law detectors, each with a replica, source followers onto OUT and REF, and one shared bias whose diode runs at the detectors' drain voltage. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its seven benches (`benches/detector_quad`) run on the netlist extracted from its layout. `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the extracted run, the floorplan (`doc/detector_quad_floorplan.svg`, drawn from the GDS by `python -m modcellkit.views.floorplan`), each row extracted against schematic and every row at every corner.
 
 | Port | Direction | Notes |
 |---|---|---|
