@@ -14,7 +14,8 @@ GRID_NM = KIT["grid"]
 LAYERS = {name: KIT["layers"][name] for name in (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text",
     "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell", "PolyRes",
-    "Via3", "Metal4", "Via4", "Metal5", "Metal5.text", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "MIM", "Vmim")}
+    "Via3", "Metal4", "Via4", "Metal5", "Metal5.text", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "TopMetal2.text",
+    "MIM", "Vmim")}
 
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -97,7 +98,7 @@ class Extraction:
             self.l2n.connect(lower, upper)
         for lower, upper in zip(stack[2:], stack[3:]):
             self.l2n.connect(lower, upper)
-        for metal in ("Metal1", "Metal2", "Metal3", "Metal5"):
+        for metal in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal2"):
             self.l2n.connect(drawn[metal], drawn[metal + ".text"])
         self.l2n.extract_netlist()
 

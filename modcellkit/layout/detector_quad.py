@@ -7,9 +7,11 @@ The floorplan, from the top:
     input 1          matched array with RG, RGR (MA)          input 3
                      input 4
 
-Every block has its own ptap ring, and Metal1 bridges join the rings. Inside
-a block, devices are wired on Metal1 and Metal2 and every net leaves on a
-vertical Metal3 strap. Between blocks, nets run on Metal4 tracks in the
+Every block has its own ptap ring. VSS is a star on TopMetal2 whose centre
+carries the VSS pin: each input's termination returns on its own arm, so no
+RF return current flows through the ground of the matched array, which has
+arms of its own. Inside a block, devices are wired on Metal1 and Metal2 and
+every net leaves on a vertical Metal3 strap. Between blocks, nets run on Metal4 tracks in the
 channel. Each input's gate line is one straight run into its own strap of
 the matched array: Metal3 from inputs 2 and 4, Metal4 from inputs 1 and 3.
 """
@@ -17,7 +19,7 @@ the matched array: Metal3 from inputs 2 and 4, Metal4 from inputs 1 and 3.
 import klayout.db as db
 
 from .draw import Canvas, snap, snap_box, via_stack
-from .guard_ring import ring_port, ring_size, tap_ring
+from .guard_ring import ring_size, tap_ring
 from .resistor_array import Segments
 from .row import draw_row_devices, strap_to_ring
 
@@ -27,7 +29,8 @@ TRACK_PITCH = 800  # Metal4 tracks in the channel
 STRAP_PITCH = 1500  # Metal3 straps over the matched array, one rhigh pitch
 FB_STRAP_PITCH = 1200
 GAP = 2000  # between the rings of neighbouring blocks
-BRIDGE = 1000  # Metal1 between rings
+ARM = 4000  # TopMetal2 arms of the VSS star
+DROP = 3000  # TopMetal2 and TopMetal1 pads where VSS comes up
 
 # MATCHED ARRAY
 # Every device has one unit in each of the three rows. Its unit in a row sits
@@ -216,11 +219,19 @@ def matched_array(layout, rules, params, name):
         landings[net][1].append(middle)
 
     block.close(params, landings, up=UP, down=DOWN)
+    band = block.width // 2
+    heights = []
     for offset in offsets:
-        y = track_y[("top", "VSS")][0] + offset
-        strap_to_ring(canvas, block.hole, block.ring, y, block.width, block.rows)
-        y = track_y[("bottom", "VSS")][0] + offset
-        strap_to_ring(canvas, block.hole, block.ring, y, block.width, block.rows)
+        for side in ("top", "bottom"):
+            y = track_y[(side, "VSS")][0] + offset
+            strap_to_ring(canvas, block.hole, block.ring, y, block.width, block.rows)
+            heights.append(y)
+
+    # VSS UP TO TOPMETAL2 AT EVERY BUS'S ENDS, AND BARS ALONG BOTH SIDES
+    for x in (block.ring.left + band, block.ring.right - band):
+        for y in heights:
+            drop(canvas, x, y, "Metal2")
+        canvas.rect("TopMetal2", x - ARM // 2, min(heights) - DROP // 2, x + ARM // 2, max(heights) + DROP // 2)
     block.points["straps"] = xs
     return block
 
@@ -256,6 +267,23 @@ def input_cell(layout, rules, params, name, index):
     for via in ("Via1", "Via2", "Via3", "Via4"):
         via_row(canvas, via, left, right, head_y)
 
+    # VSS: THE LOWER HEAD OF RT UP TO METAL4 UNDER THE RFIN SHEET, OUT TO A DROP ON EITHER SIDE
+    ground_y = heads[0].center().y
+    below, above = ground_y - 600, ground_y + 600
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        canvas.rect(metal, left, below, right, above)
+    via_row(canvas, "Via1", left, right, ground_y)
+    for via in ("Via2", "Via3"):
+        for y in (ground_y - 205, ground_y + 205):
+            via_row(canvas, via, left, right, y)
+    reach = 1000 + DROP // 2
+    canvas.rect("Metal4", left - reach - DROP // 2, below, right + reach + DROP // 2, above)
+    for x in (left - reach, right + reach):
+        drop(canvas, x, ground_y)
+    canvas.rect("TopMetal2", left - reach - DROP // 2, ground_y - DROP // 2, right + reach + DROP // 2,
+                ground_y + DROP // 2)
+    block.points["ground"] = (snap((left + right) / 2, grid), ground_y)
+
     # GATE EXIT: TOPMETAL1 FROM THE TOP PLATE PAST THE BOTTOM PLATE, DOWN TO METAL3
     gate_x = snap(side / 2, grid)
     exit_y = cap_y + plate.top + rules["metal5_space"] + rules["topvia1_size"] // 2 + rules["metal5_over_topvia1"] + 100
@@ -273,6 +301,44 @@ def input_cell(layout, rules, params, name, index):
     canvas.rect("Metal5", left, block.ring.bottom, right, cap_y + plate.bottom + 1000)
     block.points["pin"] = (snap((left + right) / 2, grid), block.ring.bottom + 500)
     return block
+
+
+def via_array(canvas, via, box, size, space):
+    """As many cuts of one via layer as fit in `box`, centred in it."""
+    grid = canvas.rules["grid"]
+
+    def places(low, high):
+        count = max(1, (high - low - size) // (size + space) + 1)
+        first = snap((low + high) / 2 - ((count - 1) * (size + space) + size) / 2, grid)
+        return [first + index * (size + space) for index in range(count)]
+
+    for left in places(box.left, box.right):
+        for bottom in places(box.bottom, box.top):
+            canvas.rect(via, left, bottom, left + size, bottom + size)
+
+
+def drop(canvas, x, y, bottom="Metal4"):
+    """VSS from `bottom` up to a TopMetal2 pad at (x, y).
+
+    From Metal4 the pads are DROP wide with full via arrays, for a termination's
+    return. From a lower metal a single via stack does, for DC currents.
+    """
+    rules = canvas.rules
+    half = DROP // 2
+    pad = db.Box(x - half, y - half, x + half, y + half)
+    if bottom == "Metal4":
+        for metal in ("Metal4", "Metal5"):
+            canvas.rect(metal, pad.left, pad.bottom, pad.right, pad.top)
+        via_array(canvas, "Via4", pad.enlarged(-rules["metal_over_via_end"], -rules["metal_over_via_end"]),
+                  rules["via_size"], rules["via_space_array"])
+        inset = rules["topmetal1_over_topvia1"]
+        via_array(canvas, "TopVia1", pad.enlarged(-inset, -inset), rules["topvia1_size"], rules["topvia1_size"])
+    else:
+        via_stack(canvas, x, y, bottom, "TopMetal1")
+    canvas.rect("TopMetal1", pad.left, pad.bottom, pad.right, pad.top)
+    cut = rules["topvia2_size"] // 2
+    canvas.rect("TopVia2", x - cut, y - cut, x + cut, y + cut)
+    canvas.rect("TopMetal2", pad.left, pad.bottom, pad.right, pad.top)
 
 
 def via_row(canvas, via, x1, x2, y):
@@ -473,24 +539,20 @@ def draw_detector_quad(layout, cell, params, rules):
     for index, block in inputs.items():
         x, y = block.at(block.points["pin"])
         canvas.label("Metal5.text", f"RFIN{index}", x, y)
-    ring_port(canvas, load.box, "VSS", load.width, load.rows, side="left")
 
-    # RINGS JOINED ON METAL1
-    for first, second in ((inputs[1], array), (array, inputs[3]), (inputs[4], array), (array, inputs[2]),
-                          (load, inputs[2]), (inputs[2], follow)):
-        bridge(canvas, first, second, grid)
+    # VSS STAR ON TOPMETAL2
+    # Arms run from the centre to each input's ground bar and along the array's
+    # sides; the loads and the followers share a bar along the channel's top.
+    centre_x = snap((xs["G2"] + xs["G4"]) / 2, grid)
+    half = ARM // 2
+    ends = {index: block.at(block.points["ground"]) for index, block in inputs.items()}
+    canvas.rect("TopMetal2", ends[1][0], feed_y - half, ends[3][0], feed_y + half)
+    canvas.rect("TopMetal2", centre_x - half, ends[4][1], centre_x + half, ends[2][1])
+    top_bar = channel_top + load.width // 2
+    corners = [(load.box.left + 2000, top_bar), (follow.box.right - 2000, top_bar)]
+    for x, y in corners:
+        drop(canvas, x, y, "Metal1")
+    canvas.rect("TopMetal2", corners[0][0] - DROP // 2, top_bar - DROP // 2, corners[1][0] + DROP // 2,
+                top_bar + DROP // 2)
+    canvas.label("TopMetal2.text", "VSS", centre_x, feed_y)
     return cell
-
-
-def bridge(canvas, first, second, grid):
-    """Metal1 from the middle of one ring's band to the other's, across the gap between them."""
-    a, b = first.box, second.box
-    inset = first.width // 2
-    if a.right <= b.left:
-        low, high = max(a.bottom, b.bottom) + inset, min(a.top, b.top) - inset
-        y = snap((low + high) / 2, grid)
-        canvas.rect("Metal1", a.right - inset, y - BRIDGE // 2, b.left + inset, y + BRIDGE // 2)
-    else:
-        low, high = max(a.left, b.left) + inset, min(a.right, b.right) - inset
-        x = snap((low + high) / 2, grid)
-        canvas.rect("Metal1", x - BRIDGE // 2, a.top - inset, x + BRIDGE // 2, b.bottom + inset)

@@ -36,6 +36,7 @@ KITS["ihp-sg13g2"] = {
         "TopMetal1.text": (126, 25),
         "TopVia1": (125, 0),
         "TopMetal2": (134, 0),
+        "TopMetal2.text": (134, 25),
         "TopVia2": (133, 0),
         "Substrate": (40, 0),
     },
