@@ -500,6 +500,7 @@ STUDY = ROOT / "benches" / "studies" / "detector_window"
 
 
 compare = load("compare", STUDY, "detector_window")
+windows = load("windows", STUDY, "detector_window")
 nqs = load("nqs", STUDY, "detector_window")
 settling_study = load("settling", STUDY, "detector_window")
 
@@ -596,3 +597,58 @@ def test_settling_time_of_one_pole(tau):
     expected = tau * math.log(1e3 * tau * (math.exp(window / tau) - 1) / window)
     assert last == pytest.approx(1e4, rel=1e-9)
     assert expected - 1e-9 < settled <= expected + 1e-9
+
+
+# WINDOWS READ FROM SETTLED RUNS
+
+def settled_runs(folder, taus, samples=4, seeds=None):
+    """Runs whose four detectors settle with time constants `taus`, each sample 1 % apart."""
+    step, ton, tstop = 20e-12, 1e-9, 100e-9
+    time = numpy.arange(0, round(tstop / step) + 1) * step
+    for number in range(1, samples + 1):
+        run = folder / f"ss_hot_low_sample_{number}"
+        run.mkdir(parents=True)
+        seed = number if seeds is None else seeds[number - 1]
+        (run / "run.sp").write_text(f"* run at ss_hot_low\n.option seed={seed} \n.temp 125\n")
+        finals = [1e-3 * (1 + 0.01 * ((number + index) % 3)) for index in range(4)]
+        columns = [0.5 - final * numpy.where(time < ton, 0.0, 1 - numpy.exp(-(time - ton) / tau))
+                   for final, tau in zip(finals, taus)]
+        write_video(run, time, columns)
+        write_schedule(run, frequency=FREQUENCY, pin=-40, ton=ton, tstop=tstop, periods=5)
+    return folder
+
+
+@pytest.fixture
+def four_samples(monkeypatch):
+    monkeypatch.setattr(windows, "SAMPLES", 4)
+
+
+def test_window_of_detectors_that_settle_alike_holds_early(tmp_path, four_samples):
+    worst = windows.study(settled_runs(tmp_path, [10e-9] * 4), "ss_hot_low", [20])
+    assert worst[20] < 1e-6
+
+
+@pytest.mark.parametrize("slow", [0, 3])
+def test_window_of_one_slow_detector_fails_early_and_holds_late(tmp_path, four_samples, slow):
+    taus = [10e-9] * 4
+    taus[slow] = 14e-9
+    worst = windows.study(settled_runs(tmp_path, taus), "ss_hot_low", [20, 90])
+    assert not windows.holds(worst[20])
+    assert windows.holds(worst[90])
+    assert worst[20] > worst[90]
+
+
+@pytest.mark.parametrize("difference, verdict", [(0.0501, False), (0.0499, True)])
+def test_window_bound_just_past_and_inside(difference, verdict):
+    assert windows.holds(difference) is verdict
+
+
+@pytest.mark.parametrize("damage", ["no video.txt", "other seed", "garbled video"])
+def test_window_study_on_damaged_runs_fails(tmp_path, four_samples, damage):
+    folder = settled_runs(tmp_path, [10e-9] * 4, seeds=[1, 2, 5, 4] if damage == "other seed" else None)
+    run = folder / "ss_hot_low_sample_2"
+    if damage == "no video.txt":
+        (run / "video.txt").unlink()
+    elif damage == "garbled video":
+        (run / "video.txt").write_text(" time video1\n 0 x\n")
+    assert windows.main(["windows.py", str(folder), "ss_hot_low", "20"]) == 1

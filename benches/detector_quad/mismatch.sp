@@ -1,14 +1,14 @@
 mismatch: responsivity of each detector against the quad mean at -40 dBm, 5 GHz
 
 * SCHEDULE
-* The run ends 55 ns after the RF starts, well before the output settles at the hot corners,
-* because 240 samples must fit in CI. The four detectors settle alike, and at ss_hot_low the
-* 3 sigma of each deviation came within 0.016 dB of fully settled runs on the same seeds
-* (benches/studies/detector_window).
+* The run ends 160 ns after the RF starts, before the output has settled, because 240 samples
+* must run in CI. The four detectors' ratios settle sooner than their outputs: at ss_hot_low
+* each detector's mean less and plus 3 sigma came within 0.05 dB of runs to 250 ns on the
+* same seeds (benches/studies/detector_window). At 55 ns they were 0.5 dB apart.
 .param frequency = 5g
 .param pin = -40
 .param ton = 1n
-.param tstop = 56n
+.param tstop = 161n
 .param periods = 5
 .param va = {sqrt(8 * 50 * 1e-3 * pow(10, pin / 10))}
 .csparam frequency = {frequency}

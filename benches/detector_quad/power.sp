@@ -1,8 +1,8 @@
 power: responsivity of the four detectors from -60 to -25 dBm in 5 dB steps, 5 GHz
 
 * SCHEDULE
-* Each level lasts 140 ns, because at the hot corners a step settles to 0.1 % in 110 to
-* 130 ns. The eight levels are the eight vlevel sources below.
+* Each level lasts 280 ns, because on the extracted quad the response settles to 0.1 % in
+* 120 to 260 ns. The eight levels are the eight vlevel sources below.
 .func emf(dbm) {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
 .param frequency = 5g
 .param pin_first = -60
@@ -10,7 +10,7 @@ power: responsivity of the four detectors from -60 to -25 dBm in 5 dB steps, 5 G
 .param levels = 8
 .param pin_reference = -50
 .param ton = 5n
-.param tlevel = 140n
+.param tlevel = 280n
 .param periods = 25
 .csparam frequency = {frequency}
 .csparam pin_first = {pin_first}

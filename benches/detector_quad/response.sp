@@ -1,12 +1,12 @@
 response: responsivity of the four detectors at -40 dBm, 5 GHz
 
 * SCHEDULE
-* The RF starts at ton. At ss_hot_low and ff_hot_low the output settles to 0.1 % only about
-* 125 ns later, so the driven average ends 145 ns after ton.
+* The RF starts at ton. On the extracted quad the output settles to 0.1 % in 120 to 260 ns,
+* slowest at ss_hot_low, so the driven average ends 285 ns after ton.
 .param frequency = 5g
 .param pin = -40
 .param ton = 5n
-.param tstop = 150n
+.param tstop = 290n
 .param periods = 25
 .param va = {sqrt(8 * 50 * 1e-3 * pow(10, pin / 10))}
 .csparam frequency = {frequency}

@@ -14,7 +14,7 @@ DEVICE_LAYERS = [
     ("MIM", (36, 0), "#6f86d6"),
 ]
 ACTIV = (1, 0)
-LABEL_LAYERS = [(8, 25), (10, 25), (30, 25), (67, 25)]
+LABEL_LAYERS = [(8, 25), (10, 25), (30, 25), (67, 25), (134, 25)]
 RING_COLOUR = "#b9b9b9"
 
 BLOCK_NAMES = {"array": "matched array", "loads": "loads", "followers": "followers and sinks"}

@@ -11,7 +11,7 @@ Every cell is generated from code. Each cell has one description (`cells/CELL.js
 
 `make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`, and installs modcellkit into it with `pip install -e .`. It then builds the cells of `cells/`, `examples/`, `blocks/` and the range cases of `tests/cases/descriptions/built` in one process (`make cells`). Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
 
-`make all` signs off two designs, `primitives` and `detector_quad`, and each run ends `SIGNOFF OPEN` today. The detector quad is a schematic so far: every row of its specification is met on the schematic at all six corners, and each extracted row, its layout checks and its layout fault stand in `signoff/pending` until the layout is built. For the primitives, signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
+`make all` signs off two designs, `primitives` and `detector_quad`, and each run ends `SIGNOFF OPEN` today. The detector quad is laid out and judged on the netlist extracted from its layout: DRC, LVS and extraction pass, every row of its specification is checked at all six corners, and its three planted faults are caught. Its LEF, committed views and receiver bench are not built yet, and signoff judges them as not applicable, so they are listed as comments in `signoff/pending`. For the primitives, signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
 
 ## Tools
 
@@ -50,6 +50,8 @@ The quad holds four weak-inversion square-law detectors, each with a replica, so
 | OUT1 to OUT4 | out | detector outputs, fall with input power |
 | REF1 to REF4 | out | replica outputs; the detected signal is OUT - REF |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+
+The layout (`modcellkit/layout/detector_quad.py`) puts the matched devices of all four detectors (M1, M1R and MB) in one array of three rows, in which every device has one unit per row and all centroids fall on the array's centre. The inputs enter from the four sides, each with its termination and coupling capacitor beside its pin, and each gate line runs straight into the array. RFIN1 to RFIN4 are on Metal5 at the four sides, OUT, REF and VDD on Metal3 at the top edge, and VSS on TopMetal2 at the centre of a star whose arms reach every block. Each termination returns to the star on its own arm, because a shared return put the inputs' RF on the array's ground and halved the responsivity after extraction. The quad's rings have one contact row at a 2 um pitch, which keeps the extracted VSS network, and so the benches' run time, small.
 
 ## Building your own cell
 
