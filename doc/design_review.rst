@@ -444,3 +444,69 @@ Issue 9 made the primitives a library a designer can call. Sizes moved from the 
      - fixed
 
 The review found sound: the 15 library cells identical to the old flow in every layer, label and netlist; the issue's malformed inputs all refused with key, value and rule; a folder with one refused description writing nothing; snapping alike in netlist and layout (1.005 um and 0.455 um became 1.01 and 0.46 in both, and LVS passed); DRC and LVS clean for pairs of 0.3 and 10 um fingers, L 0.35 and 10 um, 24 fingers and PMOS with odd units, mirrors of two and three outputs, resistors of 0.5 um and ladders of 1 and 64 segments, and capacitors on a 10 nm grid from 6.2 to 30 um; 33 of 33 cells over L 0.35 to 0.45 um across the diode join; the centre dummy's drain balance within 0.05 % for 3, 7 and 11 units (0.007 to 0.033 %); four builds at once giving identical GDS; and the GDS from ``klayout -zz -r`` equal to the venv's. It found nothing wrong with signoff.
+
+Review of the detector quad's layout
+------------------------------------
+
+Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched devices of the four detectors (M1, M1R and MB) sit in one array of three rows, each device one two-finger unit per row at places whose sum is zero, so that every centroid falls on the array's centre, with RG and RGR under their gates' Metal3 straps. The four inputs (RT and CC) enter from the four sides, the loads (nine rhigh resistors of two segments, each pair placed about the centre) sit top left, and the followers, sinks, MS and RBN top right, with a Metal4 channel between them and the array. Three sizing changes came with it, so that every MOS is drawn as source-drain-source units: the sinks and MN became two fingers of 1 um and MS two fingers of 0.3 um, and RL, RLR, RB and RBN became equal segments in series in the schematic as in the layout. The quad's rings have one contact row at a 2 um pitch, and the transient benches run with ``klu rshunt=1e12``, because the first extracted netlist (rings of two rows at 0.36 um) simulated 120 times slower than the schematic per simulated ns, most of it in factoring the VSS network, and KLU alone stalled on resistors of up to 1e15 ohm that Magic puts between device bulks and VSS. The change had one review. The reviewer was given the statement of work, the specification, the plan's detector sections and a description of the change, read the code at commit a6624a3, and ran its own scripts and decks on copies extracted with ``signoff extract``. They are not kept in the project, so its figures are quoted as the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L14
+     - serious
+     - Each RT returned its RF current through its input's ring, Metal1 bridges and the array's ring to one VSS pin on the loads' ring. 4 to 9 ohm of that path was shared with the sources of M1 and M1R, so the array's sources moved 0.24 V per volt of source EMF, and the extracted responsivity fell to 40 to 58 % of the schematic's. Detector 2, whose return skipped the array, read 2.2 to 2.5 dB under the quad mean, so spread_b and spread_d failed with no mismatch at all, and S11 rose to -14.8 dB.
+     - VSS is a star on TopMetal2 whose centre carries the VSS pin. Each RT's lower head comes up to Metal4 along its whole length and to the star through arrays of vias on either side of its RFIN sheet, the array's VSS buses come up where they land on its ring, and the Metal1 bridges between rings are gone. The reviewer's own variant with each RT returned to the pin read 5547 to 5612 V/W at tt. Not built: an extracted check that the resistance shared by an RT return and the array's sources stays under 0.1 ohm.
+     - ``resp_m40``, ``spread_*`` and ``s11`` after extraction at every corner; the response bench at commit ae7462b read 5596 to 5838 V/W at tt and 2708 to 2799 V/W at ff_hot_high
+     - fixed
+   * - L15
+     - minor
+     - The gate buses and straps run in the order GR1, GR2, G1, G2, VB, G4, G3, GR3, GR4, so every RF gate has a replica gate or VB beside it (G1 to GR2 17.3 fF, G3 to GR3 17.3 fF, G2 to VB 17.9 fF). Replica 2 takes 2.1 % of input 1's power, and with all four inputs in phase detectors 2 and 3 read 3 % under detectors 1 and 4. In the receiver, detector 2's output would carry 2.1 % of input 1's power.
+     - Proposed, not built: a VSS shield track between RF gate tracks, and GR1 to GR4 and VB kept apart from G1 to G4.
+     - the spread rows (the systematic part is within 0.2 dB of the quad mean); the receiver bench of milestone 0.3
+     - open
+   * - L16
+     - serious
+     - The windows were chosen on the schematic. After extraction the drain nodes carry about 65 fF and the video pole falls from 11 MHz to about 5 MHz, so at 145 ns the response was 1.1 to 1.8 % short of its final value, and at 55 ns the mismatch bench read each detector up to 0.5 dB away from its settled deviation, because the four detectors settle at different rates. D17 had compared only the 3 sigma, and only on the schematic.
+     - Windows from the extracted quad's settling (``benches/studies/detector_window``): the response ends 285 ns after the RF starts (0.1 % reached in 120 to 260 ns over the six corners), each power level lasts 280 ns, and the mismatch bench ends 160 ns after the RF starts, where every detector's mean less and plus 3 sigma came within 0.05 dB of runs to 250 ns on the same seeds at ss_hot_low (``windows.py``).
+     - ``settling.sh`` and ``run.sh`` of the study, recorded in its README
+     - fixed
+   * - L17
+     - serious
+     - CI cannot end within 60 minutes on two cores. The extracted quad costs 0.6 to 0.7 s of one core per simulated ns against 0.15 s/ns assumed, so the detector's sign-off alone would take about 78 minutes on two cores with the old windows, and the longer windows of L16 add to it.
+     - Measured and written down in ``doc/ci_time.md``. No corner, row or sample count was cut. A faster video pole (less drain capacitance, or more follower current within the current row) would let the windows shrink, and is not built.
+     - ``doc/ci_time.md``
+     - open
+   * - L18
+     - minor
+     - The video bench divides OUT - REF by the probed gate voltage, so on the extracted quad it also reads the supply bounce. Before L14's fix it read 35 to 42 MHz at tt where a current injected at the drain gives 5.0 to 5.3 MHz, and with the fix 7.6 to 8.7 MHz, still about 1.5 times high.
+     - Proposed, not built: read the video bandwidth from a current injected at M1's drain, or from an AM transient, and compare the AM test again on the extracted quad. The row's limit of 2 MHz is met either way.
+     - ``video_bw`` (8.6 MHz least at commit ae7462b)
+     - open
+   * - L19
+     - minor
+     - Drain tracks and straps sit beside other detectors' replica drains (D1 to DR1 28.3 fF, DR1 to D2 28.3 fF, DR3 to D4 27.9 fF), so at a 10 MHz IF drain 2 appears on detector 1's OUT - REF at 21.5 %, against 0.5 % on the schematic.
+     - Proposed, not built: each D beside its own DR only, with a supply track between pairs, in the channel and in the straps.
+     - the receiver bench of milestone 0.3
+     - open
+   * - L20
+     - minor
+     - The layout check passed the layout with L14 and L15, applies no second-moment limit to the quad (M1_1 against M1_3 would fail the primitives' 5 % rule at 6.8 %, harmless at 0.017 dB per mV of bowl gradient), and passed the array's ring with 87 of its 88 contacts removed (DRC rule LU.d1 caught it).
+     - Not built: checks on the extracted netlist for the shared return resistance and the gate-to-gate coupling. The second moments are reported, not judged.
+     - ``tests/test_layout_check.py``
+     - open
+   * - L21
+     - minor
+     - ``doc/detector_quad.md`` still said the layout was not built and gave the old sizes.
+     - The document was written again from a run of the laid-out quad.
+     - ``doc/detector_quad.md``
+     - fixed
+
+The review found sound: all nine centroids 0.0 nm from the array's centre, a bowl gradient moving the detectors against each other by 0.017 dB per mV at the outermost gate, the loads' nested order common-centroid with jumpers of 51 to 53 ohm against 227 kohm, 61 to 76 ohm from CC to the finger gates, the four gate amplitudes within 0.05 dB of each other with VSS ideal, 18.13 uA per detector at ff_hot_high, the mismatch deck with and without ``klu rshunt=1e12`` within 1e-6 dB, the 2 um ring contact pitch within LU.d1 and no NWell in the block, and the sizing code reproducing ``blocks/detector_quad.json``. It did not run the power bench, noise, the 40-sample sweeps, the faults or inductance and substrate coupling, which Magic's rc extraction does not give, and found nothing wrong with signoff.

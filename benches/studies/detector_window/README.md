@@ -1,11 +1,11 @@
 # Detector quad: transient windows and M1's RF model
 
-These runs chose the windows of the response, power and mismatch benches (`benches/detector_quad`), and checked two simplifications: the short mismatch window (D17), and M1 simulated with the plain model. All are on the schematic netlist, with one ngspice thread a run and at most three runs at a time.
+These runs chose the windows of the response, power and mismatch benches (`benches/detector_quad`), and checked two simplifications: the short mismatch window (D17), and M1 simulated with the plain model. The first sections below were run on the schematic netlist, before the quad had a layout. The last section is on the netlist extracted from the layout, which `settling.toml` and `settled.toml` now take, and it set the windows the benches use today. Every run has one ngspice thread.
 
 | Script | Runs |
 |---|---|
 | `settling.sh` | the response bench to 400 ns and the power bench with 200 ns levels, at all six corners (`settling.toml`), then `settling.py` |
-| `run.sh [CORNERS]` | the mismatch bench and its settled copy on 40 samples at each corner given (default `ss_hot_low`), then `compare.py`; the response bench at tt with M1 at rfmode 0 and 1 (`nqs.toml`), then `nqs.py` |
+| `run.sh [CORNERS]` | the mismatch bench and its settled copy on 40 samples at each corner given (default `ss_hot_low`), then `compare.py`, and `windows.py`, which reads the settled runs as the bench would at shorter windows; the response bench at tt with M1 at rfmode 0 and 1 (`nqs.toml`, schematic), then `nqs.py` |
 
 Both scripts run from any folder and write into `build/studies/detector_window`. The settled mismatch deck and the NQS netlist are made there from the bench deck and from `build/netlist/detector_quad.spice`, so the cells must be built first. The results below came from `settling.sh` and `run.sh ss_hot_low,ff_hot_low` on the first sizes of the quad (RL 77 um, commit cdfe624), and from `CORES=8 run.sh ss_hot_low,ss_cold_low` on the sizes of commit 5c011cc (RL 83.1 um), which the last section gives.
 
@@ -88,3 +88,20 @@ ss_cold_low, seeds 1 to 40:
 The largest difference of 3 sigma is 0.0173 dB at ss_hot_low and 0.0038 dB at ss_cold_low, within the 0.05 dB of D17. The other four corners were not compared on these sizes.
 
 M1 with rfmode=1 at tt and -40 dBm read 6473.28 V/W against 6149.57 V/W with rfmode 0 on every detector, a ratio of 1.0526 (0.45 dB).
+
+## On the extracted quad
+
+The laid-out quad settles about twice as slowly as its schematic, because its drain nodes carry about 65 fF of wiring and the video pole falls from about 11 MHz to 5 MHz (design review L16). The windows above, chosen on the schematic, no longer held, so they were chosen again from runs of the extracted netlist at commit ae7462b.
+
+The response bench to 405 ns (`settling.toml`, `signoff sim ... response` at all six corners), read with `settling.settle`:
+
+| Corner | Settled to 0.1 % after (ns), detectors 1 to 4 | Value 400 ns after the RF start, detector 1 (V/W) | Error at 285 ns, worst detector (%) |
+|---|---|---|---|
+| tt | 242, 233, 235, 217 | 5867.4 | 0.029 |
+| ss_hot_low | 258, 246, 248, 230 | 3376.2 | 0.057 |
+| ff_cold_high | 189, 188, 189, 177 | 8908.9 | 0.002 |
+| ss_cold_low | 238, 232, 233, 216 | 5853.3 | 0.024 |
+| ff_hot_low | 239, 217, 219, 199 | 3487.3 | 0.046 |
+| ff_hot_high | 153, 133, 134, 120 | 2777.8 | 0.006 |
+
+The response bench now ends its average 285 ns after the RF starts (tstop 290 ns). Each power level lasts 280 ns. The power bench with 320 ns levels was started at ss_hot_low and ff_hot_low and stopped unfinished, to leave the cores to CI, so the levels rest on the response's settling and on the schematic runs above, where every level settled within 7 ns of the response.
