@@ -49,6 +49,9 @@ cref4 ref4 0 0.5p
 * 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
 .options reltol=1e-7 vntol=1e-9 klu rshunt=1e12
 .control
+* Only the outputs are kept: the extracted quad has thousands of nodes, and a long run
+* that kept them all took gigabytes a corner.
+save v(out1) v(ref1) v(out2) v(ref2) v(out3) v(ref3) v(out4) v(ref4)
 tran 1p $&tstop 0 5p
 let video1 = v(out1) - v(ref1)
 let video2 = v(out2) - v(ref2)
