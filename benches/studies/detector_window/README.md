@@ -105,3 +105,31 @@ The response bench to 405 ns (`settling.toml`, `signoff sim ... response` at all
 | ff_hot_high | 153, 133, 134, 120 | 2777.8 | 0.006 |
 
 The response bench now ends its average 285 ns after the RF starts (tstop 290 ns). Each power level lasts 280 ns. The power bench with 320 ns levels was started at ss_hot_low and ff_hot_low and stopped unfinished, to leave the cores to CI, so the levels rest on the response's settling and on the schematic runs above, where every level settled within 7 ns of the response.
+
+The mismatch bench's window was read from 40 runs to 251 ns at ss_hot_low on the same seeds as the bench (`signoff sim benches/studies/detector_window/settled.toml mismatch --corner ss_hot_low --samples 40`, then `windows.py`, at commit ae7462b). `windows.py` forms each run's deviations as the bench would at an earlier end time, from the 5-period average that ends there, and compares every detector's mean less and plus 3 sigma with the settled values. D17 compared only the 3 sigma, and the review of the layout showed that the mean moves too (L16).
+
+| End (ns) | Detector | Mean - 3 sigma (dB) | Mean + 3 sigma (dB) | 3 sigma (dB) | Largest bound difference (dB) |
+|---|---|---|---|---|---|
+| 56 | dev_a_db | -0.2422 | +0.0353 | 0.1387 | 0.2663 |
+| 56 | dev_b_db | -0.2314 | +0.1566 | 0.1940 | 0.1608 |
+| 56 | dev_c_db | -0.6755 | -0.3929 | 0.1413 | 0.4252 |
+| 56 | dev_d_db | +0.4949 | +0.7729 | 0.1390 | 0.5065 |
+| 160 | dev_a_db | +0.0238 | +0.2050 | 0.0906 | 0.0023 |
+| 160 | dev_b_db | -0.2986 | -0.0064 | 0.1461 | 0.0022 |
+| 160 | dev_c_db | -0.2687 | -0.0460 | 0.1113 | 0.0217 |
+| 160 | dev_d_db | +0.0894 | +0.2896 | 0.1001 | 0.0231 |
+| 251 | dev_a_db | +0.0242 | +0.2073 | 0.0915 | 0.0000 |
+| 251 | dev_b_db | -0.2967 | -0.0042 | 0.1463 | 0.0000 |
+| 251 | dev_c_db | -0.2502 | -0.0243 | 0.1130 | 0.0000 |
+| 251 | dev_d_db | +0.0674 | +0.2665 | 0.0995 | 0.0000 |
+
+| End (ns) | Largest bound difference (dB) |
+|---|---|
+| 56 | 0.5065 |
+| 100 | 0.1437 |
+| 120 | 0.0794 |
+| 140 | 0.0432 |
+| 160 | 0.0231 |
+| 180 | 0.0121 |
+
+At 56 ns, the end chosen on the schematic, detector 4's bounds sat 0.51 dB above their settled values. From 140 ns on every bound is within 0.05 dB, so the bench now ends at 161 ns (160 ns after the RF starts), 0.023 dB at worst. The other five corners were not compared on the extracted quad. ss_hot_low settles slowest of the six in the response runs above.
