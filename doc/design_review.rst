@@ -20,8 +20,8 @@ Findings on the plan
      - serious
      - At ff, 1.32 V, 125 C with bcs resistors the detector draws 30 to 34 uA against the 25 uA limit. RB falls to 0.6 times typical, and a diode MB at VDS = VGS makes M1 carry 1.45 times its current.
      - Corner ff_hot_high in the locked limits. MB runs at the drain voltage of M1, and the sizing code models the mirror at both drain voltages and the rhigh temperature coefficient, about 10 uA at tt.
-     - ``current`` row at ff_hot_high, met on the schematic at every corner in the schematic run recorded in ``doc/detector_quad.md``; the sizing code's ``plain_diode_ratio`` (1.57 to 2.41 for a plain diode, in ``blocks/detector_quad.json``); ``tests/test_sizing_detector.py`` against the ``op`` bench at tt. The extracted row waits for the layout.
-     - met on the schematic
+     - ``current`` row at ff_hot_high, met after extraction at every corner (18.13 uA at ff_hot_high, from a ``signoff run`` of the four small-signal benches on the extracted layout of commit ae7462b); the sizing code's ``plain_diode_ratio`` (1.57 to 2.41 for a plain diode, in ``blocks/detector_quad.json``); ``tests/test_sizing_detector.py`` against the ``op`` bench at tt
+     - closed
    * - D2
      - serious
      - At reltol 1e-5 the -60 dBm response reads 6400 to 7000 V/W against a true 4700 to 5000 V/W, so flatness reads 2 dB on a good design. A smaller time step doesn't show it.
@@ -32,8 +32,8 @@ Findings on the plan
      - serious
      - A quad transient at reltol 1e-7 costs 0.1 to 0.15 s of one core per simulated ns, which put CI past 60 minutes on two cores.
      - One stepped ``power`` transient, 100 ns ``response`` and ``mismatch`` runs, spread rows at tt and ff_cold_high only in CI, bench times measured on the extracted quad.
-     - ``doc/ci_time.md`` from a timed clean-clone CI run with the detector quad's benches on the schematic. The windows grew from measured settling (``benches/studies/detector_window``), and the spread rows run at all six corners after D16. The extracted quad's times wait for the layout.
-     - open (extracted times)
+     - ``doc/ci_time.md``, with the extracted quad's benches costed per simulated ns and the CI attempts recorded. No CI run with the extracted quad has finished. The windows grew from the extracted quad's settling (``benches/studies/detector_window``, L16), and the spread rows run at all six corners after D16. CI takes far longer than 60 minutes on two cores (L17).
+     - open
    * - D4
      - serious
      - CI ran ``make test`` and ``make signoff`` only, so on a clean clone signoff found no GDS, the failures fell under pending rows, and CI was green. A patched generator with no rebuild changed no built file.
@@ -104,7 +104,7 @@ Findings on the plan
      - serious
      - The mirror row holds outputs at the reference's drain voltage, where the drain-voltage error is zero by construction.
      - The binding row stays a layout row. Each mirror's ratio error at 0.3 V and 0.6 V is a stretch row, and the drain-voltage error belongs to each user's rows.
-     - stretch rows ``mirror_0v3_*`` and ``mirror_0v6_*`` in ``signoff/primitives.toml``. The detector's ``current`` row is met on the schematic (D1).
+     - stretch rows ``mirror_0v3_*`` and ``mirror_0v6_*`` in ``signoff/primitives.toml``. The detector's ``current`` row is met after extraction (D1).
      - closed
    * - D16
      - serious
@@ -116,7 +116,7 @@ Findings on the plan
      - serious
      - The short ``mismatch`` window is not exact: each detector settles through its own poles, and a check without mismatch compares zero with zero.
      - The short window (56 ns) is compared with settled runs (251 ns) on the same 40 seeds, each detector's 3 sigma within 0.05 dB.
-     - ``benches/studies/detector_window`` (``run.sh``), recorded in its README and in ``doc/detector_quad.md``
+     - ``benches/studies/detector_window`` (``run.sh``, ``windows.py``), recorded in its README. On the extracted quad the 56 ns window was about 0.5 dB off, so the window grew to 161 ns, where every detector's mean less and plus 3 sigma holds within 0.05 dB at ss_hot_low (L16).
      - closed
    * - D18
      - serious
@@ -133,15 +133,15 @@ Findings on the plan
    * - D20
      - serious
      - With ``layout = ""``, signoff reads drc, lvs, pex and lef as not applicable, so pending rows for them cover nothing and fail the run.
-     - The pending list names each extracted spec item (``detector_quad:spec:ROW``) with the missing layout as its reason. Items that signoff does not run while the layout is missing stand under keys of the project's own (``detector_quad_layout:*``), which signoff leaves alone.
+     - The pending list names each extracted spec item (``detector_quad:spec:ROW``) with the missing layout as its reason. Items that signoff does not run while their part is missing stand as comments in the same list. With the layout built, drc, lvs, pex and the termination fault are judged, and only the LEF, the committed views and the receiver's stretch rows stay as comments.
      - ``signoff run signoff/detector_quad.toml`` ending SIGNOFF OPEN, recorded in ``doc/detector_quad.md``
      - closed
    * - D21
      - serious
      - CI has almost no margin once the detector's benches run.
      - Every bench's cost is measured, and the two-core total is kept in ``doc/ci_time.md`` with the converter's share left open.
-     - ``doc/ci_time.md`` (schematic benches). The extracted quad's times wait for the layout.
-     - open (extracted times)
+     - ``doc/ci_time.md``, with every bench costed on the extracted quad and the converter's share budgeted. The total is far past 60 minutes on two cores (L17).
+     - open
    * - D22
      - serious
      - The bare sizing formula leaves out M1's output resistance and read 1.8 times a transient.
@@ -505,8 +505,8 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
    * - L21
      - minor
      - ``doc/detector_quad.md`` still said the layout was not built and gave the old sizes.
-     - The document was written again from a run of the laid-out quad.
-     - ``doc/detector_quad.md``
-     - fixed
+     - The writer and its study notes follow the layout and the new windows (``modcellkit/views/detector.py``), and the floorplan figure is drawn again from the GDS. The document itself is not written again yet: its schematic runs were stopped to leave the cores to the extracted runs.
+     - ``doc/detector_quad.md``, ``make detector-doc``
+     - open
 
 The review found sound: all nine centroids 0.0 nm from the array's centre, a bowl gradient moving the detectors against each other by 0.017 dB per mV at the outermost gate, the loads' nested order common-centroid with jumpers of 51 to 53 ohm against 227 kohm, 61 to 76 ohm from CC to the finger gates, the four gate amplitudes within 0.05 dB of each other with VSS ideal, 18.13 uA per detector at ff_hot_high, the mismatch deck with and without ``klu rshunt=1e12`` within 1e-6 dB, the 2 um ring contact pitch within LU.d1 and no NWell in the block, and the sizing code reproducing ``blocks/detector_quad.json``. It did not run the power bench, noise, the 40-sample sweeps, the faults or inductance and substrate coupling, which Magic's rc extraction does not give, and found nothing wrong with signoff.
