@@ -481,7 +481,7 @@ def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path):
 
     def first_level(reltol):
         folder = tmp_path / f"reltol_{reltol}"
-        edits = one_level + [(r"\.options reltol=\S+ vntol=1e-9", f".options reltol={reltol} vntol=1e-9")]
+        edits = one_level + [(r"\.options reltol=\S+ vntol=1e-9 klu rshunt=1e12", f".options reltol={reltol} vntol=1e-9 klu rshunt=1e12")]
         run_deck(folder, "power.sp", header, osdi=True, edits=edits)
         levels, _ = power.level_responsivities(folder)
         return levels[-60]
@@ -620,7 +620,7 @@ def settled_runs(folder, taus, samples=4, seeds=None):
 
 @pytest.fixture
 def four_samples(monkeypatch):
-    monkeypatch.setattr(windows, "SAMPLES", 4)
+    monkeypatch.setattr(windows.compare, "SAMPLES", 4)
 
 
 def test_window_of_detectors_that_settle_alike_holds_early(tmp_path, four_samples):

@@ -1,24 +1,8 @@
-"""Detector quad: the matched array in the middle, loads and followers above it, one input on each side.
-
-The floorplan, from the top:
-
-    loads (LA)       input 2     followers, sinks, RBN (FB)
-    ---------------- channel: drains, X, VB, VDD on Metal4 ----------------
-    input 1          matched array with RG, RGR (MA)          input 3
-                     input 4
-
-Every block has its own ptap ring. VSS is a star on TopMetal2 whose centre
-carries the VSS pin: each input's termination returns on its own arm, so no
-RF return current flows through the ground of the matched array, which has
-arms of its own. Inside a block, devices are wired on Metal1 and Metal2 and
-every net leaves on a vertical Metal3 strap. Between blocks, nets run on Metal4 tracks in the
-channel. Each input's gate line is one straight run into its own strap of
-the matched array: Metal3 from inputs 2 and 4, Metal4 from inputs 1 and 3.
-"""
+"""Detector quad: the matched array in the middle, loads and followers above a Metal4 channel, one input on each side."""
 
 import klayout.db as db
 
-from .draw import Canvas, snap, snap_box, via_stack
+from .draw import Canvas, snap, snap_box, via_array, via_row, via_stack
 from .guard_ring import ring_size, tap_ring
 from .resistor_array import Segments
 from .row import draw_row_devices, strap_to_ring
@@ -95,7 +79,7 @@ class Block:
         self.hole = None
         self.trans = db.Trans()
 
-    def strap(self, net, x, y1, y2):
+    def strap(self, x, y1, y2):
         self.canvas.rect("Metal3", x - STRAP // 2, min(y1, y2), x + STRAP // 2, max(y1, y2))
 
     def close(self, params, landings, up=(), down=()):
@@ -114,7 +98,7 @@ class Block:
             if net in down:
                 low = self.ring.bottom
                 self.exits.setdefault(net, []).append((x, self.ring.bottom))
-            self.strap(net, x, low, high)
+            self.strap(x, low, high)
 
     def place(self, top, trans):
         self.trans = trans
@@ -303,20 +287,6 @@ def input_cell(layout, rules, params, name, index):
     return block
 
 
-def via_array(canvas, via, box, size, space):
-    """As many cuts of one via layer as fit in `box`, centred in it."""
-    grid = canvas.rules["grid"]
-
-    def places(low, high):
-        count = max(1, (high - low - size) // (size + space) + 1)
-        first = snap((low + high) / 2 - ((count - 1) * (size + space) + size) / 2, grid)
-        return [first + index * (size + space) for index in range(count)]
-
-    for left in places(box.left, box.right):
-        for bottom in places(box.bottom, box.top):
-            canvas.rect(via, left, bottom, left + size, bottom + size)
-
-
 def drop(canvas, x, y, bottom="Metal4"):
     """VSS from `bottom` up to a TopMetal2 pad at (x, y).
 
@@ -339,19 +309,6 @@ def drop(canvas, x, y, bottom="Metal4"):
     cut = rules["topvia2_size"] // 2
     canvas.rect("TopVia2", x - cut, y - cut, x + cut, y + cut)
     canvas.rect("TopMetal2", pad.left, pad.bottom, pad.right, pad.top)
-
-
-def via_row(canvas, via, x1, x2, y):
-    """As many cuts of one via layer as fit along x from x1 to x2 at height y."""
-    rules = canvas.rules
-    size = rules["via_size"]
-    pitch = size + rules["via_space"]
-    margin = rules["metal_over_via_end"]
-    count = (x2 - x1 - 2 * margin - size) // pitch + 1
-    first = snap((x1 + x2) / 2 - ((count - 1) * pitch + size) / 2, rules["grid"])
-    for index in range(count):
-        left = first + index * pitch
-        canvas.rect(via, left, y - size // 2, left + size, y + size // 2)
 
 
 def loads(layout, rules, params, name):
@@ -444,7 +401,7 @@ def followers(layout, rules, params, name):
         x = rbn_x + segments.centre[position]
         if rise:
             via_stack(canvas, x, head_y, "Metal1", "Metal3")
-            block.strap(net, x, head_y, head_y + rise)
+            block.strap(x, head_y, head_y + rise)
             via_stack(canvas, x, head_y + rise, "Metal3", "Metal4")
         else:
             via_stack(canvas, x, head_y, "Metal1", "Metal4")
@@ -541,8 +498,9 @@ def draw_detector_quad(layout, cell, params, rules):
         canvas.label("Metal5.text", f"RFIN{index}", x, y)
 
     # VSS STAR ON TOPMETAL2
-    # Arms run from the centre to each input's ground bar and along the array's
-    # sides; the loads and the followers share a bar along the channel's top.
+    # Each termination returns on its own arm to the pin at the centre, so no RF
+    # return current flows through the matched array's ground. The array has arms
+    # along its sides, and the loads and followers share a bar along the channel's top.
     centre_x = snap((xs["G2"] + xs["G4"]) / 2, grid)
     half = ARM // 2
     ends = {index: block.at(block.points["ground"]) for index, block in inputs.items()}

@@ -92,13 +92,39 @@ def via_stack(canvas, x, y, bottom="Metal1", top="Metal2", vertical_bottom=True)
     canvas.rect(top, x - pad, y - pad, x + pad, y + pad)
 
 
-def via1_row(canvas, x1, x2, y):
-    """As many Via1 cuts as fit in one row from x1 to x2 at y, with their endcaps inside.
+def cut_places(low, high, size, space, margin, grid):
+    """Lower edges of as many cuts of `size` as fit from low to high, `margin` clear of both ends, centred."""
+    pitch = size + space
+    count = (high - low - 2 * margin - size) // pitch + 1
+    first = snap((low + high) / 2 - ((count - 1) * pitch + size) / 2, grid)
+    return [first + index * pitch for index in range(count)]
 
-    The Metal1 and Metal2 around them are the caller's wires.
+
+def via_row(canvas, via, x1, x2, y):
+    """As many cuts of a Via1 to Via4 layer as fit along x from x1 to x2 at y, with their endcaps inside.
+
+    The metals around them are the caller's wires.
     """
-    half = canvas.rules["via_size"] // 2 + canvas.rules["metal1_over_via"]
-    return via1_array(canvas, db.Box(x1, y - half, x2, y + half))
+    rules = canvas.rules
+    size = rules["via_size"]
+    lefts = cut_places(x1, x2, size, rules["via_space"], rules["metal_over_via_end"], rules["grid"])
+    if not lefts:
+        raise ValueError(f"no {via} fits from {x1} to {x2}")
+    for left in lefts:
+        canvas.rect(via, left, y - size // 2, left + size, y + size // 2)
+    return len(lefts)
+
+
+def via_array(canvas, via, box, size, space):
+    """As many cuts of one via layer as fit in `box`, centred in it; the pads are the caller's."""
+    grid = canvas.rules["grid"]
+    lefts = cut_places(box.left, box.right, size, space, 0, grid)
+    bottoms = cut_places(box.bottom, box.top, size, space, 0, grid)
+    if not lefts or not bottoms:
+        raise ValueError(f"no {via} fits in {box}")
+    for left in lefts:
+        for bottom in bottoms:
+            canvas.rect(via, left, bottom, left + size, bottom + size)
 
 
 def via1_array(canvas, box):
@@ -113,10 +139,7 @@ def via1_array(canvas, box):
     grid = rules["grid"]
 
     def fit(start, stop, margin, space):
-        pitch = size + space
-        count = (stop - start - 2 * margin - size) // pitch + 1
-        first = snap((start + stop) / 2 - ((count - 1) * pitch + size) / 2, grid)
-        return [first + index * pitch for index in range(count)]
+        return cut_places(start, stop, size, space, margin, grid)
 
     along, across = (box.left, box.right), (box.bottom, box.top)
     if box.height() > box.width():

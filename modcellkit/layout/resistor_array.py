@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .draw import Canvas, port_pad, snap, snap_box, via1_row
+from .draw import Canvas, port_pad, snap, snap_box, via_row
 from .guard_ring import ring_port, ring_size, tap_ring
 
 
@@ -104,7 +104,7 @@ class Segments:
         left, right = self.pad_span(position)
         direction = 1 if end_name == "top" else -1
         self.canvas.rect("Metal1", left, self.pad_y[end_name], right, y + direction * self.jumper // 2)
-        via1_row(self.canvas, left, right, y)
+        via_row(self.canvas, "Via1", left, right, y)
         return left, right
 
     def ends(self, name):

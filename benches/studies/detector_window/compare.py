@@ -12,20 +12,33 @@ class StudyError(Exception):
     pass
 
 
+def runs(folder, corner):
+    """The run folders of one signoff sim's samples, in sample order."""
+    return [Path(folder) / f"{corner}_sample_{number}" for number in range(1, SAMPLES + 1)]
+
+
+def seed(run):
+    """The seed a run was drawn with, from its deck."""
+    if not (run / "run.sp").is_file():
+        raise StudyError(f"{run} has no run.sp")
+    found = re.search(r"^\.option seed=(\d+)", (run / "run.sp").read_text(), re.MULTILINE)
+    if not found:
+        raise StudyError(f"{run} has no seed")
+    return int(found[1])
+
+
 def read(folder, corner):
     """Each sample's deviations keyed by its seed, from the run folders of one signoff sim."""
     samples = {}
-    for number in range(1, SAMPLES + 1):
-        run = Path(folder) / f"{corner}_sample_{number}"
-        if not (run / "run.sp").is_file() or not (run / "post.log").is_file():
-            raise StudyError(f"{run} has no run.sp or post.log")
-        seed = re.search(r"^\.option seed=(\d+)", (run / "run.sp").read_text(), re.MULTILINE)
+    for run in runs(folder, corner):
+        if not (run / "post.log").is_file():
+            raise StudyError(f"{run} has no post.log")
         figures = dict(re.findall(r"^(\w+) = (\S+)$", (run / "post.log").read_text(), re.MULTILINE))
         missing = [name for name in NAMES if name not in figures]
-        if not seed or missing:
-            raise StudyError(f"{run} has no seed or no {', '.join(missing)}")
+        if missing:
+            raise StudyError(f"{run} has no {', '.join(missing)}")
         try:
-            samples[int(seed[1])] = [float(figures[name]) for name in NAMES]
+            samples[seed(run)] = [float(figures[name]) for name in NAMES]
         except ValueError:
             raise StudyError(f"{run}/post.log holds a figure that is not a number") from None
     return samples

@@ -1,31 +1,20 @@
-"""Spread rows read at shorter windows, taken from the settled mismatch runs themselves (D17 on the extracted quad).
-
-Each settled run holds the whole waveform, so the bench's reading at any earlier end time is its
-5-period average ending there. A window holds when every detector's mean less and plus 3 sigma
-lies within 0.05 dB of the settled values.
-
-Run as: python3 windows.py SETTLED_MISMATCH_FOLDER CORNER END_NS [END_NS ...]
-"""
-
-import re
 import statistics
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "detector_quad"))
+import compare  # noqa: E402
+from compare import AGREE_DB, NAMES, StudyError, seed  # noqa: E402
 from detection import RecordError, available_power, deviations_db, read_schedule, read_video, responsivity  # noqa: E402
-
-NAMES = ["dev_a_db", "dev_b_db", "dev_c_db", "dev_d_db"]
-SAMPLES = 40
-AGREE_DB = 0.05
-
-
-class StudyError(Exception):
-    pass
 
 
 def sample(folder, ends):
-    """Deviations of one run at each end time and at its own end."""
+    """Deviations of one run at each end time and at its own end.
+
+    A settled run holds the whole waveform, so the bench's reading at an earlier
+    end is the same 5-period average ending there.
+    """
     schedule = read_schedule(folder / "schedule.txt", ["frequency", "pin", "ton", "tstop", "periods"])
     time, videos = read_video(folder / "video.txt", len(NAMES))
     power = available_power(schedule["pin"])
@@ -45,17 +34,15 @@ def bounds(values):
 
 def study(folder, corner, ends_ns):
     ends = [end * 1e-9 for end in ends_ns]
-    runs = []
-    for number in range(1, SAMPLES + 1):
-        run = Path(folder) / f"{corner}_sample_{number}"
+    by_run = []
+    for number, run in enumerate(compare.runs(folder, corner), 1):
         if not (run / "video.txt").is_file():
             raise StudyError(f"{run} has no video.txt")
-        seed = re.search(r"^\.option seed=(\d+)", (run / "run.sp").read_text(), re.MULTILINE)
-        if not seed or int(seed[1]) != number:
+        if seed(run) != number:
             raise StudyError(f"{run} was not drawn with seed {number}")
-        runs.append(sample(run, ends))
-    settled_end = runs[0][1]
-    if any(end != settled_end for _, end in runs):
+        by_run.append(sample(run, ends))
+    settled_end = by_run[0][1]
+    if any(end != settled_end for _, end in by_run):
         raise StudyError("the settled runs do not share one end time")
 
     print("| End (ns) | Detector | Mean - 3 sigma (dB) | Mean + 3 sigma (dB) | 3 sigma (dB) | Largest bound difference (dB) |")
@@ -64,8 +51,8 @@ def study(folder, corner, ends_ns):
     for end in ends + [settled_end]:
         worst = 0.0
         for index, name in enumerate(NAMES):
-            low, high, spread = bounds([readings[end][index] for readings, _ in runs])
-            settled_low, settled_high, _ = bounds([readings[settled_end][index] for readings, _ in runs])
+            low, high, spread = bounds([readings[end][index] for readings, _ in by_run])
+            settled_low, settled_high, _ = bounds([readings[settled_end][index] for readings, _ in by_run])
             difference = max(abs(low - settled_low), abs(high - settled_high))
             worst = max(worst, difference)
             print(f"| {end * 1e9:.0f} | {name} | {low:+.4f} | {high:+.4f} | {spread:.4f} | {difference:.4f} |")
@@ -77,6 +64,7 @@ def study(folder, corner, ends_ns):
 
 
 def holds(difference):
+    """Every detector's mean less and plus 3 sigma within AGREE_DB of the settled run's."""
     return difference <= AGREE_DB
 
 
