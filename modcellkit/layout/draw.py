@@ -138,16 +138,13 @@ def via1_array(canvas, box):
     size = rules["via_size"]
     grid = rules["grid"]
 
-    def fit(start, stop, margin, space):
-        return cut_places(start, stop, size, space, margin, grid)
-
     along, across = (box.left, box.right), (box.bottom, box.top)
     if box.height() > box.width():
         along, across = across, along
-    lines = fit(*along, rules["metal_over_via_end"], rules["via_space"])
-    places = fit(*across, rules["metal1_over_via"], rules["via_space"])
+    lines = cut_places(*along, size, rules["via_space"], rules["metal_over_via_end"], grid)
+    places = cut_places(*across, size, rules["via_space"], rules["metal1_over_via"], grid)
     if len(lines) > rules["via_array_rows"] and len(places) > rules["via_array_rows"]:
-        places = fit(*across, rules["metal1_over_via"], rules["via_space_array"])
+        places = cut_places(*across, size, rules["via_space_array"], rules["metal1_over_via"], grid)
     columns, rows = (lines, places) if box.height() <= box.width() else (places, lines)
     if not columns or not rows:
         raise ValueError(f"no Via1 fits in {box}")
