@@ -10,17 +10,18 @@ Since issue 11 the detector quad is judged on the netlist extracted from its lay
 
 ## Measured
 
-No CI run has finished since the quad was laid out. The last whole run, at commit 2a8133f on two cores with the quad on its schematic, took about 27 minutes.
-
-A clean-clone CI run at commit 592c771 on this machine's eight cores (`nproc` read 8), unpinned, started at the same time as two other jobs (the schematic runs for the detector's document and the settled runs of its window study). It got this far:
+The clean-clone CI run at commit d892c9d ran on this machine's eight cores (`nproc` read 8), with nothing else heavy running. It was green (exit 0). The quad ended SIGNOFF PASS and the primitives SIGNOFF OPEN, because of the guard rings' `tool:` rows.
 
 | Step | Seconds | Contents |
 |---|---|---|
-| `signoff run signoff/primitives.toml` | 71 | 42 cells: drc 12, lvs 8, pex 11 (rc), spec 25, faults 15 |
-| `signoff run signoff/detector_quad.toml`: drc, lvs, pex | 7, 1, 2 | the laid-out quad |
-| `signoff run signoff/detector_quad.toml`: spec | did not finish | every `power` run was stopped by signoff's limit of 30 minutes a run, because the cores were shared |
+| `make all` | 6653 | setup, cells, and both signoff runs |
+| `signoff run signoff/primitives.toml` | 77 | 42 cells: lvs 10, pex 12, drc 12, spec 25, faults 18 |
+| `signoff run signoff/detector_quad.toml` | about 6590 | drc 8, lvs 1, pex 2, spec 5858, faults 717 |
+| `make sizing-check` | 24 | |
+| `make test` | 415 | |
+| Total | 7092 | about 118 minutes on eight cores |
 
-The power bench now has `minutes = 90` (commit 61e60a1), which this run did not have. An earlier run at commit fbbde8e lost its power runs too, at a time when each power run kept all of the extracted quad's nodes and took gigabytes a corner (the decks now `save` only OUT and REF); whether memory or the time limit stopped those was not found. `make sizing-check` and `make test` did not run in this CI attempt.
+The quad's spec check alone is 5858 s on eight cores, about 780 core-minutes. Its faults add 717 s. On two cores the whole run would take roughly four times as long, so well over five hours. The last whole run with the quad on its schematic (commit 2a8133f, two cores) took about 27 minutes.
 
 ## What the extracted quad costs
 
