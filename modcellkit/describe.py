@@ -397,11 +397,12 @@ class GuardRing(Description):
 
 
 class DetectorQuad(Description):
-    """Four square-law detectors with their replicas, followers and one shared bias.
+    """Four square-law detectors with their replicas, cascodes, followers and one shared bias.
 
-    M1, its replica M1R and the bias diode MB are one size, and RL, RLR and
-    RB one resistor, so that MB runs at M1's drain voltage and the current
-    follows (VDD - V(X)) / RB. All rhigh resistors share one width.
+    M1, its replica M1R and the bias device MB are one size, each under a
+    cascode of one size whose gate is VC, X through a filter, and RL, RLR and RB are one resistor,
+    so that MB runs at M1's drain voltage and the current follows
+    (VDD - V(X)) / RB. All rhigh resistors share one width.
     """
 
     primitive: Literal["detector_quad"]
@@ -414,10 +415,17 @@ class DetectorQuad(Description):
     rl_segments: int
     rbn_length_um: float  # follower reference
     rbn_segments: int
+    vc_length_um: float  # RVC, X to VC, drawn in the RBN row
+    vc_segments: int
+    vc_cap_side_um: float  # cap_cmim from VC to VSS
     m1_finger_width_um: float
     m1_length_um: float
     m1_fingers: int
-    shift_finger_width_um: float  # MS, which holds MB's drain one VGS above VB
+    cascode_finger_width_um: float  # MC, MCR and MCB
+    cascode_length_um: float
+    cascode_fingers: int
+    vb_cap_side_um: float  # cap_cmim from VB to VSS
+    shift_finger_width_um: float  # MS, which holds X one VGS above VB
     shift_length_um: float
     shift_fingers: int
     follower_finger_width_um: float
@@ -440,7 +448,7 @@ class DetectorQuad(Description):
     def termination(cls, value):
         return within(snap_um(value, RULES["grid"]), SEGMENT_LENGTH["rppd"], "an rppd side")
 
-    @field_validator("cc_side_um")
+    @field_validator("cc_side_um", "vb_cap_side_um", "vc_cap_side_um")
     @classmethod
     def coupling(cls, value):
         return within(snap_um(value, 2 * RULES["grid"]), (5.0, 60.0), "a cap_cmim side")
@@ -450,17 +458,18 @@ class DetectorQuad(Description):
     def rhigh_width(cls, value):
         return within(snap_um(value, RULES["grid"]), SEGMENT_WIDTH, "an rhigh width")
 
-    @field_validator("rg_length_um", "rl_length_um", "rbn_length_um")
+    @field_validator("rg_length_um", "rl_length_um", "rbn_length_um", "vc_length_um")
     @classmethod
     def rhigh_length(cls, value):
         return within(snap_um(value, RULES["grid"]), SEGMENT_LENGTH["rhigh"], "an rhigh length")
 
-    @field_validator("m1_finger_width_um", "shift_finger_width_um", "follower_finger_width_um", "sink_finger_width_um")
+    @field_validator("m1_finger_width_um", "cascode_finger_width_um", "shift_finger_width_um",
+                     "follower_finger_width_um", "sink_finger_width_um")
     @classmethod
     def device_width(cls, value):
         return within(snap_um(value, RULES["finger_grid"]), FINGER_WIDTH, "a finger width")
 
-    @field_validator("m1_length_um", "shift_length_um", "follower_length_um", "sink_length_um")
+    @field_validator("m1_length_um", "cascode_length_um", "shift_length_um", "follower_length_um", "sink_length_um")
     @classmethod
     def device_length(cls, value):
         return within(snap_um(value, RULES["finger_grid"]), GATE_LENGTH, "a gate length",
@@ -469,19 +478,19 @@ class DetectorQuad(Description):
     @field_validator("m1_fingers")
     @classmethod
     def array_fingers(cls, value):
-        if value != 6:
-            raise ValueError("M1, M1R and MB have 6 fingers, one source-drain-source unit in each of the "
-                             "matched array's three rows")
+        if value != 4:
+            raise ValueError("M1, M1R and MB have 4 fingers, one source-drain-source unit in each of the "
+                             "matched array's two rows")
         return value
 
-    @field_validator("follower_fingers", "sink_fingers", "shift_fingers")
+    @field_validator("cascode_fingers", "follower_fingers", "sink_fingers", "shift_fingers")
     @classmethod
-    def unit_fingers(cls, value):
-        if value != 2:
-            raise ValueError("the followers, sinks and MS are one source-drain-source unit of 2 fingers each")
+    def single_finger(cls, value):
+        if value != 1:
+            raise ValueError("the cascodes, followers, sinks and MS are single fingers, each on its own diffusion")
         return value
 
-    @field_validator("rl_segments", "rbn_segments")
+    @field_validator("rl_segments", "rbn_segments", "vc_segments")
     @classmethod
     def segment_count(cls, value):
         if not 1 <= value <= 8:
@@ -490,7 +499,7 @@ class DetectorQuad(Description):
 
     @model_validator(mode="after")
     def segments_on_grid(self):
-        for name in ("rl", "rbn"):
+        for name in ("rl", "rbn", "vc"):
             length = getattr(self, f"{name}_length_um")
             segments = getattr(self, f"{name}_segments")
             piece = round(length * 1000 / segments, 6)

@@ -63,15 +63,20 @@ def ripple(time, amplitude=2e-5):
     return amplitude * numpy.sin(2 * numpy.pi * 2 * FREQUENCY * time + 0.3)
 
 
-def response_record(folder, responsivities, offsets=(3e-3, -2e-3, 1e-3, 0.0), tstop=150e-9, pin=-40):
-    """Four detectors that fall by responsivity times P from ton, with ripple at twice the RF."""
+def response_record(folder, responsivities, offsets=(3e-3, -2e-3, 1e-3, 0.0), tstop=150e-9, pin=-40, taus=None):
+    """Four detectors that fall by responsivity times P from ton, with ripple at twice the RF.
+
+    The schedule also names the start of a fit over the second half of the record.
+    """
     ton = 5e-9
     power_watts = detection.available_power(pin)
     time = numpy.arange(0, round(tstop / STEP) + 1) * STEP
-    columns = [offset - value * power_watts * settling(time, ton) + ripple(time)
-               for value, offset in zip(responsivities, offsets)]
+    taus = taus or [1e-9] * len(responsivities)
+    columns = [offset - value * power_watts * settling(time, ton, tau) + ripple(time)
+               for value, offset, tau in zip(responsivities, offsets, taus)]
     write_video(folder, time, columns)
-    write_schedule(folder, frequency=FREQUENCY, pin=pin, ton=ton, tstop=tstop, periods=25)
+    write_schedule(folder, frequency=FREQUENCY, pin=pin, ton=ton, fstart=(ton + tstop) / 2 + 2.5e-9, tstop=tstop,
+                   periods=25)
 
 
 def power_record(folder, table, tlevel=20e-9):
@@ -304,6 +309,106 @@ def test_mismatch_prints_each_deviation(tmp_path, values):
     mean = sum(values) / 4
     for name, value in zip(mismatch.NAMES, values):
         assert printed(result, name) == pytest.approx([20 * math.log10(value / mean)], abs=1e-6)
+
+
+@pytest.mark.parametrize("taus", [(20e-9, 10e-9, 5e-9, 3e-9), (3e-9, 5e-9, 10e-9, 20e-9)])
+def test_mismatch_fits_detectors_that_have_not_settled(tmp_path, taus):
+    # The fit starts at 80 ns, where a 20 ns detector is still 3 % short of its final drop.
+    values = (5200.0, 4800.0, 5100.0, 4500.0)
+    response_record(tmp_path, values, taus=list(taus))
+    result = post("mismatch.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    mean = sum(values) / 4
+    for name, value in zip(mismatch.NAMES, values):
+        assert printed(result, name) == pytest.approx([20 * math.log10(value / mean)], abs=1e-4)
+
+
+def test_mismatch_with_the_fit_before_the_rf_fails(tmp_path):
+    response_record(tmp_path, (5000.0,) * 4)
+    write_schedule(tmp_path, frequency=FREQUENCY, pin=-40, ton=5e-9, fstart=5e-9, tstop=150e-9, periods=25)
+    result = post("mismatch.py", tmp_path)
+    assert result.returncode != 0
+    assert "fit must start after the RF" in result.stderr
+
+
+# FITTED FINAL VALUE
+
+def fit_record(tau, final=1e-3, tstop=26e-9, ton=1e-9, bump=None):
+    """One detector's record: a drop of `final` settling with tau from ton, at 5 ps steps."""
+    time = numpy.arange(0, round(tstop / STEP) + 1) * STEP
+    video = 0.4 - final * settling(time, ton, tau) + ripple(time)
+    if bump is not None:
+        video = video + bump(time)
+    return time, video
+
+
+def fitted(time, video, start=12e-9, end=26e-9):
+    return detection.fitted_drop(time, video, FREQUENCY, 1e-9, start, end, 5)
+
+
+@pytest.mark.parametrize("tau", [3e-9, 8e-9])
+def test_fit_finds_the_final_drop(tau):
+    assert fitted(*fit_record(tau)) == pytest.approx(1e-3, rel=1e-5)
+
+
+def averaged_reach(tau, start=12e-9, end=26e-9, ton=1e-9):
+    # What is left of the settling at the last window's centre, on the window averages
+    window = 5 / FREQUENCY
+    last = end - window / 2
+    return 2 * tau / window * math.sinh(window / (2 * tau)) * math.exp(-(last - ton) / tau)
+
+
+@pytest.mark.parametrize("reach, accepted", [(0.099, True), (0.101, False)])
+def test_fit_reach_just_inside_and_past_its_limit(reach, accepted):
+    tau = next(tau for tau in numpy.geomspace(1e-9, 1e-7, 200001) if averaged_reach(tau) > reach)
+    record = fit_record(tau)
+    if accepted:
+        assert fitted(*record) == pytest.approx(1e-3, rel=1e-4)
+    else:
+        with pytest.raises(RecordError, match="past the record"):
+            fitted(*record)
+
+
+def zigzag(amplitude, start=12e-9):
+    # +amplitude and -amplitude on alternate five-period windows from start: no exponential follows it
+    window = 5 / FREQUENCY
+
+    def bump(time):
+        index = numpy.floor((time - start) / window)
+        return numpy.where(time < start, 0.0, amplitude * numpy.where(index % 2 == 0, 1.0, -1.0))
+    return bump
+
+
+@pytest.mark.parametrize("scale, accepted", [(0.97, True), (1.03, False)])
+def test_fit_residual_just_inside_and_past_its_limit(scale, accepted):
+    # Calibrate the zigzag against the residual it leaves, then scale it about the limit.
+    time, video = fit_record(5e-9, bump=zigzag(1e-7))
+    undriven = detection.coherent_average(time, video, 1e-9, 5, FREQUENCY)
+    centres, averages = detection.window_averages(time, video, 12e-9, 26e-9, 5, FREQUENCY)
+    *_, residual = detection.exponential_fit(centres, -(averages - undriven))
+    amplitude = 1e-7 * scale * detection.FIT_RESIDUAL * 1e-3 / residual
+    record = fit_record(5e-9, bump=zigzag(amplitude))
+    if accepted:
+        fitted(*record)
+    else:
+        with pytest.raises(RecordError, match="rms residual"):
+            fitted(*record)
+
+
+def test_fit_over_too_few_windows_fails():
+    with pytest.raises(RecordError, match="at least 4 windows"):
+        fitted(*fit_record(3e-9), start=23e-9, end=26e-9)
+
+
+def test_fit_over_part_of_a_window_fails():
+    with pytest.raises(RecordError, match="whole number"):
+        fitted(*fit_record(3e-9), start=12.5e-9, end=26e-9)
+
+
+def test_fit_of_an_output_that_rises_fails():
+    time, video = fit_record(3e-9, final=-1e-3)
+    with pytest.raises(RecordError, match="not a fall"):
+        fitted(time, video)
 
 
 def test_power_prints_the_worst_deviation(tmp_path):

@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 
 from cases.layout_cases import (draw_capacitor_array, draw_guard_ring, draw_mirror, draw_pair, draw_resistor_array,
                                 mirror_order)
-from cases.quad_cases import build_patched, build_quad, cut_ring, drop_label, shift_gate
+from cases.quad_cases import add_finger, build_patched, build_quad, cut_ring, drop_label, move_label, shift_gate
 from modcellkit.checks.layout import SECOND_MOMENT_LIMIT, check_layout, check_moments, moments
 from modcellkit.describe import load
 from modcellkit.layout import detector_quad
@@ -472,59 +473,87 @@ def quad_failures(path, report=None):
     return check_layout(path, params["cell"], "detector_quad", params["ports"], report)
 
 
-def test_built_quad_passes(tmp_path):
+@pytest.fixture(scope="module")
+def built_quad(tmp_path_factory):
+    return build_quad(QUAD, tmp_path_factory.mktemp("quad"))
+
+
+@pytest.fixture
+def quad(built_quad, tmp_path):
+    return Path(shutil.copy(built_quad, tmp_path / built_quad.name))
+
+
+def test_built_quad_passes(quad):
     report = []
-    assert quad_failures(build_quad(QUAD, tmp_path), report) == []
+    assert quad_failures(quad, report) == []
     assert [line.split()[0] for line in report] == QUAD_DEVICES
     assert all("off the array's centre by (0.0, 0.0) nm" in line for line in report)
 
 
 def test_quad_with_detector_on_one_side_fails(tmp_path, monkeypatch):
-    # Detector 1 and its replica swap their third-row places, so every row keeps one unit a place.
-    monkeypatch.setitem(detector_quad.DETECTOR_PLACES, 1, (1, 2, 3))
+    # Detector 1 keeps place 1 in both rows and its replica place -1, so every row still holds one unit a place.
+    monkeypatch.setitem(detector_quad.DETECTOR_PLACES, 1, (1, 1))
     found = quad_failures(build_quad(QUAD, tmp_path))
     assert len(found) == 2
     assert mentions(found, "centroids of M1_1 ") and mentions(found, "centroids of M1R_1 ")
 
 
-# One of M1_1's six gates moved by d shifts its centroid by d / 6 and the array's
-# centre by d / 54, so 34 nm leaves them 5.04 nm apart and 33 nm 4.89 nm.
-@pytest.mark.parametrize("shift, fails", [(34, True), (-34, True), (33, False), (-33, False)])
-def test_quad_gate_moved_past_one_grid(tmp_path, shift, fails):
-    gate = 1 + 2 * (detector_quad.DETECTOR_PLACES[1][0] + 4)
-    found = quad_failures(shift_gate(build_quad(QUAD, tmp_path), "detector_quad", 0, gate, shift))
+# One of M1_1's four gates moved by d shifts its centroid by d / 4 and the
+# array's centre by d / 36, so 23 nm leaves them 5.11 nm apart and 22 nm 4.89 nm.
+@pytest.mark.parametrize("row, shift, fails", [(0, 23, True), (0, -23, True), (0, 22, False), (0, -22, False),
+                                               (1, 23, True), (1, -22, False)])
+def test_quad_gate_moved_past_one_grid(quad, row, shift, fails):
+    gate = 1 + 2 * (detector_quad.DETECTOR_PLACES[1][row] + 4)
+    found = quad_failures(shift_gate(quad, "detector_quad", row, gate, shift))
     if fails:
-        assert len(found) == 1 and mentions(found, "centroids of M1_1 ", "5.0 nm apart (dx 5.0 nm, dy 0.0 nm")
+        assert len(found) == 1 and mentions(found, "centroids of M1_1 ", "5.1 nm apart (dx 5.1 nm, dy 0.0 nm")
     else:
         assert found == []
 
 
 def test_quad_end_dummy_made_a_device_fails(tmp_path):
     found = quad_failures(build_patched(QUAD, "tests/faults/quad_dummy_device.patch", tmp_path))
-    assert mentions(found, "left end: gate on", "and is not a dummy")
+    assert mentions(found, "left end: gate on D4 joins inner diffusion VSS and outer diffusion D4 and is not a dummy")
 
 
-def test_quad_device_of_two_units_fails(tmp_path):
+def test_quad_device_with_unit_moved_fails(tmp_path):
     found = quad_failures(build_patched(QUAD, "tests/faults/quad_unit_moved.patch", tmp_path))
-    assert mentions(found, "M1_1 ", "has 4 gates, not 6") and mentions(found, "M1_2 ", "has 8 gates, not 6")
+    assert mentions(found, "M1_1 ", "has 2 gates, not 4") and mentions(found, "M1_2 ", "has 6 gates, not 4")
 
 
-@pytest.mark.parametrize("row, text", [(0, "no closed ptap ring around the 60 gates of the matched array"),
-                                       (3, "no closed ptap ring around the 18 gates of the row at")],
-                         ids=["array", "followers"])
-def test_quad_ring_with_grid_gap_fails(tmp_path, row, text):
-    found = quad_failures(cut_ring(build_quad(QUAD, tmp_path), "detector_quad", row))
-    assert mentions(found, text)
+# Row 0 is the lower row of the matched array, the last row is MS in the output block.
+@pytest.mark.parametrize("row, text", [
+    (0, "no closed ptap ring around the 40 gates of the matched array"),
+    (-1, "no closed ptap ring around the gates of 28 of the 28 rows outside the matched array"),
+], ids=["array", "output_block"])
+def test_quad_ring_with_grid_gap_fails(quad, row, text):
+    found = quad_failures(cut_ring(quad, "detector_quad", row))
+    assert len(found) == 1 and mentions(found, text)
 
 
-def test_quad_without_out1_label_fails(tmp_path):
-    found = quad_failures(drop_label(build_quad(QUAD, tmp_path), "detector_quad", "OUT1"))
+# The next to last row is the follower on OUT4, its drain VDD on the left and its source OUT4 on the right.
+def test_quad_island_of_two_gates_without_dummies_fails(quad):
+    found = quad_failures(add_finger(quad, "detector_quad", -2))
+    assert len(found) == 2
+    assert mentions(found, "left end: gate on L4 joins inner diffusion OUT4 and outer diffusion VDD", "not a dummy")
+    assert mentions(found, "right end: gate on $", "joins inner diffusion OUT4", "not a dummy")
+
+
+@pytest.mark.parametrize("label, onto", [("D1", "DR1"), ("DR1", "D1")])
+def test_quad_drain_label_on_other_drain_fails(quad, label, onto):
+    found = quad_failures(move_label(quad, "detector_quad", label, onto))
+    assert len(found) == 1
+    assert mentions(found, f"{label} found through the devices is net $", f"label {label} is on D1,DR1")
+
+
+def test_quad_without_out1_label_fails(quad):
+    found = quad_failures(drop_label(quad, "detector_quad", "OUT1"))
     assert mentions(found, "no net labelled OUT1")
     assert mentions(found, "0 devices join VDD and OUT1, so M1_1 cannot be named")
 
 
-def test_quad_without_rfin1_label_fails(tmp_path):
-    found = quad_failures(drop_label(build_quad(QUAD, tmp_path), "detector_quad", "RFIN1"))
+def test_quad_without_rfin1_label_fails(quad):
+    found = quad_failures(drop_label(quad, "detector_quad", "RFIN1"))
     assert found == ["no net labelled RFIN1"]
 
 
@@ -533,10 +562,9 @@ def test_missing_quad_gds_fails(tmp_path):
     assert quad_failures(path) == [f"no GDS file {path}"]
 
 
-def test_truncated_quad_gds_fails(tmp_path):
-    path = build_quad(QUAD, tmp_path)
-    path.write_bytes(path.read_bytes()[:-100])
-    assert mentions(quad_failures(path), "cannot read")
+def test_truncated_quad_gds_fails(quad):
+    quad.write_bytes(quad.read_bytes()[:-100])
+    assert mentions(quad_failures(quad), "cannot read")
 
 
 # UNREADABLE INPUT

@@ -23,7 +23,7 @@ def test_responsivity_is_the_square_law_with_a_matched_source():
     assert found == pytest.approx(expected, rel=1e-9)
 
 
-def test_responsivity_sees_rl_parallel_rds():
+def test_responsivity_sees_rl_parallel_the_output_resistance():
     alone = detector.responsivity(1e-3, 1e15, 200e3, 1.0, 0.5)
     assert detector.responsivity(1e-3, 200e3, 200e3, 1.0, 0.5) == pytest.approx(alone / 2)
 
@@ -40,11 +40,17 @@ def test_s11_of_100_ohm_is_minus_9_5_db():
 
 def test_video_of_two_equal_poles():
     # Two equal poles p meet -3 dB at p sqrt(sqrt(2) - 1)
-    rl = rds = 200e3
     pole_hz = 10e6
-    drain_cap = 1 / (2 * math.pi * 100e3 * pole_hz)
-    gm = 2 * math.pi * detector.LOAD_F * pole_hz
-    assert detector.video_mhz(rl, rds, drain_cap, gm) == pytest.approx(10 * math.sqrt(math.sqrt(2) - 1))
+    load_tau = 1 / (2 * math.pi * pole_hz)
+    conductance = 2 * math.pi * detector.LOAD_F * pole_hz
+    assert detector.video_mhz(load_tau, conductance) == pytest.approx(10 * math.sqrt(math.sqrt(2) - 1))
+
+
+@pytest.mark.parametrize("load_tau, conductance", [(1e-9, 2e-5), (2e-8, 2e-4)])
+def test_video_follows_the_slower_pole_in_both_orders(load_tau, conductance):
+    slower = min(1 / (2 * math.pi * load_tau), conductance / (2 * math.pi * detector.LOAD_F)) / 1e6
+    found = detector.video_mhz(load_tau, conductance)
+    assert 0.9 * slower < found < slower
 
 
 def test_flatness_grows_with_drive():
@@ -63,6 +69,17 @@ def test_gate_voltage_off_the_curve_fails():
         detector.gate_voltage([(0.0, 1e-9), (0.1, 1e-8)], 1e-6)
 
 
+def test_drain_current_interpolates_a_curve():
+    pairs = [(0.0, 1e-9), (0.1, 1e-8), (0.2, 1e-7)]
+    assert detector.drain_current(pairs, 0.15) == pytest.approx(5.5e-8)
+
+
+@pytest.mark.parametrize("vgs", [-0.001, 0.201])
+def test_drain_current_off_the_curve_fails(vgs):
+    with pytest.raises(detector.SizingError):
+        detector.drain_current([(0.0, 1e-9), (0.1, 1e-8), (0.2, 1e-7)], vgs)
+
+
 def test_solve_without_a_sign_change_fails():
     with pytest.raises(detector.SizingError):
         detector.solve(lambda value: value + 1, 0, 1, "case")
@@ -78,20 +95,34 @@ def test_derivatives_of_an_exponential():
 
 # ROWS
 
-FIGURES = {"resp_m40": 1500, "flat_db": 0.5, "spread_3sigma_db": 0.5, "s11_db": -15, "video_bw_mhz": 5,
-           "current_per_detector_ua": 20}
+FIGURES = {"resp_m40": 3000, "flat_db": 0.5, "spread_3sigma_db": 0.5, "s11_db": -15, "video_bw_mhz": 12,
+           "current_per_detector_ua": 20, "load_tau_ns": 4}
 
 
-def test_figures_inside_every_row_pass():
+def test_figures_inside_every_row_and_aim_pass():
     assert detector.misses(FIGURES) == []
 
 
-@pytest.mark.parametrize("name, value", [("resp_m40", 999.9), ("flat_db", 1.01), ("spread_3sigma_db", 1.01),
-                                         ("s11_db", -9.9), ("video_bw_mhz", 1.99),
-                                         ("current_per_detector_ua", 25.1)])
+@pytest.mark.parametrize("name, value", [("flat_db", 1.01), ("spread_3sigma_db", 1.01), ("s11_db", -9.9)])
 def test_figure_just_past_its_row_misses(name, value):
     found = detector.misses(dict(FIGURES, **{name: value}))
-    assert len(found) == 1 and found[0].startswith(name)
+    assert len(found) == 1 and found[0].startswith(name) and "(row:" in found[0]
+
+
+@pytest.mark.parametrize("name, value", [("resp_m40", 999.9), ("video_bw_mhz", 1.99),
+                                         ("current_per_detector_ua", 25.1)])
+def test_figure_past_its_row_misses_the_row_and_the_aim(name, value):
+    found = detector.misses(dict(FIGURES, **{name: value}))
+    assert sorted(kind for kind in ("(row:", "(aim:") if any(kind in miss for miss in found)) == ["(aim:", "(row:"]
+
+
+@pytest.mark.parametrize("name, inside, past", [("resp_m40", 2500.1, 2499.9), ("video_bw_mhz", 10.01, 9.99),
+                                                ("current_per_detector_ua", 22.99, 23.01),
+                                                ("load_tau_ns", 5.99, 6.01)])
+def test_figure_at_its_aim(name, inside, past):
+    assert detector.misses(dict(FIGURES, **{name: inside})) == []
+    found = detector.misses(dict(FIGURES, **{name: past}))
+    assert len(found) == 1 and found[0].startswith(name) and "(aim:" in found[0]
 
 
 # INPUTS

@@ -117,6 +117,67 @@ def responsivity(time, video, frequency, power, ton, level, periods):
     return -(driven - undriven) / power
 
 
+# FITTED FINAL VALUE
+# The mismatch bench stops before its outputs settle. Each detector's drop is averaged over
+# consecutive windows of whole periods from fstart on, and a + b exp(-t / tau) is fitted to
+# those averages; a is the final drop. A fit that would extrapolate far past the record, or
+# that leaves residuals no single time constant explains, is refused rather than trusted.
+FIT_WINDOWS = 4  # at least
+FIT_REACH = 0.1  # largest |b exp(-t_last / tau)| over |a|
+FIT_RESIDUAL = 1e-3  # largest rms residual over |a|
+TAU_STEPS = 400
+
+
+def window_averages(time, values, start, end, periods, frequency):
+    """Coherent averages over consecutive windows of `periods` periods from start to end, and their centres."""
+    span = periods / frequency
+    count = int(round((end - start) / span))
+    if count < 1 or abs(start + count * span - end) > 1e-3 / frequency:
+        raise RecordError(f"{start:.6g} to {end:.6g} s is not a whole number of {periods:g}-period windows")
+    ends = [start + (index + 1) * span for index in range(count)]
+    return (numpy.array([end_time - span / 2 for end_time in ends]),
+            numpy.array([coherent_average(time, values, end_time, periods, frequency) for end_time in ends]))
+
+
+def exponential_fit(centres, values):
+    """(a, b, tau) of a + b exp(-(t - centres[0]) / tau) fitted to the points by least squares."""
+    if len(centres) < FIT_WINDOWS:
+        raise RecordError(f"a fit needs at least {FIT_WINDOWS} windows, the record holds {len(centres)}")
+    elapsed = centres - centres[0]
+    span = elapsed[-1]
+    best = None
+    # tau on a geometric grid from a tenth of a window to ten times the span, then refined around the best
+    low, high = span / (10 * (len(centres) - 1)), 10 * span
+    for _ in range(3):
+        for tau in numpy.geomspace(low, high, TAU_STEPS):
+            basis = numpy.column_stack([numpy.ones_like(elapsed), numpy.exp(-elapsed / tau)])
+            coefficients, *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+            residual = float(numpy.sum((basis @ coefficients - values) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, float(coefficients[0]), float(coefficients[1]), float(tau))
+        ratio = (high / low) ** (1 / (TAU_STEPS - 1))
+        low, high = best[3] / ratio ** 2, best[3] * ratio ** 2
+    residual, final, amplitude, tau = best
+    return final, amplitude, tau, math.sqrt(residual / len(centres))
+
+
+def fitted_drop(time, video, frequency, ton, start, end, periods):
+    """Final value of -(V(t) - V before ton), fitted to the averages of whole windows from start to end."""
+    undriven = coherent_average(time, video, ton, periods, frequency)
+    centres, averages = window_averages(time, video, start, end, periods, frequency)
+    final, amplitude, tau, residual = exponential_fit(centres, -(averages - undriven))
+    if not final > 0:
+        raise RecordError(f"the fitted final drop is {final:.6g} V, not a fall")
+    reach = abs(amplitude) * math.exp(-(centres[-1] - centres[0]) / tau) / final
+    if reach > FIT_REACH:
+        raise RecordError(f"the fit reaches {100 * reach:.3g} % past the record (tau {tau * 1e9:.3g} ns), "
+                          f"more than {100 * FIT_REACH:g} %")
+    if residual / final > FIT_RESIDUAL:
+        raise RecordError(f"the fit leaves an rms residual of {100 * residual / final:.3g} % of the drop, "
+                          f"more than {100 * FIT_RESIDUAL:g} %")
+    return final
+
+
 # FIGURES
 
 def positive(responsivities, level=None):

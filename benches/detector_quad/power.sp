@@ -1,17 +1,17 @@
 power: responsivity of the four detectors from -60 to -25 dBm in 5 dB steps, 5 GHz
 
 * SCHEDULE
-* Each level lasts 280 ns, because on the extracted quad the response settles to 0.1 % in
-* 120 to 260 ns. The eight levels are the eight vlevel sources below.
+* Each level lasts tlevel, in which the response of the extracted quad settles to 0.1 % of
+* the step at every corner. The eight levels are the eight vlevel sources below.
 .func emf(dbm) {sqrt(8 * 50 * 1e-3 * pow(10, dbm / 10))}
 .param frequency = 5g
 .param pin_first = -60
 .param pin_step = 5
 .param levels = 8
 .param pin_reference = -50
-.param ton = 5n
-.param tlevel = 280n
-.param periods = 25
+.param ton = 1n
+.param tlevel = TLEVEL
+.param periods = 5
 .csparam frequency = {frequency}
 .csparam pin_first = {pin_first}
 .csparam pin_step = {pin_step}
@@ -29,7 +29,8 @@ xdut rfin1 rfin2 rfin3 rfin4 out1 out2 out3 out4 ref1 ref2 ref3 ref4 vdd 0 detec
 * RF SOURCES
 * Each source adds one step of amplitude. It starts at its peak on a whole period, so that the
 * sine runs on unbroken, and vcancel takes away the levels that the sources hold before they
-* start. Started from zero, each step puts charge on VB, which then takes over 150 ns to leave.
+* start. Started from zero, each step puts charge on VB, which then takes far longer to leave
+* than the detected path takes to settle.
 vlevel1 emf step1 dc 0 sin(0 {emf(pin_first)} {frequency} {ton} 0 90)
 vlevel2 step1 step2 dc 0 sin(0 {emf(pin_first + 1 * pin_step) - emf(pin_first)} {frequency} {ton + tlevel} 0 90)
 vlevel3 step2 step3 dc 0 sin(0 {emf(pin_first + 2 * pin_step) - emf(pin_first + 1 * pin_step)} {frequency} {ton + 2 * tlevel} 0 90)
@@ -65,15 +66,8 @@ rs3 s3 rfin3 50
 e4 s4 0 emf 0 1
 rs4 s4 rfin4 50
 
-* VIDEO LOADS
-cout1 out1 0 0.5p
-cref1 ref1 0 0.5p
-cout2 out2 0 0.5p
-cref2 ref2 0 0.5p
-cout3 out3 0 0.5p
-cref3 ref3 0 0.5p
-cout4 out4 0 0.5p
-cref4 ref4 0 0.5p
+* OUT and REF carry no load: a load capacitor changes no settled value, and without
+* the 0.5 pF the detected path settles with the load node's time constant alone.
 
 * The -60 dBm level is 3 to 10 uV. At reltol 1e-6 it read 2.5 % high at tt.
 * KLU factors the extracted quad's RC network several times faster than the default solver,
@@ -81,10 +75,9 @@ cref4 ref4 0 0.5p
 * 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
 .options reltol=1e-7 vntol=1e-9 klu rshunt=1e12
 .control
-* Only the outputs are kept: the extracted quad has thousands of nodes, and a long run
-* that kept them all took gigabytes a corner.
+* Only the outputs are kept: the extracted quad has thousands of nodes.
 save v(out1) v(ref1) v(out2) v(ref2) v(out3) v(ref3) v(out4) v(ref4)
-tran 1p $&tstop 0 5p
+tran 1p $&tstop 0 TMAX
 let video1 = v(out1) - v(ref1)
 let video2 = v(out2) - v(ref2)
 let video3 = v(out3) - v(ref3)

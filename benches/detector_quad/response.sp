@@ -1,13 +1,13 @@
 response: responsivity of the four detectors at -40 dBm, 5 GHz
 
 * SCHEDULE
-* The RF starts at ton. On the extracted quad the output settles to 0.1 % in 120 to 260 ns,
-* slowest at ss_hot_low, so the driven average ends 285 ns after ton.
+* The RF starts at ton, and the driven average of five periods ends at tstop, after the
+* output has settled to 0.1 % at every corner of the extracted quad.
 .param frequency = 5g
 .param pin = -40
-.param ton = 5n
-.param tstop = 290n
-.param periods = 25
+.param ton = 1n
+.param tstop = 56n
+.param periods = 5
 .param va = {sqrt(8 * 50 * 1e-3 * pow(10, pin / 10))}
 .csparam frequency = {frequency}
 .csparam pin = {pin}
@@ -22,7 +22,7 @@ xdut rfin1 rfin2 rfin3 rfin4 out1 out2 out3 out4 ref1 ref2 ref3 ref4 vdd 0 detec
 * RF SOURCES
 * The sine starts at its peak, and vcancel takes away the level that a delayed sine holds
 * before it starts. A sine started from zero puts charge on VB in its first half period,
-* which then takes over 150 ns to leave.
+* which then takes far longer to leave than the detected path takes to settle.
 vemf emf cancel dc 0 sin(0 {va} {frequency} {ton} 0 90)
 vcancel cancel 0 pwl(0 {-va} {ton} {-va} {ton + 1p} 0)
 e1 s1 0 emf 0 1
@@ -34,23 +34,15 @@ rs3 s3 rfin3 50
 e4 s4 0 emf 0 1
 rs4 s4 rfin4 50
 
-* VIDEO LOADS
-cout1 out1 0 0.5p
-cref1 ref1 0 0.5p
-cout2 out2 0 0.5p
-cref2 ref2 0 0.5p
-cout3 out3 0 0.5p
-cref3 ref3 0 0.5p
-cout4 out4 0 0.5p
-cref4 ref4 0 0.5p
+* OUT and REF carry no load: a load capacitor changes no settled value, and without
+* the 0.5 pF the detected path settles with the load node's time constant alone.
 
 * KLU factors the extracted quad's RC network several times faster than the default solver,
 * and it needs rshunt to stay stable: Magic joins device bulks to VSS through up to 1e15 ohm.
 * 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
 .options reltol=1e-7 vntol=1e-9 klu rshunt=1e12
 .control
-* Only the outputs are kept: the extracted quad has thousands of nodes, and a long run
-* that kept them all took gigabytes a corner.
+* Only the outputs are kept: the extracted quad has thousands of nodes.
 save v(out1) v(ref1) v(out2) v(ref2) v(out3) v(ref3) v(out4) v(ref4)
 tran 1p $&tstop 0 5p
 let video1 = v(out1) - v(ref1)

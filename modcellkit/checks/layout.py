@@ -13,8 +13,8 @@ KIT = kit_rules("ihp-sg13g2")
 GRID_NM = KIT["grid"]
 LAYERS = {name: KIT["layers"][name] for name in (
     "Activ", "GatPoly", "Cont", "Metal1", "Metal1.text", "Metal2", "Metal2.text",
-    "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell", "PolyRes",
-    "Via3", "Metal4", "Via4", "Metal5", "Metal5.text", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "TopMetal2.text",
+    "pSD", "Via1", "Via2", "Metal3", "Metal3.text", "NWell", "PolyRes", "Via3", "Metal4", "Metal4.text",
+    "Via4", "Metal5", "Metal5.text", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "TopMetal2.text",
     "MIM", "Vmim")}
 
 SUPPLY = {"nmos": "VSS", "pmos": "VDD"}
@@ -98,7 +98,7 @@ class Extraction:
             self.l2n.connect(lower, upper)
         for lower, upper in zip(stack[2:], stack[3:]):
             self.l2n.connect(lower, upper)
-        for metal in ("Metal1", "Metal2", "Metal3", "Metal5", "TopMetal2"):
+        for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"):
             self.l2n.connect(drawn[metal], drawn[metal + ".text"])
         self.l2n.extract_netlist()
 
@@ -129,6 +129,10 @@ class Extraction:
 
     def where(self, box):
         return f"({float(box.left * self.dbu):.3f}, {float(box.bottom * self.dbu):.3f}) um"
+
+    def span(self, box):
+        corners = [float(value * self.dbu) for value in (box.left, box.bottom, box.right, box.top)]
+        return "({:.3f}, {:.3f}) to ({:.3f}, {:.3f}) um".format(*corners)
 
     def nm(self, value):
         return value * self.dbu * 1000
@@ -177,14 +181,15 @@ def check_ports(extraction, ports):
 
 # GUARD RING
 
+def ring_holes(taps):
+    """Every closed tap polygon with the region of each of its holes."""
+    return [(polygon, db.Region(db.Polygon(list(polygon.each_point_hole(hole)))))
+            for polygon in taps.merged().each() for hole in range(polygon.holes())]
+
+
 def closed_ring(taps, gates):
     """The tap polygon with a hole that holds every gate, or None."""
-    for polygon in taps.merged().each():
-        for hole in range(polygon.holes()):
-            inside = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
-            if (gates - inside).is_empty():
-                return polygon
-    return None
+    return next((polygon for polygon, inside in ring_holes(taps) if (gates - inside).is_empty()), None)
 
 
 def check_ring(extraction, inside=None, what="gates"):
@@ -230,13 +235,20 @@ def device_type(extraction, row):
 def read_row(extraction, row):
     """Gates of one Activ piece in row order, and the names of the row's two ends."""
     box = row.bbox()
-    along_x = box.width() >= box.height()
+    piece = db.Region(row)
+    polygons = list((extraction.gates & piece).each())
+
+    # An upright single-finger island is taller than it is wide, so a row runs
+    # across its gates, which span it from edge to edge. Its longer side decides
+    # only where the gates do not tell.
+    across_y = all(polygon.bbox().height() == box.height() for polygon in polygons)
+    across_x = all(polygon.bbox().width() == box.width() for polygon in polygons)
+    along_x = across_y if across_y != across_x else box.width() >= box.height()
     position = (lambda item: item.bbox().center().x) if along_x else (lambda item: item.bbox().center().y)
 
-    piece = db.Region(row)
     diffusions = list((piece - extraction.poly).each())
     gates = []
-    for polygon in (extraction.gates & piece).each():
+    for polygon in polygons:
         touching = sorted((item for item in diffusions if db.Region(item).interacting(db.Region(polygon)).count()),
                           key=position)
         nets = [extraction.diffusion_net(item) for item in touching]
@@ -515,31 +527,85 @@ def judge_capacitor_array(extraction, kind, ports):
 
 # DETECTOR QUAD
 
-ARRAY_UNIT_GATES = 6  # three two-finger units a device
+ARRAY_UNIT_GATES = 4  # two two-finger units a device, one in each row
 
 
-def detector_devices(devices, port_nets):
-    """M1_k and M1R_k of the matched array by name, as keys of `devices`, and the failures met finding them.
+def detector_devices(devices, port_nets, nets):
+    """M1_k and M1R_k of the matched array by name, as keys of `devices`; the inner nets met on the way, by the
+    label each should carry; and the failures met finding them.
 
-    The array's nets carry no label, so each device is found from its follower:
-    the device between VDD and OUTk (REFk) has M1_k's (M1R_k's) drain as its gate.
+    Each device is found from its follower, the device between VDD and OUTk
+    (REFk). The follower's gate is the load node, the one other device with a
+    diffusion on it is the cascode, and the cascode's other diffusion is the
+    drain of the device between it and VSS.
     """
     named = {}
+    found = {}
     failures = []
     vss, vdd = port_nets.get("VSS"), port_nets.get("VDD")
     for index in range(1, 5):
-        for device, port in ((f"M1_{index}", f"OUT{index}"), (f"M1R_{index}", f"REF{index}")):
-            followers = [gate for gate, diffusions in devices if diffusions == {vdd, port_nets.get(port)}]
+        for device, port, side in ((f"M1_{index}", f"OUT{index}", ""), (f"M1R_{index}", f"REF{index}", "R")):
+            load, drain, gate = (f"{net}{side}{index}" for net in ("L", "D", "G"))
+            followers = [key for key in devices if key[1] == {vdd, port_nets.get(port)}]
             if len(followers) != 1:
                 failures.append(f"{len(followers)} devices join VDD and {port}, so {device} cannot be named")
                 continue
-            found = [key for key in devices if key[1] == {vss, followers[0]}]
-            if len(found) != 1:
-                failures.append(f"{len(found)} devices join VSS and the gate of the follower on {port}, "
-                                f"so {device} cannot be named")
+            node = followers[0][0]
+            cascodes = [key for key in devices if node in key[1]]
+            if len(cascodes) != 1:
+                failures.append(f"{len(cascodes)} devices have a diffusion on {name_of(nets[node])}, the gate of "
+                                f"the follower on {port}, so {device} cannot be named")
                 continue
-            named[device] = found[0]
-    return named, failures
+            (source,) = cascodes[0][1] - {node}
+            detectors = [key for key in devices if key[1] == {vss, source}]
+            if len(detectors) != 1:
+                failures.append(f"{len(detectors)} devices join VSS and {name_of(nets[source])}, the source of "
+                                f"the cascode under the follower on {port}, so {device} cannot be named")
+                continue
+            named[device] = detectors[0]
+            for label, cluster in ((load, node), (drain, source), (gate, detectors[0][0])):
+                found.setdefault(label, set()).add(cluster)
+    return named, found, failures
+
+
+def check_inner_labels(extraction, found):
+    """The label of each inner net on the very net the devices lead to, and on no other."""
+    nets = {net.cluster_id: net for net in extraction.nets}
+    failures = []
+    for label, clusters in sorted(found.items()):
+        carriers = {net.cluster_id for net in extraction.nets if label in labels_of(net)}
+        if carriers != clusters:
+            through = " and ".join(sorted(name_of(nets[cluster]) for cluster in clusters))
+            labelled = " and ".join(sorted(name_of(nets[cluster]) for cluster in carriers)) or "no net"
+            failures.append(f"{label} found through the devices is net {through}, but label {label} is on {labelled}")
+    return failures
+
+
+def check_rows_in_rings(extraction, rows, what):
+    """Every row inside a closed ptap ring on VSS, all in one ring or each in its own."""
+    holes = ring_holes(extraction.ptap)
+    used = set()
+    outside = db.Box()
+    count = 0
+    for row in rows:
+        gates = extraction.gates & db.Region(row)
+        index = next((index for index, (_, inside) in enumerate(holes) if (gates - inside).is_empty()), None)
+        if index is None:
+            outside += row.bbox()
+            count += 1
+        else:
+            used.add(index)
+
+    failures = []
+    if count:
+        failures.append(f"no closed ptap ring around the gates of {count} of the {len(rows)} {what}, "
+                        f"within {extraction.span(outside)}")
+    for index in sorted(used):
+        ring = holes[index][0]
+        net = extraction.diffusion_net(ring)
+        if "VSS" not in labels_of(net):
+            failures.append(f"ptap ring at {extraction.where(ring.bbox())} is on net {name_of(net)}, not VSS")
+    return failures
 
 
 def judge_detector_quad(extraction, kind, ports, report):
@@ -551,29 +617,44 @@ def judge_detector_quad(extraction, kind, ports, report):
             rows.append((row, device_type(extraction, row), *read_row(extraction, row)))
     failures = check_ports(extraction, ports)
 
-    # DUMMIES
-    for row, row_kind, row_gates, ends in rows:
-        for gate, end, last in ((row_gates[0], ends[0], False), (row_gates[-1], ends[1], True)):
-            failure = check_dummy(extraction, row, row_kind, gate, end, last)
-            if failure:
-                failures.append(failure)
+    # NAMES
+    # The inner labels are only checked against the devices, never trusted to
+    # name them, so a layout labelled wrong fails.
+    port_nets = {name: net.cluster_id for net in extraction.nets for name in labels_of(net)}
+    nets = {net.cluster_id: net for net in extraction.nets}
+    named, found, missing = detector_devices(devices_of([gate for row in rows for gate in row[2]]), port_nets, nets)
+    failures += missing
 
     # MATCHED ARRAY
-    # Its rows are those holding M1 or M1R, and MB is the one other device in
-    # them. Rows whose gates and drains carry no port would also take in the
-    # sink row of VN and VB.
-    port_nets = {name: net.cluster_id for net in extraction.nets for name in labels_of(net)}
-    named, missing = detector_devices(devices_of([gate for row in rows for gate in row[2]]), port_nets)
-    failures += missing
+    # Its rows are those holding M1 or M1R, and MB is the one other device in them.
     keys = set(named.values())
     array_rows = [row for row in rows if any(key in keys for key in devices_of(row[2]))]
+    elsewhere = [row for row in rows if all(row is not other for other in array_rows)]
     devices = devices_of([gate for row in array_rows for gate in row[2]])
     others = sorted((key for key in devices if key not in keys), key=lambda key: device_name(devices[key]))
     if len(others) == 1:
         named["MB"] = others[0]
+        gate, diffusions = others[0]
+        found.setdefault("VB", set()).add(gate)
+        if port_nets.get("VSS") in diffusions and len(diffusions) == 2:
+            found.setdefault("DB", set()).update(diffusions - {port_nets["VSS"]})
     elif array_rows:
         names = ", ".join(device_name(devices[key]) for key in others)
         failures.append(f"the matched array holds {len(others)} devices besides M1 and M1R, not one MB ({names})")
+    failures += check_inner_labels(extraction, found)
+
+    # DUMMIES
+    # Only the matched array and rows of more than one gate end in dummies. An
+    # island of one finger on a diffusion of its own sees the same edges as
+    # every other island, so it has none.
+    for entry in rows:
+        row, row_kind, row_gates, ends = entry
+        if len(row_gates) == 1 and any(entry is other for other in elsewhere):
+            continue
+        for gate, end, last in ((row_gates[0], ends[0], False), (row_gates[-1], ends[1], True)):
+            failure = check_dummy(extraction, row, row_kind, gate, end, last)
+            if failure:
+                failures.append(failure)
 
     # RINGS
     if array_rows:
@@ -581,10 +662,8 @@ def judge_detector_quad(extraction, kind, ports, report):
         for row in array_rows:
             inside += extraction.gates & db.Region(row[0])
         failures += check_ring(extraction, inside, "gates of the matched array")
-    for row in rows:
-        if all(row is not other for other in array_rows):
-            failures += check_ring(extraction, extraction.gates & db.Region(row[0]),
-                                   f"gates of the row at {extraction.where(row[0].bbox())}")
+    if elsewhere:
+        failures += check_rows_in_rings(extraction, [row[0] for row in elsewhere], "rows outside the matched array")
 
     # CENTROIDS AGAINST THE ARRAY'S CENTRE
     points = {}

@@ -1,30 +1,24 @@
-"""Detector quad: the matched array in the middle, loads and followers above a Metal4 channel, one input on each side."""
-
 import klayout.db as db
 
 from .draw import Canvas, snap, snap_box, via_array, via_row, via_stack
 from .guard_ring import ring_size, tap_ring
 from .resistor_array import Segments
-from .row import draw_row_devices, strap_to_ring
+from .row import Island, draw_row_devices, strap_to_ring
 
 STRAP = 300  # Metal3 and Metal4 line width
 LINE_SPACE = 300
 TRACK_PITCH = 800  # Metal4 tracks in the channel
 STRAP_PITCH = 1500  # Metal3 straps over the matched array, one rhigh pitch
-FB_STRAP_PITCH = 1200
 GAP = 2000  # between the rings of neighbouring blocks
 ARM = 4000  # TopMetal2 arms of the VSS star
 DROP = 3000  # TopMetal2 and TopMetal1 pads where VSS comes up
 
 # MATCHED ARRAY
-# Every device has one unit in each of the three rows. Its unit in a row sits
-# at a place from -4 to 4, and the places of each device add up to zero, so
+# Every device has one unit in each of the two rows, at places p and -p, so
 # every centroid falls on the array's centre. Each replica takes the places of
-# its detector turned about the centre, MB the middle column. Of all such
-# arrangements this one keeps the four detectors' second moments closest
-# (14, 24, 26 and 26 squared places).
-DETECTOR_PLACES = {1: (1, 2, -3), 2: (2, -4, 2), 3: (3, 1, -4), 4: (4, -3, -1)}
-ARRAY_ROWS = 3
+# its detector turned about the centre, MB the middle column.
+DETECTOR_PLACES = {1: (1, -1), 2: (2, -2), 3: (3, -3), 4: (4, -4)}
+ARRAY_ROWS = 2
 
 
 def array_places():
@@ -40,30 +34,33 @@ def device_nets(device, index):
         return f"G{index}", f"D{index}"
     if device == "M1R":
         return f"GR{index}", f"DR{index}"
-    return "VB", "X"
+    return "VB", "DB"
 
 
 # Metal3 straps over the array, left to right. Drains leave upward, G2 and
 # VB upward, G4 downward, G1 and G3 meet Metal4 from the sides. RG and RGR
 # sit under their gates' straps.
 ARRAY_STRAPS = ["D1", "DR1", "D2", "DR2", "GR1", "GR2", "G1", "G2", "VB", "G4", "G3", "GR3", "GR4",
-                "X", "D3", "DR3", "D4", "DR4"]
+                "DB", "D3", "DR3", "D4", "DR4"]
 ARRAY_GATES = ["GR1", "GR2", "G1", "G2", "VB", "G4", "G3", "GR3", "GR4"]
-ARRAY_DRAINS = ["D1", "DR1", "D2", "DR2", "X", "D3", "DR3", "D4", "DR4"]
+ARRAY_DRAINS = ["D1", "DR1", "D2", "DR2", "DB", "D3", "DR3", "D4", "DR4"]
 GATE_FEEDS = ["GR1", "GR2", "G1", "G2", "G4", "G3", "GR3", "GR4"]
-UP = {"D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4", "X", "VB", "G2"}
+UP = {"D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4", "DB", "VB", "G2"}
 DOWN = {"G4"}
 
-# LOADS: nine resistors of two segments, each pair placed about the centre
+# OUTPUT BLOCK
+# Nine loads of two segments, each pair placed about the centre of one row,
+# both ends at the bottom. Each resistor's load end sits at an even place and
+# its VDD end at an odd one, so the load ends lie 3 um apart across the whole
+# row, and under each a column holds its follower, cascode and sink.
 LOADS_BY_RADIUS = ["RL1", "RLR1", "RL2", "RLR2", "RL3", "RLR3", "RL4", "RLR4", "RB"]
-LOAD_NETS = {"RB": "X", **{f"RL{index}": f"D{index}" for index in range(1, 5)},
-             **{f"RLR{index}": f"DR{index}" for index in range(1, 5)}}
-
-# FOLLOWERS AND SINKS
-FB_STRAPS = ["VB", "X", "VDD", "VN", "D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4",
-             "OUT1", "REF1", "OUT2", "REF2", "OUT3", "REF3", "OUT4", "REF4"]
-SINK_ROWS = [("OUT1", "REF1"), ("OUT2", "REF2"), ("VN", "VB"), ("OUT3", "REF3"), ("OUT4", "REF4")]
-CHANNEL_NETS = ["VDD", "X", "VB", "D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4"]
+PATHS = {  # load: (load node, M1's drain, output)
+    **{f"RL{index}": (f"L{index}", f"D{index}", f"OUT{index}") for index in range(1, 5)},
+    **{f"RLR{index}": (f"LR{index}", f"DR{index}", f"REF{index}") for index in range(1, 5)},
+    "RB": ("X", "DB", None),
+}
+COLUMN_PITCH = 3000
+CHANNEL_NETS = ["VB", "DB", "D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4"]
 
 
 class Block:
@@ -82,14 +79,20 @@ class Block:
     def strap(self, x, y1, y2):
         self.canvas.rect("Metal3", x - STRAP // 2, min(y1, y2), x + STRAP // 2, max(y1, y2))
 
-    def close(self, params, landings, up=(), down=()):
-        """Ring around what is drawn, then every strap from its landings out to the ring's edges."""
+    def close(self, params, landings, up=(), down=(), tap=True):
+        """Ring around what is drawn, then every strap from its landings out to the ring's edges.
+
+        Without `tap` the ring is only the block's outline, for a block that holds no MOS device.
+        """
         rules = self.rules
         clearance = rules["ring_clearance"]
         self.hole = snap_box(self.cell.bbox().enlarged(clearance, clearance), rules["grid"])
         self.width, self.rows = ring_size(params, rules)
         pitch = snap(params["ring_contact_pitch_um"] * 1000, rules["grid"])
-        self.ring = tap_ring(self.canvas, self.hole, "ptap", self.width, self.rows, pitch)
+        if tap:
+            self.ring = tap_ring(self.canvas, self.hole, "ptap", self.width, self.rows, pitch)
+        else:
+            self.ring = self.hole.enlarged(self.width, self.width)
         for net, (x, heights) in landings.items():
             low, high = min(heights), max(heights)
             if net in up:
@@ -161,6 +164,7 @@ def matched_array(layout, rules, params, name):
                                        params["m1_finger_width_um"], params["m1_length_um"], units, "VSS", tracks)
         rows.append(cell)
     offsets = stack_rows(block, rows, 400)
+    block.points["terminals"] = unit_terminals(canvas, rows[0], offsets[0], places, track_y)
 
     xs = dict(zip(ARRAY_STRAPS, strap_places((span[0] + span[1]) / 2, len(ARRAY_STRAPS), STRAP_PITCH, grid)))
     landings = {net: (xs[net], []) for net in ARRAY_STRAPS}
@@ -202,6 +206,19 @@ def matched_array(layout, rules, params, name):
         via_stack(canvas, xs[net], middle, "Metal3", "Metal4")
         landings[net][1].append(middle)
 
+    # VB DECOUPLING OVER THE ARRAY
+    # The cap_cmim sits over the devices, VB on its bottom plate straight down to
+    # the VB strap and VSS on its top plate up to the star, so that RF coupled
+    # onto VB in the array is shunted where it arrives.
+    side = snap(params["vb_cap_side_um"] * 1000, 2 * grid)
+    cap = layout.create_cell(rules["device_cells"]["cmim"], rules["pcell_library"],
+                             {"w": f"{side / 1000:.3f}u", "l": f"{side / 1000:.3f}u"})
+    centre_y = snap((offsets[0] + rows[0].bbox().top + offsets[1] + rows[1].bbox().bottom) / 2, grid)
+    origin = db.Vector(xs["VB"] - side // 2, centre_y - side // 2)
+    block.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(origin)))
+    via_stack(canvas, xs["VB"], centre_y, "Metal3", "Metal5")
+    block.points["top_plate"] = canvas.shapes_of(cap, "TopMetal1")[0].moved(origin)
+
     block.close(params, landings, up=UP, down=DOWN)
     band = block.width // 2
     heights = []
@@ -218,6 +235,24 @@ def matched_array(layout, rules, params, name):
         canvas.rect("TopMetal2", x - ARM // 2, min(heights) - DROP // 2, x + ARM // 2, max(heights) + DROP // 2)
     block.points["straps"] = xs
     return block
+
+
+def unit_terminals(canvas, row, offset, places, track_y):
+    """Where each device's gate and drain meet their Metal2 buses in one row of the array: {net: (layer, x, y)}.
+
+    Unit i of the row, counted from 1 after the left dummy, holds gates 2i - 1
+    and 2i and drain stripe 2i of the row's device.
+    """
+    device = next(row.each_inst()).cell
+    gates = canvas.shapes_of(device, "GatPoly")
+    stripes = canvas.shapes_of(device, "Metal1")
+    terminals = {}
+    for key, row_places in places.items():
+        gate_net, drain_net = device_nets(*key)
+        unit = row_places[0] + 5
+        terminals[gate_net] = ("Metal2.text", gates[2 * unit - 1].center().x, track_y[("bottom", gate_net)][0] + offset)
+        terminals[drain_net] = ("Metal2.text", stripes[2 * unit].center().x, track_y[("top", drain_net)][0] + offset)
+    return terminals
 
 
 def input_cell(layout, rules, params, name, index):
@@ -279,9 +314,7 @@ def input_cell(layout, rules, params, name, index):
     canvas.rect("Metal3", gate_x - pad, exit_y - pad, gate_x + pad, exit_y + pad)
     block.points["gate"] = (gate_x, exit_y)
 
-    block.close(params, {})
-    reach = block.width // 2
-    canvas.rect("Metal1", left, block.hole.bottom - reach, right, heads[0].top)
+    block.close(params, {}, tap=False)
     canvas.rect("Metal5", left, block.ring.bottom, right, cap_y + plate.bottom + 1000)
     block.points["pin"] = (snap((left + right) / 2, grid), block.ring.bottom + 500)
     return block
@@ -311,111 +344,259 @@ def drop(canvas, x, y, bottom="Metal4"):
     canvas.rect("TopMetal2", pad.left, pad.bottom, pad.right, pad.top)
 
 
-def loads(layout, rules, params, name):
-    block = Block(layout, rules, f"{name}_loads")
+def load_order():
+    """Resistor of each segment in row order, and for each resistor its (load end, VDD end) places.
+
+    Places count from 1, after the left dummy. Resistor r of LOADS_BY_RADIUS
+    takes the places 9 - r and 10 + r, and its load end is the right one for
+    an even r and the left one for an odd r.
+    """
+    half = len(LOADS_BY_RADIUS)
+    order = [LOADS_BY_RADIUS[abs(position - half) - (position < half)] for position in range(2 * half)]
+    ends = {}
+    for radius, resistor in enumerate(LOADS_BY_RADIUS):
+        left, right = half - radius, half + 1 + radius
+        ends[resistor] = (right, left) if radius % 2 == 0 else (left, right)
+    return order, ends
+
+
+def output_block(layout, rules, params, name):
+    """Loads, cascodes, followers, sinks, MS, MN and RBN in one ring.
+
+    The loads' row is on top with both ends of every resistor at its bottom.
+    Under each load end a column holds, top to bottom, the follower, the
+    cascode and the sink of one path, and the load node runs straight down
+    on Metal1 from the resistor's end over the follower's gate to the
+    cascode's drain, which keeps it to a few femtofarads of wiring.
+    """
+    block = Block(layout, rules, f"{name}_output")
     canvas = block.canvas
+    cell = block.cell
     grid = rules["grid"]
+    bus_half = rules["bus_width"] // 2
+
+    # LOADS
     width = snap(params["rhigh_width_um"] * 1000, grid)
     segment = snap(params["rl_length_um"] * 1000 / params["rl_segments"], grid)
     if params["rl_segments"] != 2:
-        raise ValueError(f"{name}: the load array is drawn for two segments a resistor")
-    half = len(LOADS_BY_RADIUS)
-    order = [LOADS_BY_RADIUS[abs(position - half) - (position < half)] for position in range(2 * half)]
-    segments = Segments(canvas, "rhigh", width, segment, order, jumper=500, name=name)
+        raise ValueError(f"{name}: the load row is drawn for two segments a resistor")
+    order, ends = load_order()
+    loads = Segments(canvas, "rhigh", width, segment, order, jumper=500, name=name)
+    pad_bottom = loads.bottom_pad.bottom
 
-    # VDD ENDS ON THE LEFT HALF, DRAIN ENDS ON THE RIGHT
-    vdd_y = segments.bottom_pad.bottom - 900
-    landings = {}
+    # ISLANDS
+    finger = {device: snap(params[f"{device}_finger_width_um"] * 1000, rules["finger_grid"])
+              for device in ("cascode", "follower", "sink", "shift")}
+    length = {device: snap(params[f"{device}_length_um"] * 1000, rules["finger_grid"])
+              for device in ("cascode", "follower", "sink", "shift")}
+    follower = Island(layout, rules, f"{name}_follower", "nmos", finger["follower"], length["follower"], "top")
+    cascode = Island(layout, rules, f"{name}_cascode", "nmos", finger["cascode"], length["cascode"], "bottom")
+    sink = Island(layout, rules, f"{name}_sink", "nmos", finger["sink"], length["sink"], "top")
+    shift = Island(layout, rules, f"{name}_shift", "nmos", finger["shift"], length["shift"], "bottom")
+
+    # HEIGHTS, TOP TO BOTTOM
+    vdd_y = pad_bottom - 900
+    follower_top = vdd_y - 1000
+    follower_bottom = follower_top - finger["follower"]
+    cascode_top = follower_bottom - 1000
+    cascode_bottom = cascode_top - finger["cascode"]
+    vc_y = cascode_bottom - 1000
+    x_y = vc_y - 600
+    vb_y = x_y - 600
+    sink_top = vb_y - bus_half - 600
+    sink_bottom = sink_top - (length["sink"] + 680)  # a turned sink stands as tall as its diffusion is long
+    vn_y = None
+
+    # VDD ENDS ONTO A METAL2 BUS UNDER THE ROW
     vdd_xs = []
     for resistor in LOADS_BY_RADIUS:
-        (first, _), (second, _) = sorted(segments.ends(resistor))
-        x = segments.centre[first]
-        left, right = segments.pad_span(first)
-        canvas.rect("Metal1", left, vdd_y, right, segments.pad_y["bottom"])
+        _, vdd_end = ends[resistor]
+        left, right = loads.pad_span(vdd_end)
+        x = loads.centre[vdd_end]
+        canvas.rect("Metal1", left, vdd_y, right, loads.pad_y["bottom"])
         via_stack(canvas, x, vdd_y)
         vdd_xs.append(x)
-        x = segments.centre[second]
-        via_stack(canvas, x, segments.pad_y["bottom"], "Metal1", "Metal3")
-        landings[LOAD_NETS[resistor]] = (x, [segments.pad_y["bottom"]])
-    end = rules["via_size"] // 2 + rules["metal_over_via_end"]
-    canvas.rect("Metal2", min(vdd_xs) - end, vdd_y - rules["bus_width"] // 2, max(vdd_xs) + end,
-                vdd_y + rules["bus_width"] // 2)
-    vdd_x = snap((sorted(vdd_xs)[3] + sorted(vdd_xs)[4]) / 2, grid)
-    via_stack(canvas, vdd_x, vdd_y, "Metal2", "Metal3")
-    landings["VDD"] = (vdd_x, [vdd_y])
 
-    block.close(params, landings, down=set(landings))
-    segments.tie_dummies(block.hole, block.width // 2)
-    return block
+    # COLUMNS
+    terminals = {}
+    landings = {}
+    gate_xs = []
+    out_xs = {}
+    columns = []
+    for resistor in LOADS_BY_RADIUS:
+        load_end, _ = ends[resistor]
+        x = loads.centre[load_end]
+        node, drain, output = PATHS[resistor]
+        columns.append(x)
 
+        # load node down from the resistor's end to the cascode's drain
+        canvas.rect("Metal1", x - 80, cascode_top - 10, x + 80, loads.pad_y["bottom"])
 
-def followers(layout, rules, params, name):
-    block = Block(layout, rules, f"{name}_followers")
-    canvas = block.canvas
-    grid = rules["grid"]
+        # cascode: drain stripe on the column, source stripe to a Metal3 strap, gate to the VC track
+        gate, (source_stripe, drain_stripe) = cascode.place(cell, x - cascode.stripes[1].center().x, cascode_bottom)
+        terminals[node] = ("Metal1.text", drain_stripe.center().x, drain_stripe.center().y)
+        source_x = source_stripe.center().x
+        middle = (cascode_bottom + cascode_top) // 2
+        via_stack(canvas, source_x, middle, "Metal1", "Metal3")
+        landings[drain] = (source_x, [middle])
+        gate_x = gate.center().x
+        canvas.rect("Metal1", gate_x - 105, vc_y, gate_x + 105, gate.top)
+        via_stack(canvas, gate_x, vc_y)
+        gate_xs.append(gate_x)
+        if output is None:
+            # MCB: its drain, X, runs down past the VC track to the X track
+            canvas.rect("Metal1", drain_stripe.left, x_y, drain_stripe.right, drain_stripe.bottom)
+            via_stack(canvas, drain_stripe.center().x, x_y)
+            x_left = drain_stripe.center().x
+            terminals["X"] = ("Metal1.text", x_left, x_y)
+            continue
 
-    follower_units = [unit for index in range(1, 5) for unit in ((f"D{index}", f"OUT{index}"), (f"DR{index}", f"REF{index}"))]
-    follower_tracks = {"bottom": ["VDD"] + [gate for gate, _ in follower_units],
-                       "top": ["VDD"] + [drain for _, drain in follower_units]}
-    rows = [row_cell(layout, rules, f"{name}_followers_row", "nmos", params["follower_finger_width_um"],
-                     params["follower_length_um"], follower_units, "VDD", follower_tracks)]
-    for index, (first, second) in enumerate(SINK_ROWS, start=1):
-        if first == "VN":
-            units, tracks = [("VN", "VN"), ("VN", second)], {"bottom": ["VSS"], "top": ["VSS", "VN", second]}
-        else:
-            units, tracks = [("VN", first), ("VN", second)], {"bottom": ["VSS", "VN"], "top": ["VSS", first, second]}
-        rows.append(row_cell(layout, rules, f"{name}_sinks_row{index}", "nmos", params["sink_finger_width_um"],
-                             params["sink_length_um"], units, "VSS", tracks))
-    rows.append(row_cell(layout, rules, f"{name}_shift_row", "nmos", params["shift_finger_width_um"],
-                         params["shift_length_um"], [("X", "VDD")], "VB", {"bottom": ["VB", "X"], "top": ["VB", "VDD"]}))
-    offsets = stack_rows(block, [cell for cell, _, _ in rows], 400)
+        # follower: gate on the load node, drain up to the VDD bus, source to the output strap
+        gate, (vdd_stripe, out_stripe) = follower.place(cell, x - follower.gate.center().x, follower_bottom)
+        canvas.rect("Metal1", vdd_stripe.left, vdd_stripe.top, vdd_stripe.right, vdd_y)
+        via_stack(canvas, vdd_stripe.center().x, vdd_y)
+        out_x = out_stripe.center().x
+        via_stack(canvas, out_x, follower_bottom + 400, "Metal1", "Metal4")
+        out_xs[output] = out_x
+        vdd_xs.append(vdd_stripe.center().x)
 
-    xs = dict(zip(FB_STRAPS, [1000 + index * FB_STRAP_PITCH for index in range(len(FB_STRAPS))]))
-    landings = {net: (xs[net], []) for net in FB_STRAPS}
-    vss = []
-    for offset, (cell, track_y, span) in zip(offsets, rows):
-        for (side, net), heights in track_y.items():
-            y = heights[0] + offset
-            if net == "VSS":
-                vss.append(y)
-                continue
-            if not span[0] < xs[net] < span[1]:
-                raise ValueError(f"{name}: strap {net} at {xs[net]} nm misses its bus ({span[0]} to {span[1]} nm)")
-            via_stack(canvas, xs[net], y, "Metal2", "Metal3")
-            landings[net][1].append(y)
+        # sink, turned a quarter: source stripe at the bottom, drain stripe at the top
+        stripes = place_sink(sink, cell, x, sink_bottom, finger["sink"])
+        via_stack(canvas, out_x, stripes["drain"].center().y, "Metal1", "Metal4", vertical_bottom=False)
+        canvas.rect("Metal4", out_x - STRAP // 2, stripes["drain"].center().y, out_x + STRAP // 2, follower_bottom + 400)
+        vn_y = stripes["gate"].center().y
+        gate_pad(canvas, stripes["gate"], vn_y)
+        block.points.setdefault("sources", []).append(stripes["source"])
 
-    # RBN: A COLUMN OF SEGMENTS RIGHT OF THE ROWS, ENDS ON METAL4 TO THE VDD AND VN STRAPS
-    width = snap(params["rhigh_width_um"] * 1000, grid)
+    # BIAS COLUMNS RIGHT OF THE LOADS: MS, MS'S SINK, MN
+    # The loads' right dummy is tied down to the ring past these columns, so they keep a column's width clear of it.
+    bias_x = max(columns) + 3 * COLUMN_PITCH // 2
+    mn_x = bias_x + COLUMN_PITCH
+    gate, (ms_vdd, ms_vb) = shift.place(cell, bias_x - shift.stripes[0].center().x - 1000, follower_bottom)
+    canvas.rect("Metal1", ms_vdd.left, ms_vdd.top, ms_vdd.right, vdd_y)
+    via_stack(canvas, ms_vdd.center().x, vdd_y)
+    vdd_xs.append(ms_vdd.center().x)
+    canvas.rect("Metal1", ms_vb.left, vb_y, ms_vb.right, ms_vb.bottom)
+    via_stack(canvas, ms_vb.center().x, vb_y)
+    gate_x = gate.center().x
+    canvas.rect("Metal1", gate_x - 105, x_y, gate_x + 105, gate.top)
+    via_stack(canvas, gate_x, x_y)
+    x_right = gate_x
+
+    stripes = place_sink(sink, cell, bias_x, sink_bottom, finger["sink"])
+    vb_x = stripes["drain"].center().x
+    canvas.rect("Metal1", vb_x - 105, stripes["drain"].bottom, vb_x + 105, vb_y)
+    via_stack(canvas, vb_x, vb_y)
+    gate_pad(canvas, stripes["gate"], vn_y)
+    block.points["sources"].append(stripes["source"])
+    vb_right = max(vb_x, ms_vb.center().x)
+    via_stack(canvas, bias_x - 1380, vb_y, "Metal2", "Metal3")
+    landings["VB"] = (bias_x - 1380, [vb_y])
+
+    stripes = place_sink(sink, cell, mn_x, sink_bottom, finger["sink"])
+    diode_x = stripes["drain"].center().x
+    via_stack(canvas, diode_x, stripes["drain"].center().y, vertical_bottom=False)
+    canvas.rect("Metal2", diode_x - bus_half, vn_y, diode_x + bus_half, stripes["drain"].center().y)
+    gate_pad(canvas, stripes["gate"], vn_y)
+    block.points["sources"].append(stripes["source"])
+    terminals["VN"] = ("Metal1.text", stripes["gate"].center().x, vn_y)
+    block.points["terminals"] = terminals
+
+    # RBN: A ROW OF SEGMENTS RIGHT OF MN, ENDS ON THE VDD BUS AND DOWN TO THE VN TRACK
     segment = snap(params["rbn_length_um"] * 1000 / params["rbn_segments"], grid)
     column = layout.create_cell(f"{name}_rbn")
-    segments = Segments(Canvas(layout, column, rules), "rhigh", width, segment, ["RBN"] * params["rbn_segments"],
-                        jumper=500, name=name)
-    rbn_x = max(span[1] for _, _, span in rows) + 2000
-    rbn_y = offsets[0] - segments.track("bottom", 0) + 1000
-    block.cell.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Vector(rbn_x, rbn_y))))
-    ends = sorted(segments.ends("RBN"))
-    if len(ends) != 2 or any(end_name != "bottom" for _, end_name in ends):
+    rbn = Segments(Canvas(layout, column, rules), "rhigh", width, segment, ["RBN"] * params["rbn_segments"],
+                   jumper=500, name=name)
+    rbn_x = mn_x + 3 * COLUMN_PITCH // 2
+    rbn_y = pad_bottom - rbn.bottom_pad.bottom
+    cell.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Vector(rbn_x, rbn_y))))
+    rbn_ends = sorted(rbn.ends("RBN"))
+    if len(rbn_ends) != 2 or any(end_name != "bottom" for _, end_name in rbn_ends):
         raise ValueError(f"{name}: RBN of {params['rbn_segments']} segments does not end at its bottom twice")
-    head_y = rbn_y + segments.pad_y["bottom"]
-    for (position, _), net, rise in ((ends[0], "VDD", 0), (ends[1], "VN", 2500)):
-        x = rbn_x + segments.centre[position]
-        if rise:
-            via_stack(canvas, x, head_y, "Metal1", "Metal3")
-            block.strap(x, head_y, head_y + rise)
-            via_stack(canvas, x, head_y + rise, "Metal3", "Metal4")
-        else:
-            via_stack(canvas, x, head_y, "Metal1", "Metal4")
-        y = head_y + rise
-        canvas.rect("Metal4", xs[net] - STRAP // 2, y - STRAP // 2, x, y + STRAP // 2)
-        via_stack(canvas, xs[net], y, "Metal3", "Metal4")
-        landings[net][1].append(y)
+    head_y = rbn_y + rbn.pad_y["bottom"]
+    (first, _), (last, _) = rbn_ends
+    left, right = rbn.pad_span(first)
+    canvas.rect("Metal1", rbn_x + left, vdd_y, rbn_x + right, head_y)
+    via_stack(canvas, rbn_x + rbn.centre[first], vdd_y)
+    vdd_xs.append(rbn_x + rbn.centre[first])
+    vn_x = rbn_x + rbn.centre[last]
+    left, right = rbn.pad_span(last)
+    canvas.rect("Metal1", rbn_x + left, vn_y, rbn_x + right, head_y)
+    via_stack(canvas, vn_x, vn_y)
 
-    block.close(params, landings, up={"VDD"} | {net for net in FB_STRAPS if net[:3] in ("OUT", "REF")},
-                down={"VDD", "X", "VB"} | {net for net in FB_STRAPS if net[:1] == "D"})
-    for y in vss:
-        strap_to_ring(canvas, block.hole, block.ring, y, block.width, block.rows, sides=("left",))
-    segments.tie_dummies(block.hole.moved(db.Vector(-rbn_x, -rbn_y)), block.width // 2)
+    # RVC: TWO SEGMENTS RIGHT OF RBN, ENDS DOWN TO THE X AND VC TRACKS
+    segment = snap(params["vc_length_um"] * 1000 / params["vc_segments"], grid)
+    column = layout.create_cell(f"{name}_rvc")
+    rvc = Segments(Canvas(layout, column, rules), "rhigh", width, segment, ["RVC"] * params["vc_segments"],
+                   jumper=500, name=name)
+    rvc_x = rbn_x + (params["rbn_segments"] + 2) * rbn.pitch + COLUMN_PITCH // 2
+    rvc_y = pad_bottom - rvc.bottom_pad.bottom
+    cell.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Vector(rvc_x, rvc_y))))
+    rvc_ends = sorted(rvc.ends("RVC"))
+    if len(rvc_ends) != 2 or any(end_name != "bottom" for _, end_name in rvc_ends):
+        raise ValueError(f"{name}: RVC of {params['vc_segments']} segments does not end at its bottom twice")
+    head_y = rvc_y + rvc.pad_y["bottom"]
+    filter_xs = {}
+    for (position, _), net, y in zip(rvc_ends, ("X", "VC"), (x_y, vc_y)):
+        left, right = rvc.pad_span(position)
+        canvas.rect("Metal1", rvc_x + left, y, rvc_x + right, head_y)
+        via_stack(canvas, rvc_x + rvc.centre[position], y)
+        filter_xs[net] = rvc_x + rvc.centre[position]
+
+    # CVC OVER THE COLUMNS, VC ON ITS BOTTOM PLATE, VSS ON ITS TOP PLATE
+    side = snap(params["vc_cap_side_um"] * 1000, 2 * grid)
+    cap = layout.create_cell(rules["device_cells"]["cmim"], rules["pcell_library"],
+                             {"w": f"{side / 1000:.3f}u", "l": f"{side / 1000:.3f}u"})
+    middle = sorted(gate_xs)[len(gate_xs) // 2]
+    origin = db.Vector(snap(middle - side / 2, grid), snap((sink_bottom + follower_top - side) / 2, grid))
+    cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(origin)))
+    via_stack(canvas, middle, vc_y, "Metal2", "Metal5")
+    block.points["top_plate"] = canvas.shapes_of(cap, "TopMetal1")[0].moved(origin)
+    terminals["VC"] = ("Metal2.text", middle, vc_y)
+
+    # TRACKS
+    end = rules["via_size"] // 2 + rules["metal_over_via_end"]
+    vdd_left, vdd_right = min(vdd_xs), max(vdd_xs)
+    canvas.rect("Metal2", vdd_left - end, vdd_y - bus_half, vdd_right + end, vdd_y + bus_half)
+    canvas.rect("Metal2", min(gate_xs) - end, vc_y - bus_half, filter_xs["VC"] + end, vc_y + bus_half)
+    canvas.rect("Metal2", x_left - end, x_y - bus_half, filter_xs["X"] + end, x_y + bus_half)
+    canvas.rect("Metal2", bias_x - 1380 - end, vb_y - bus_half, vb_right + end, vb_y + bus_half)
+    canvas.rect("Metal2", min(columns) - 1360 - end, vn_y - bus_half, vn_x + end, vn_y + bus_half)
+
+    # VDD PIN STRAP BETWEEN MN AND RBN
+    vdd_pin = mn_x + COLUMN_PITCH // 2 + 600
+    via_stack(canvas, vdd_pin, vdd_y, "Metal2", "Metal4")
+    out_xs["VDD"] = vdd_pin
+
+    block.close(params, landings, down=set(landings))
+    reach = block.width // 2
+    for stripe in block.points["sources"]:
+        canvas.rect("Metal1", stripe.left, block.hole.bottom - reach, stripe.right, stripe.top)
+    loads.tie_dummies(block.hole, reach)
+    rbn.tie_dummies(block.hole.moved(db.Vector(-rbn_x, -rbn_y)), reach)
+    rvc.tie_dummies(block.hole.moved(db.Vector(-rvc_x, -rvc_y)), reach)
+
+    # OUTPUT AND VDD STRAPS UP TO THE RING'S TOP EDGE
+    for net, x in out_xs.items():
+        start = vdd_y if net == "VDD" else follower_bottom + 400
+        canvas.rect("Metal4", x - STRAP // 2, start, x + STRAP // 2, block.ring.top)
+        block.exits.setdefault(net, []).append((x, block.ring.top))
     return block
+
+
+def gate_pad(canvas, contact, y):
+    """A turned sink's gate contact onto the VN track at y, on a Metal1 pad of the kit's least area."""
+    x = contact.center().x
+    half = 150
+    canvas.rect("Metal1", x - half, y - half, x + half, y + half)
+    via_stack(canvas, x, y)
+
+
+def place_sink(sink, cell, x, bottom, finger_width):
+    """A sink turned a quarter, its diffusion centred on x from `bottom` up; its gate contact and its source
+    (lower) and drain (upper) stripes as boxes in the cell."""
+    gate, (source, drain) = sink.place(cell, x + finger_width // 2, bottom, db.Trans.R90)
+    return {"gate": gate, "source": source, "drain": drain}
 
 
 # TOP LEVEL
@@ -429,8 +610,7 @@ def draw_detector_quad(layout, cell, params, rules):
     canvas = Canvas(layout, cell, rules)
 
     array = matched_array(layout, rules, params, name)
-    load = loads(layout, rules, params, name)
-    follow = followers(layout, rules, params, name)
+    output = output_block(layout, rules, params, name)
     inputs = {index: input_cell(layout, rules, params, name, index) for index in range(1, 5)}
 
     # MIDDLE ROW
@@ -453,6 +633,7 @@ def draw_detector_quad(layout, cell, params, rules):
     canvas.rect("Metal3", x - STRAP // 2, y, x + STRAP // 2, array.box.bottom)
 
     # TOP ROW, ABOVE THE CHANNEL
+    # The output block stands left of input 2 with its exits clear of the array's.
     channel_bottom = array.box.top
     channel_top = channel_bottom + 2 * GAP + len(CHANNEL_NETS) * TRACK_PITCH
     block = inputs[2]
@@ -462,55 +643,64 @@ def draw_detector_quad(layout, cell, params, rules):
     x, y = block.at(block.points["gate"])
     canvas.rect("Metal3", x - STRAP // 2, array.box.top, x + STRAP // 2, y)
 
-    # Loads and followers keep their straps clear of the array's in the channel.
     array_exits = sorted(x for exits in array.exits.values() for x, _ in exits)
-    load_right = max(x for exits in load.exits.values() for x, _ in exits) - load.ring.right
-    dx = min(inputs[2].box.left - GAP - load.ring.right, array_exits[0] - TRACK_PITCH - load_right - load.ring.right)
-    load.place(cell, db.Trans(db.Vector(dx, channel_top - load.ring.bottom)))
-    follow_left = min(x for exits in follow.exits.values() for x, _ in exits) - follow.ring.left
-    dx = max(inputs[2].box.right + GAP - follow.ring.left, array_exits[-1] + TRACK_PITCH - follow_left - follow.ring.left)
-    follow.place(cell, db.Trans(db.Vector(dx, channel_top - follow.ring.bottom)))
+    output_right = max(x for exits in output.exits.values() for x, y in exits if y == output.ring.bottom)
+    dx = min(inputs[2].box.left - GAP - output.ring.right, array_exits[0] - TRACK_PITCH - output_right)
+    output.place(cell, db.Trans(db.Vector(dx, channel_top - output.ring.bottom)))
 
     # CHANNEL TRACKS
     for index, net in enumerate(CHANNEL_NETS):
         y = channel_bottom + GAP + TRACK_PITCH // 2 + index * TRACK_PITCH
         points = []
-        for block, side in ((array, array.ring.top), (load, load.ring.bottom), (follow, follow.ring.bottom)):
-            for point in block.exits.get(net, []):
-                if point[1] != side:
-                    continue
-                x, edge = block.at(point)
-                canvas.rect("Metal3", x - STRAP // 2, min(y, edge), x + STRAP // 2, max(y, edge))
-                via_stack(canvas, x, y, "Metal3", "Metal4")
-                points.append(x)
+        ends = [array.at(point) for point in array.exits.get(net, []) if point[1] == array.ring.top]
+        ends += [output.at(point) for point in output.exits.get(net, []) if point[1] == output.ring.bottom]
+        for x, edge in ends:
+            canvas.rect("Metal3", x - STRAP // 2, min(y, edge), x + STRAP // 2, max(y, edge))
+            via_stack(canvas, x, y, "Metal3", "Metal4")
+            points.append(x)
         if len(points) < 2:
             raise ValueError(f"{name}: net {net} reaches the channel from {len(points)} place")
         canvas.rect("Metal4", min(points), y - STRAP // 2, max(points), y + STRAP // 2)
 
     # PINS
-    top = max(block.box.top for block in (load, follow, inputs[2]))
+    top = max(block.box.top for block in (output, inputs[2]))
     for net in [f"{kind}{index}" for index in range(1, 5) for kind in ("OUT", "REF")] + ["VDD"]:
-        x, edge = follow.at(next(point for point in follow.exits[net] if point[1] == follow.ring.top))
-        canvas.rect("Metal3", x - STRAP // 2, edge, x + STRAP // 2, top)
-        canvas.label("Metal3.text", net, x, top - 500)
+        x, edge = output.at(next(point for point in output.exits[net] if point[1] == output.ring.top))
+        canvas.rect("Metal4", x - STRAP // 2, edge, x + STRAP // 2, top)
+        canvas.label("Metal4.text", net, x, top - 500)
     for index, block in inputs.items():
         x, y = block.at(block.points["pin"])
         canvas.label("Metal5.text", f"RFIN{index}", x, y)
 
+    # INNER NETS NAMED AT A TERMINAL OF THEIR DEVICE, FOR THE BENCHES' PROBES
+    for block in (array, output):
+        for net, (layer, x, y) in block.points["terminals"].items():
+            canvas.label(layer, net, *block.at((x, y)))
+
     # VSS STAR ON TOPMETAL2
     # Each termination returns on its own arm to the pin at the centre, so no RF
     # return current flows through the matched array's ground. The array has arms
-    # along its sides, and the loads and followers share a bar along the channel's top.
+    # along its sides, and the output block has a bar along the channel's top.
     centre_x = snap((xs["G2"] + xs["G4"]) / 2, grid)
     half = ARM // 2
     ends = {index: block.at(block.points["ground"]) for index, block in inputs.items()}
     canvas.rect("TopMetal2", ends[1][0], feed_y - half, ends[3][0], feed_y + half)
     canvas.rect("TopMetal2", centre_x - half, ends[4][1], centre_x + half, ends[2][1])
-    top_bar = channel_top + load.width // 2
-    corners = [(load.box.left + 2000, top_bar), (follow.box.right - 2000, top_bar)]
+    top_bar = channel_top + output.width // 2
+    corners = [(output.box.left + 2000, top_bar), (output.box.right - 2000, top_bar)]
     for x, y in corners:
         drop(canvas, x, y, "Metal1")
-    canvas.rect("TopMetal2", corners[0][0] - DROP // 2, top_bar - DROP // 2, corners[1][0] + DROP // 2,
-                top_bar + DROP // 2)
+    canvas.rect("TopMetal2", corners[0][0] - DROP // 2, top_bar - DROP // 2,
+                max(corners[1][0] + DROP // 2, centre_x + half), top_bar + DROP // 2)
+
+    # THE STAR ONTO THE TOP PLATES OF VB'S AND VC'S CAPACITORS
+    inset = rules["topmetal1_over_topvia2"]
+    plate = array.points["top_plate"].transformed(array.trans)
+    arm = db.Box(ends[1][0], feed_y - half, ends[3][0], feed_y + half)
+    via_array(canvas, "TopVia2", (arm & plate).enlarged(-inset, -inset), rules["topvia2_size"], rules["topvia2_space"])
+    plate = output.points["top_plate"].transformed(output.trans)
+    strip = db.Box(plate.left + inset, top_bar - DROP // 2, plate.right - inset, plate.top - inset)
+    canvas.rect("TopMetal2", strip.left, strip.bottom, strip.right, strip.top)
+    via_array(canvas, "TopVia2", (strip & plate).enlarged(-inset, -inset), rules["topvia2_size"], rules["topvia2_space"])
     canvas.label("TopMetal2.text", "VSS", centre_x, feed_y)
     return cell

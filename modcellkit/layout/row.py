@@ -219,3 +219,45 @@ def draw_row_devices(layout, cell, params, rules, units, source, tracks):
              for (side, net), places in track_y.items() for y in places}
 
     return track_y, buses
+
+
+class Island:
+    """A single-finger device on a diffusion of its own, with its gate contacted at one end.
+
+    The device and its contact are drawn once into a cell of their own, which
+    is then placed as often as needed, turned by `rotation` (one of the
+    db.Trans rotations) about its origin.
+    """
+
+    def __init__(self, layout, rules, name, kind, finger_width, length, gate_side="top"):
+        self.cell = layout.create_cell(name)
+        canvas = Canvas(layout, self.cell, rules)
+        device = place_device(layout, rules, kind, finger_width, length, 1)
+        self.cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
+        gate = canvas.shapes_of(device, "GatPoly")[0]
+        self.stripes = canvas.shapes_of(device, "Metal1")
+        if len(self.stripes) != 2:
+            raise RuntimeError(f"{name}: PCell drew {len(self.stripes)} stripes for one finger")
+
+        # GATE CONTACT BEYOND THE DIFFUSION'S END
+        cont = rules["cont_size"]
+        near = max(rules["cont_on_poly_to_activ"], rules["metal1_space"] + rules["metal1_over_cont_end"] + 50)
+        outward = 1 if gate_side == "top" else -1
+        edge = finger_width if gate_side == "top" else 0
+        x = gate.center().x
+        pad = cont // 2 + rules["poly_over_cont"]
+        poly_end = gate.top if gate_side == "top" else gate.bottom
+        canvas.rect("GatPoly", gate.left, poly_end - outward * 10, gate.right,
+                    edge + outward * (near + cont + rules["poly_over_cont"]))
+        canvas.rect("GatPoly", x - pad, edge + outward * (near - rules["poly_over_cont"]),
+                    x + pad, edge + outward * (near + cont + rules["poly_over_cont"]))
+        canvas.rect("Cont", x - cont // 2, edge + outward * near, x + cont // 2, edge + outward * (near + cont))
+        self.contact = canvas.rect("Metal1", x - cont // 2, edge + outward * (near - rules["metal1_over_cont_end"]),
+                                   x + cont // 2, edge + outward * (near + cont + rules["metal1_over_cont_end"]))
+        self.gate = gate
+
+    def place(self, target, x, y, rotation=db.Trans.R0):
+        """Place at (x, y); return the gate contact's Metal1 and the two stripes, as boxes in the target cell."""
+        trans = db.Trans(rotation, db.Vector(x, y))
+        target.insert(db.CellInstArray(self.cell.cell_index(), trans))
+        return self.contact.transformed(trans), [stripe.transformed(trans) for stripe in self.stripes]

@@ -1,8 +1,3 @@
-"""Sizes of the detector quad from the weak-inversion square law, read from the kit's models at every locked corner.
-
-Run as: python -m modcellkit.sizing.detector blocks/detector_quad.json
-"""
-
 import argparse
 import json
 import math
@@ -22,34 +17,46 @@ GENERATOR = "Written by modcellkit/sizing/detector.py (make sizing); change the 
 
 # Chosen sizes, um. M1, M1R and MB are one device of W L = 30 um2, which keeps
 # the quad spread near 0.5 dB (3 sigma) with the loads' mismatch included.
+# The cascodes are narrow enough to leave about 0.15 V across themselves at
+# ff_hot_low, where X sits lowest, and wide enough to leave M1 as much.
 FIXED = {
     "rt_width_um": 10.0,
     "cc_side_um": 26.0,
+    "vb_cap_side_um": 22.0,
+    "vc_cap_side_um": 18.0,
+    "vc_segments": 2,
     "rhigh_width_um": 0.5,
     "rg_length_um": 1.0,
-    "m1_finger_width_um": 5.0,
+    "m1_finger_width_um": 7.5,
     "m1_length_um": 1.0,
-    "m1_fingers": 6,
-    "shift_finger_width_um": 0.3,
+    "m1_fingers": 4,
+    "cascode_finger_width_um": 4.0,
+    "cascode_length_um": 1.0,
+    "cascode_fingers": 1,
+    "shift_finger_width_um": 0.6,
     "shift_length_um": 4.0,
-    "shift_fingers": 2,
-    "follower_finger_width_um": 2.0,
-    "follower_length_um": 1.0,
-    "follower_fingers": 2,
-    "sink_finger_width_um": 1.0,
+    "shift_fingers": 1,
+    "follower_finger_width_um": 4.0,
+    "follower_length_um": 0.5,
+    "follower_fingers": 1,
+    "sink_finger_width_um": 2.0,
     "sink_length_um": 4.0,
-    "sink_fingers": 2,
+    "sink_fingers": 1,
     "rl_segments": 2,
     "rbn_segments": 4,
     "ring_width_um": 0.6,
     "ring_rows": 1,
-    "ring_contact_pitch_um": 2.0,
+    "ring_contact_pitch_um": 4.0,
 }
 
 # Targets at tt
 TERMINATION_OHM = 50.0
 DRAIN_CURRENT = 2.0e-6  # M1, M1R and MB
-FOLLOWER_CURRENT = 1.5e-6  # SF, SFR, MS and MN
+FOLLOWER_CURRENT = 1.8e-6  # SF, SFR, MS and MN
+
+# RVC and CVC keep the cascodes' gate charge off X, whose disturbance reaches VB through MS
+# and rings in the bias loop for some 100 ns.
+FILTER_OHM = 100e3
 
 FREQUENCY = 5e9
 SOURCE_OHM = 50.0
@@ -169,6 +176,14 @@ def gate_voltage(pairs, current):
     raise SizingError(f"no VGS on the curve carries {current:.3g} A")
 
 
+def drain_current(pairs, vgs):
+    """Current of a curve at `vgs`, by linear interpolation."""
+    for (low_v, low_i), (high_v, high_i) in zip(pairs, pairs[1:]):
+        if low_v <= vgs <= high_v and high_v > low_v:
+            return low_i + (vgs - low_v) * (high_i - low_i) / (high_v - low_v)
+    raise SizingError(f"the curve does not reach VGS = {vgs:.3g} V")
+
+
 def derivatives(pairs, vgs):
     """Current, gm and gm' at `vgs`, from central differences over the swept curve."""
     step = pairs[1][0] - pairs[0][0]
@@ -179,40 +194,65 @@ def derivatives(pairs, vgs):
     return values[2], gm, gm_slope
 
 
-def small_signal(corner, pdk_root, sizes, vgs, drain):
-    """Output conductance, gate capacitance at 5 GHz and third derivative ratio of M1 at its operating point."""
-    device = mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"])
+def small_signal(corner, pdk_root, sizes, state):
+    """M1's gate capacitance at 5 GHz and output conductance, the cascoded drain's output resistance, the load
+    node's capacitance and the follower's output conductance, each at its operating point."""
+    square_law = mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"])
+    cascode = mos(sizes["cascode_finger_width_um"], sizes["cascode_length_um"], sizes["cascode_fingers"])
     follower = mos(sizes["follower_finger_width_um"], sizes["follower_length_um"], sizes["follower_fingers"])
+    vgs, drain, held, out = state["vb"], state["m1_drain"], state["drain"], state["out"]
     body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        f"vx x 0 {held}",
+        # M1 alone: gate capacitance and drain conductance
+        f"vg g 0 dc {vgs} ac 1",
         f"vd d 0 {drain}",
         f"vh h 0 {drain + 0.01}",
-        f"vg g 0 dc {vgs} ac 1",
-        f"xm d g 0 0 sg13_lv_nmos {device}",
-        f"xn h g 0 0 sg13_lv_nmos {device}",
-        f"vq q 0 dc {drain} ac 0",
-        f"vk k 0 dc {vgs}",
-        f"xo q k 0 0 sg13_lv_nmos {device}",
-        f"xf 0 q 0 0 sg13_lv_nmos {follower}",
+        f"xm d g 0 0 sg13_lv_nmos {square_law}",
+        f"xn h g 0 0 sg13_lv_nmos {square_law}",
+        # M1 under its cascode, drain 10 mV apart
+        f"vk k 0 {vgs}",
+        f"vp p 0 {held}",
+        f"vq q 0 {held + 0.01}",
+        f"xmp mp k 0 0 sg13_lv_nmos {square_law}",
+        f"xcp p x mp 0 sg13_lv_nmos {cascode}",
+        f"xmq mq k 0 0 sg13_lv_nmos {square_law}",
+        f"xcq q x mq 0 sg13_lv_nmos {cascode}",
+        # load node: the cascode's drain and the follower's gate
+        f"vl l 0 dc {held} ac 0",
+        f"vs s 0 {drain}",
+        f"vo o 0 {out}",
+        f"xcl l x s 0 sg13_lv_nmos {cascode}",
+        f"xfl vdd l o 0 sg13_lv_nmos {follower}",
+        # follower output, gate held
+        f"vt t 0 dc {out} ac 0",
+        f"xft vdd x2 t 0 sg13_lv_nmos {follower}",
+        f"vx2 x2 0 {held}",
     ])
     # Each analysis makes a new plot, so every figure is printed before the next one runs.
     control = "\n".join([
         "op",
         "let gds = (i(vd) - i(vh)) / 0.01",
         'echo "gds = $&gds"',
+        "let rout = 0.01 / (i(vp) - i(vq))",
+        'echo "rout = $&rout"',
         f"ac lin 1 {FREQUENCY} {FREQUENCY}",
         f"let cgg = imag(-i(vg)) / (2 * pi * {FREQUENCY}) / 2",
         'echo "cgg = $&cgg"',
         "alter vg ac = 0",
-        "alter vq ac = 1",
+        "alter vl ac = 1",
+        "alter vt ac = 1",
         "ac lin 1 1e6 1e6",
-        "let cdrain = imag(-i(vq)) / (2 * pi * 1e6)",
+        "let cload = imag(-i(vl)) / (2 * pi * 1e6)",
+        "let gfollower = real(-i(vt))",
     ])
-    return vector_deck(corner, pdk_root, body, control, ["cdrain"]) | simulate_printed(corner, pdk_root, body, control)
+    return vector_deck(corner, pdk_root, body, control, ["cload", "gfollower"]) | simulate_printed(
+        corner, pdk_root, body, control)
 
 
 def simulate_printed(corner, pdk_root, body, control):
     deck = "\n".join(["* sizing", header(corner, pdk_root), body, ".control", control, ".endc", ".end", ""])
-    return simulate(deck, pdk_root, ["gds", "cgg"])
+    return simulate(deck, pdk_root, ["gds", "rout", "cgg"])
 
 
 def capacitance(corner, pdk_root, side):
@@ -267,14 +307,18 @@ def bias(readings, sizes, vdd):
     """Currents and voltages of the bias from the device curves, with RL and RBN in ohm.
 
     MN runs as a diode on RBN. MS carries a sink's copy of MN's current and
-    lifts MB's drain one VGS above VB. MB and every M1 then share one current
-    at one drain voltage, VDD - I RL.
+    holds X one VGS above VB. MB and every M1 then share one current, with
+    their drains one cascode VGS below X and every load node at X, VDD - I RL.
+
+    MS's sink has VB on its drain, which at the hot ff corners is only a
+    few thermal voltages, so its current is read at that drain voltage.
     """
     rl = readings["rl"]
     rbn = readings["rbn"]
     follower = solve(lambda current: current * rbn - (vdd - gate_voltage(readings["sink"], current)),
                      bottom(readings["sink"]), top(readings["sink"]), "follower reference")
-    shift = gate_voltage(readings["shift"], follower)
+    shift_current = drain_current(readings["sink_ms"], gate_voltage(readings["sink"], follower))
+    shift = gate_voltage(readings["shift"], shift_current)
 
     def residual(current):
         vb = gate_voltage(readings["m1"], current)
@@ -282,18 +326,20 @@ def bias(readings, sizes, vdd):
 
     current = solve(residual, bottom(readings["m1"]), top(readings["m1"]), "bias current")
     vb = gate_voltage(readings["m1"], current)
-    return {"current": current, "follower": follower, "vb": vb, "drain": vb + shift}
+    m1_drain = vb + shift - gate_voltage(readings["cascode"], current)
+    return {"current": current, "follower": follower, "vb": vb, "drain": vb + shift, "m1_drain": m1_drain}
 
 
 # PREDICTIONS
 
-def responsivity(gm_slope, rds, rl, gain, transfer):
-    """Detected output per available power: the gate amplitude squared times gm' / 4, on RL || rds, through the follower.
+def responsivity(gm_slope, output, rl, gain, transfer):
+    """Detected output per available power: the gate amplitude squared times gm' / 4, on RL and the cascoded drain's
+    output resistance in parallel, through the follower.
 
     `transfer` is the gate voltage over the source's EMF at 5 GHz, and the EMF
     for available power P is sqrt(8 RS P).
     """
-    load = rl * rds / (rl + rds)
+    load = rl * output / (rl + output)
     return gm_slope / 4 * abs(transfer) ** 2 * 8 * SOURCE_OHM * load * gain
 
 
@@ -311,10 +357,10 @@ def s11_db(zin):
     return 20 * math.log10(abs((zin - SOURCE_OHM) / (zin + SOURCE_OHM)))
 
 
-def video_mhz(rl, rds, drain_cap, follower_gm):
-    """-3 dB point of the drain pole and the follower pole into 0.5 pF, two real poles."""
-    first = 1 / (2 * math.pi * rl * rds / (rl + rds) * drain_cap)
-    second = follower_gm / (2 * math.pi * LOAD_F)
+def video_mhz(load_tau, follower_conductance):
+    """-3 dB point of the load node's pole and the follower's pole into 0.5 pF, two real poles."""
+    first = 1 / (2 * math.pi * load_tau)
+    second = follower_conductance / (2 * math.pi * LOAD_F)
     product, total = first * second, first ** 2 + second ** 2
     # |H(f)|^2 = 1/2 for two poles: f^4 + (p1^2 + p2^2) f^2 - p1^2 p2^2 = 0
     squared = (-total + math.sqrt(total ** 2 + 4 * product ** 2)) / 2
@@ -337,18 +383,18 @@ def spread_sigma_pct(libraries, sizes, n_vt, sensitivity):
     return math.sqrt(current ** 2 + resistor ** 2) * math.sqrt(3 / 4)
 
 
-def current_sensitivity(pairs, vgs, rl, rds):
+def current_sensitivity(pairs, vgs, rl, output):
     """Fraction of a change of M1's current that reaches the responsivity.
 
-    gm' follows the current by the ratio of their logarithmic slopes, rds
-    falls as the current rises, and the drain's own move through rds takes
-    back part of the change.
+    gm' follows the current by the ratio of their logarithmic slopes, the
+    drain's output resistance falls as the current rises, and the load node's
+    own move through it takes back part of the change.
     """
     step = 0.005
     low, high = derivatives(pairs, vgs - step), derivatives(pairs, vgs + step)
     slope = math.log(high[2] / low[2]) / math.log(high[0] / low[0])
-    load = -rl / (rl + rds)
-    return (slope + load) / (1 + rl / rds)
+    load = -rl / (rl + output)
+    return (slope + load) / (1 + rl / output)
 
 
 def flatness_db(transfer, n_vt):
@@ -359,14 +405,18 @@ def flatness_db(transfer, n_vt):
 
 # SIZING
 
-def read_devices(corner, pdk_root, sizes, drain):
+def read_devices(corner, pdk_root, sizes, drain, held, vb):
+    """Curves of M1 at its drain voltage, the cascode between M1's drain and X, the sinks, MS's sink at VB and MS."""
     square_law = mos(sizes["m1_finger_width_um"], sizes["m1_length_um"], sizes["m1_fingers"])
+    cascode = mos(sizes["cascode_finger_width_um"], sizes["cascode_length_um"], sizes["cascode_fingers"])
     sink = mos(sizes["sink_finger_width_um"], sizes["sink_length_um"], sizes["sink_fingers"])
     shift = mos(sizes["shift_finger_width_um"], sizes["shift_length_um"], sizes["shift_fingers"])
     vdd = corner["vdd"]
     return {
         "m1": curve(corner, pdk_root, square_law, drain),
-        "sink": [(vgs, current) for vgs, current in curve(corner, pdk_root, sink, 0.35)],
+        "cascode": curve(corner, pdk_root, cascode, held, source=drain),
+        "sink": curve(corner, pdk_root, sink, 0.35),
+        "sink_ms": curve(corner, pdk_root, sink, vb),
         "shift": curve(corner, pdk_root, shift, vdd, source=0.15),
     }
 
@@ -388,7 +438,7 @@ def choose(pdk_root, tt, sizes):
         readings = resistors(tt, pdk_root, sizes)
         sizes["rt_length_um"] = round(sizes["rt_length_um"] * TERMINATION_OHM / readings["rt"], 2)
 
-    devices = read_devices(tt, pdk_root, sizes, 0.6)
+    devices = read_devices(tt, pdk_root, sizes, 0.3, 0.6, 0.15)
     vn = gate_voltage(devices["sink"], FOLLOWER_CURRENT)
     rbn = (tt["vdd"] - vn) / FOLLOWER_CURRENT
     shift = gate_voltage(devices["shift"], FOLLOWER_CURRENT)
@@ -396,6 +446,7 @@ def choose(pdk_root, tt, sizes):
     rl = (tt["vdd"] - vb - shift) / DRAIN_CURRENT
     sizes["rl_length_um"] = round(lengths_for(rl, readings, sizes["rl_segments"]), 1)
     sizes["rbn_length_um"] = round(lengths_for(rbn, readings, sizes["rbn_segments"]), 1)
+    sizes["vc_length_um"] = round(lengths_for(FILTER_OHM, readings, sizes["vc_segments"]), 1)
     return sizes
 
 
@@ -406,11 +457,11 @@ def predict(corner, pdk_root, sizes, libraries):
     rbn = segmented(readings, sizes["rbn_length_um"], sizes["rbn_segments"])
     rg = segmented(readings, sizes["rg_length_um"])
 
-    drain = 0.6
-    for _ in range(3):
-        devices = read_devices(corner, pdk_root, sizes, drain)
+    drain, held, vb = 0.3, 0.6, 0.15
+    for _ in range(5):
+        devices = read_devices(corner, pdk_root, sizes, drain, held, vb)
         state = bias(dict(devices, rl=rl, rbn=rbn), sizes, corner["vdd"])
-        drain = state["drain"]
+        drain, held, vb = state["m1_drain"], state["drain"], state["vb"]
 
     current, gm, gm_slope = derivatives(devices["m1"], state["vb"])
     n_vt = current / gm
@@ -418,12 +469,12 @@ def predict(corner, pdk_root, sizes, libraries):
                   state["vb"], points=601)
     diode_ratio = current / derivatives(plain, state["vb"])[0]
 
-    signal = small_signal(corner, pdk_root, sizes, state["vb"], state["drain"])
-    rds = 1 / signal["gds"]
+    follower = follower_gain(corner, pdk_root, sizes, state["drain"], state["follower"])
+    signal = small_signal(corner, pdk_root, sizes, dict(state, out=follower["out"]))
+    rds, output = 1 / signal["gds"], signal["rout"]
+    load_tau = rl * output / (rl + output) * signal["cload"]
     cc = capacitance(corner, pdk_root, sizes["cc_side_um"])
     zin, transfer = input_network(readings["rt"], cc, signal["cgg"], rg)
-    follower = follower_gain(corner, pdk_root, sizes, state["drain"], state["follower"])
-    follower_gm = state["follower"] / n_vt  # weak inversion, as M1
 
     per_detector = 2 * state["current"] + 2 * state["follower"] + (state["current"] + 2 * state["follower"]) / 4
     return {
@@ -431,18 +482,22 @@ def predict(corner, pdk_root, sizes, libraries):
         "drain_current_ua": round(state["current"] * 1e6, 3),
         "follower_current_ua": round(state["follower"] * 1e6, 3),
         "vb_v": round(state["vb"], 3),
+        "m1_drain_v": round(state["m1_drain"], 3),
         "drain_v": round(state["drain"], 3),
         "out_v": round(follower["out"], 3),
         "n_vt_mv": round(n_vt * 1000, 2),
         "rds_kohm": round(rds / 1000, 1),
+        "output_mohm": round(output / 1e6, 1),
         "rl_kohm": round(rl / 1000, 1),
         "plain_diode_ratio": round(diode_ratio, 3),
-        "resp_m40": round(responsivity(gm_slope, rds, rl, follower["gain"], transfer)),
+        "load_node_ff": round(signal["cload"] * 1e15, 1),
+        "load_tau_ns": round(load_tau * 1e9, 2),
+        "resp_m40": round(responsivity(gm_slope, output, rl, follower["gain"], transfer)),
         "flat_db": round(flatness_db(transfer, n_vt), 3),
         "spread_3sigma_db": round(3 * 20 * math.log10(1 + spread_sigma_pct(
-            libraries, sizes, n_vt, current_sensitivity(devices["m1"], state["vb"], rl, rds)) / 100), 3),
+            libraries, sizes, n_vt, current_sensitivity(devices["m1"], state["vb"], rl, output)) / 100), 3),
         "s11_db": round(s11_db(zin), 1),
-        "video_bw_mhz": round(video_mhz(rl, rds, signal["cdrain"], follower_gm), 1),
+        "video_bw_mhz": round(video_mhz(load_tau, signal["gfollower"]), 1),
     }
 
 
@@ -456,14 +511,25 @@ ROWS = {
     "current_per_detector_ua": ("max", 25),
 }
 
+# Our own aims, with margin on the rows for the extracted quad: the loaded video
+# pole at 10 MHz, and the load node's time constant before its wiring, which
+# keeps the DC benches' windows short.
+AIMS = {
+    "resp_m40": ("min", 2500),
+    "current_per_detector_ua": ("max", 23),
+    "video_bw_mhz": ("min", 10),
+    "load_tau_ns": ("max", 6),
+}
+
 
 def misses(predicted):
-    """Rows that a corner's prediction does not meet."""
+    """Rows and aims that a corner's prediction does not meet."""
     found = []
-    for name, (side, limit) in ROWS.items():
-        value = predicted[name]
-        if (side == "min" and value < limit) or (side == "max" and value > limit):
-            found.append(f"{name} = {value} ({side} {limit})")
+    for kind, table in (("row", ROWS), ("aim", AIMS)):
+        for name, (side, limit) in table.items():
+            value = predicted[name]
+            if (side == "min" and value < limit) or (side == "max" and value > limit):
+                found.append(f"{name} = {value} ({kind}: {side} {limit})")
     return found
 
 

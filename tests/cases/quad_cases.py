@@ -12,6 +12,7 @@ from modcellkit.describe import load
 ROOT = Path(__file__).resolve().parents[2]
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
+ENDCAP = 180
 
 BUILD = """
 import sys
@@ -97,6 +98,33 @@ def cut_ring(path, cell_name, row, gap=5):
                 flat.cell.shapes(flat.activ).insert(activ - db.Region(slot))
                 return flat.write()
     raise ValueError(f"no Activ ring around row {row}")
+
+
+def add_finger(path, cell_name, row, reach=1000, length=500):
+    """Lengthen a row by `reach` nm to the right and lay a second poly finger, `length` nm long, across the new
+    diffusion, which is left floating."""
+    flat = Flat(path, cell_name)
+    box = flat.rows[row].bbox()
+    flat.cell.shapes(flat.activ).insert(db.Box(box.right, box.bottom, box.right + reach, box.top))
+    left = box.right + (reach - length) // 2
+    flat.cell.shapes(flat.poly).insert(db.Box(left, box.bottom - ENDCAP, left + length, box.top + ENDCAP))
+    return flat.write()
+
+
+def move_label(path, cell_name, text, onto):
+    """Move every label `text` to where the label `onto` stands."""
+    flat = Flat(path, cell_name)
+    labels = {}
+    for index in flat.layout.layer_indexes():
+        for shape in flat.cell.shapes(index).each():
+            if shape.is_text() and shape.text_string in (text, onto):
+                labels.setdefault(shape.text_string, []).append(shape)
+    if len(labels.get(onto, [])) != 1 or not labels.get(text):
+        raise ValueError(f"{len(labels.get(onto, []))} labels {onto} and {len(labels.get(text, []))} labels {text}")
+    target = labels[onto][0].text_pos
+    for shape in labels[text]:
+        shape.text_pos = target
+    return flat.write()
 
 
 def drop_label(path, cell_name, text):
