@@ -21,7 +21,7 @@ def load(name):
 
 cost = load("cost")
 StudyError = cost.StudyError
-RecordError = cost.read_video.__globals__["RecordError"]
+from detection import RecordError, coherent_average  # noqa: E402
 
 
 def write_run(folder, taus, ton=5e-9, tstop=300e-9, ripple=2e-5):
@@ -57,7 +57,6 @@ def test_fit_of_windowed_run_with_ripple_finds_each_detector(tmp_path):
 
 
 def test_window_means_agree_with_the_benches_average():
-    detection = cost.read_video.__globals__
     generator = numpy.random.default_rng(5)
     time = numpy.cumsum(generator.uniform(1e-12, 9e-12, 4000))
     values = generator.normal(0, 1e-3, 4000)
@@ -66,7 +65,7 @@ def test_window_means_agree_with_the_benches_average():
     for index in (0, 7, len(means) - 1):
         end = start + (index + 1) * width
         assert middles[index] == pytest.approx((index + 0.5) * width)
-        assert means[index] == pytest.approx(detection["coherent_average"](time, values, end, 1, FREQUENCY), rel=1e-9, abs=1e-12)
+        assert means[index] == pytest.approx(coherent_average(time, values, end, 1, FREQUENCY), rel=1e-9, abs=1e-12)
 
 
 @pytest.mark.parametrize("taus, expected", [([20e-9, 30e-9], (1, 30e-9)), ([30e-9, 20e-9], (0, 30e-9))])
@@ -202,27 +201,43 @@ def test_netlist_that_cannot_be_counted_fails():
 
 # DECKS
 
-def test_response_deck_is_probed_stopped_and_unloaded():
-    deck = (ROOT / "benches" / "detector_quad" / "response.sp").read_text()
+LOADS = [f"{kind}{index}" for index in range(1, 5) for kind in ("out", "ref")]
+
+
+def test_response_deck_is_probed_and_stopped():
+    deck = (CASES / "response.sp").read_text()
     probed = cost.probed(deck, 1, "v(out1)")
     assert "let cost_stop = $&tstop\n" in probed
     assert "\ntran 1p 1n 0 5p\n" in probed
     assert 'echo "cost_probe = $&cost_probe"' in probed
     assert "\ntran 1p 300n 0 5p\n" in cost.stopped(probed, 300)
-    loads = [f"{kind}{index}" for index in range(1, 5) for kind in ("out", "ref")]
-    unloaded = cost.drop_loads(deck, loads)
+
+
+def test_loads_are_dropped_or_added_once():
+    deck = (CASES / "response.sp").read_text()
+    unloaded = cost.without_loads(deck, LOADS)
     assert "0.5p" not in unloaded
     assert len(deck.splitlines()) - len(unloaded.splitlines()) == 8
+    assert cost.without_loads(unloaded, LOADS) == unloaded
+    assert cost.with_loads(deck, LOADS, "0.5p") == deck
+    loaded = cost.with_loads(unloaded, LOADS, "0.5p")
+    assert loaded.count(" 0 0.5p\n") == 8
+    assert loaded.index("cload_ref4 ref4 0 0.5p") < loaded.index(".control")
+    assert cost.without_loads(loaded, LOADS) == unloaded
 
 
-def test_deck_without_one_tran_or_a_load_fails():
-    deck = (ROOT / "benches" / "detector_quad" / "response.sp").read_text()
+def test_deck_without_one_tran_or_with_odd_loads_fails():
+    deck = (CASES / "response.sp").read_text()
     with pytest.raises(StudyError, match="2 tran lines"):
         cost.probed(deck + "\ntran 1p 2n\n", 1, "v(out1)")
     with pytest.raises(StudyError, match="no tran line"):
         cost.stopped((ROOT / "benches" / "detector_quad" / "op.sp").read_text(), 40)
     with pytest.raises(StudyError, match="not one on each"):
-        cost.drop_loads(deck.replace("cref3 ref3 0 0.5p\n", ""), [f"ref{index}" for index in range(1, 5)])
+        cost.without_loads(deck.replace("cref3 ref3 0 0.5p\n", ""), LOADS)
+    with pytest.raises(StudyError, match="not 1p"):
+        cost.with_loads(deck, LOADS, "1p")
+    with pytest.raises(StudyError, match=".control"):
+        cost.with_loads(cost.without_loads(deck, LOADS).replace(".control", ".ctrl"), LOADS, "0.5p")
 
 
 def test_deck_with_a_tran_card_fails():

@@ -24,6 +24,7 @@ CARRIER = 5e9
 # Every NMOS whose source is on VSS, so together they carry the whole supply current
 SUNK = ["mb", "sink_ms", "mn"] + [f"{device}{index}" for index in range(1, 5)
                                   for device in ("m1_", "m1r_", "sink", "sinkr")]
+CASCODES = ["mcb"] + [f"{device}{index}" for index in range(1, 5) for device in ("mc", "mcr")]
 
 
 # RUNNING DECKS
@@ -74,7 +75,7 @@ def operating_point(directory, corner, netlist):
               "rhigh_width": f"{SIZES['rhigh_width_um']}u", "rg_length": f"{SIZES['rg_length_um']}u",
               "cc_side": f"{SIZES['cc_side_um']}u"}
     values = single(simulate(directory, CASES / "small_op_values.sp", corner, netlist, params))
-    assert len(values) == 4 + 7 * (len(SUNK) + 9) + 8, "operating point incomplete"
+    assert len(values) == 4 + 7 * (len(SUNK) + len(CASCODES) + 9) + 8, "operating point incomplete"
     return values
 
 
@@ -93,22 +94,30 @@ def s11_hand_db(termination, coupling, gate_capacitance, feed, frequency=CARRIER
     return 20 * math.log10(abs((inward - impedance) / (inward + impedance)))
 
 
-def side_noise(values, square_law, load, follower, sink, temperature):
+def side_noise(values, square_law, cascode, load, follower, sink, temperature):
     """Noise density squared (V^2/Hz) at OUT or REF from one side of a detector, at 1 MHz.
 
-    The drain node sees the channel noise of M1, 2 q I_D (equal to 4 k T (n / 2) gm
-    in weak inversion, where gm = I_D / (n U_T)), the thermal noise of RL, and the
-    thermal noise of RG at the gate times gm squared, since CC is open at 1 MHz. This
-    current flows into RL parallel to M1's output resistance, and the follower passes
-    the drain voltage with gain gm / (gm + gmb + gds + gds of the sink). The follower
-    and its sink add their own 2 q I_D into the same output conductance. VB is common
-    to M1 and M1R, so its noise cancels in OUT - REF. The video pole is left out
+    The load node sees the channel noise of M1, 2 q I_D (equal to 4 k T (n / 2) gm
+    in weak inversion, where gm = I_D / (n U_T)), and the thermal noise of RG at the
+    gate times gm squared, since CC is open at 1 MHz, both passed by the cascode in
+    the ratio of its source conductance to that and M1's output conductance; the
+    cascode's own 2 q I_D in the ratio of M1's output conductance to the same sum;
+    and the thermal noise of RL. This current flows into RL
+    parallel to the cascoded output resistance, and the follower passes the load
+    node with gain gm / (gm + gmb + gds + gds of the sink). The follower and its sink
+    add their own 2 q I_D into the same output conductance. VB and VC are common to
+    M1 and M1R, so their noise cancels in OUT - REF. The video pole is left out
     because it lies about ten times above 1 MHz.
     """
     thermal = 4 * BOLTZMANN * temperature
-    drain_current = (2 * CHARGE * values[f"{square_law}_ids"] + thermal / values[load]
-                     + values[f"{square_law}_gm"] ** 2 * thermal * values["rg_ohm"])
-    drain_resistance = 1 / (1 / values[load] + values[f"{square_law}_gds"])
+    below = values[f"{square_law}_gds"]
+    source = values[f"{cascode}_gm"] + values[f"{cascode}_gmb"] + values[f"{cascode}_gds"]
+    passed = source / (source + below)
+    drain_current = ((2 * CHARGE * values[f"{square_law}_ids"] + values[f"{square_law}_gm"] ** 2 * thermal
+                      * values["rg_ohm"]) * passed ** 2 + thermal / values[load]
+                     + 2 * CHARGE * values[f"{cascode}_ids"] * (1 - passed) ** 2)
+    output = (1 + source / below) / values[f"{cascode}_gds"] + 1 / below
+    drain_resistance = 1 / (1 / values[load] + 1 / output)
     conductance = (values[f"{follower}_gm"] + values[f"{follower}_gmb"] + values[f"{follower}_gds"]
                    + values[f"{sink}_gds"])
     gain = values[f"{follower}_gm"] / conductance
@@ -118,8 +127,10 @@ def side_noise(values, square_law, load, follower, sink, temperature):
 
 def noise_hand_nv(values, index, temperature):
     """OUT - REF density in nV/sqrt(Hz): the two sides are uncorrelated, so their powers add."""
-    detector = side_noise(values, f"m1_{index}", f"rl{index}_ohm", f"sf{index}", f"sink{index}", temperature)
-    replica = side_noise(values, f"m1r_{index}", f"rlr{index}_ohm", f"sfr{index}", f"sinkr{index}", temperature)
+    detector = side_noise(values, f"m1_{index}", f"mc{index}", f"rl{index}_ohm", f"sf{index}", f"sink{index}",
+                          temperature)
+    replica = side_noise(values, f"m1r_{index}", f"mcr{index}", f"rlr{index}_ohm", f"sfr{index}", f"sinkr{index}",
+                         temperature)
     return math.sqrt(detector + replica) * 1e9
 
 

@@ -578,25 +578,79 @@ def test_power_deck_steps_every_level(tmp_path):
 
 # SOLVER TOLERANCE AT -60 DBM ON THE SCHEMATIC
 
-def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path):
-    assert NETLIST.is_file(), f"{NETLIST} is missing; build the cells first"
+@pytest.mark.parametrize("netlist, loose", [
+    ("schematic", "reltol=1e-6 vntol=1e-12"),
+    ("extracted", "reltol=1e-7 vntol=1e-9"),
+])
+def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path, netlist, loose):
+    # The loose run shows that 1 % can tell a tolerance that is too coarse: reltol 1e-6 on the
+    # schematic, and on the extracted quad vntol 1e-9.
+    path = NETLIST if netlist == "schematic" else extracted_netlist()
+    assert path.is_file(), f"{path} is missing; build the cells first"
     typical = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
-    header = spice.corner_header(typical, PDK_ROOT) + [f".include {NETLIST}"]
+    header = spice.corner_header(typical, PDK_ROOT) + [f".include {path}"]
     one_level = [(r"\.param levels = \d+", ".param levels = 1"), (r"\.param pin_reference = \S+", ".param pin_reference = -60")]
+    bench = ".options reltol=1e-7 vntol=1e-12 klu rshunt=1e12"
 
-    def first_level(reltol):
-        folder = tmp_path / f"reltol_{reltol}"
-        edits = one_level + [(r"\.options reltol=\S+ vntol=1e-9 klu rshunt=1e12", f".options reltol={reltol} vntol=1e-9 klu rshunt=1e12")]
+    def first_level(options):
+        folder = tmp_path / options.replace(" ", "_")
+        edits = one_level + [(re.escape(bench), f".options {options} klu rshunt=1e12")]
         run_deck(folder, "power.sp", header, osdi=True, edits=edits)
         levels, _ = power.level_responsivities(folder)
         return levels[-60]
 
-    # At reltol 1e-6 the level reads 2.5 % high, which shows that 1 % can tell the two apart.
     with ThreadPoolExecutor(3) as pool:
-        loose, default, tight = pool.map(first_level, ["1e-6", "1e-7", "1e-8"])
+        coarse, default, tight = pool.map(first_level, [loose, bench[len(".options "):-len(" klu rshunt=1e12")],
+                                                        "reltol=1e-9 vntol=1e-12"])
     assert all(value > 1000 for value in default), default
     assert default == pytest.approx(tight, rel=0.01)
-    assert loose != pytest.approx(tight, rel=0.01)
+    assert coarse != pytest.approx(tight, rel=0.01)
+
+
+# LOADS
+
+EXTRACTED = ROOT / "build" / "extracted" / "detector_quad.spice"
+
+
+def extracted_netlist():
+    if not EXTRACTED.is_file():
+        result = subprocess.run(["signoff", "extract", "signoff/detector_quad.toml", "detector_quad"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=300, env=dict(os.environ, PDK="ihp-sg13g2"))
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return EXTRACTED
+
+
+@pytest.mark.parametrize("netlist", [
+    pytest.param("schematic", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: on the schematic the load node carries more RF ripple than after extraction, and with "
+        "OUT held by 0.5 pF the follower rectifies it, so the loaded reading is 0.16 % lower at tt"))),
+    "extracted",
+])
+def test_loads_change_no_settled_value(tmp_path, netlist):
+    # With 0.5 pF on OUT and REF the follower's pole, about 14 ns at tt, is the slowest; both
+    # runs end 150 ns after the RF starts, past ten of its time constants.
+    path = NETLIST if netlist == "schematic" else extracted_netlist()
+    assert path.is_file(), f"{path} is missing; build the cells first"
+    typical = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}
+    header = spice.corner_header(typical, PDK_ROOT) + [f".include {path}"]
+    long = [(r"\.param tstop = \S+", ".param tstop = 151n")]
+    loads = "\n".join(f"c{kind}{index} {kind}{index} 0 0.5p" for index in range(1, 5) for kind in ("out", "ref"))
+
+    def run(loaded):
+        folder = tmp_path / ("loaded" if loaded else "bare")
+        edits = long + ([(r"vdd vdd 0 \{vdd\}", "vdd vdd 0 {vdd}\n" + loads)] if loaded else [])
+        run_deck(folder, "response.sp", header, osdi=True, edits=edits)
+        time, videos = detection.read_video(folder / "video.txt")
+        ends = (141e-9, 151e-9)
+        return [[detection.responsivity(time, video, FREQUENCY, 1e-7, 1e-9, (1e-9, end), 5) for end in ends]
+                for video in videos]
+
+    with ThreadPoolExecutor(2) as pool:
+        bare, loaded = pool.map(run, [False, True])
+    for (bare_early, bare_late), (loaded_early, loaded_late) in zip(bare, loaded):
+        assert loaded_early == pytest.approx(loaded_late, rel=1e-4)
+        assert bare_early == pytest.approx(bare_late, rel=1e-4)
+        assert loaded_late == pytest.approx(bare_late, rel=1e-3)
 
 
 # STUDIES
@@ -706,8 +760,11 @@ def test_settling_time_of_one_pole(tau):
 
 # WINDOWS READ FROM SETTLED RUNS
 
-def settled_runs(folder, taus, samples=4, seeds=None):
-    """Runs whose four detectors settle with time constants `taus`, each sample 1 % apart."""
+def settled_runs(folder, taus, samples=4, seeds=None, tails=(0, 0, 0, 0)):
+    """Runs whose four detectors settle with time constants `taus`, each sample 1 % apart.
+
+    A detector with a tail settles that fraction of its drop with a time constant four times longer.
+    """
     step, ton, tstop = 20e-12, 1e-9, 100e-9
     time = numpy.arange(0, round(tstop / step) + 1) * step
     for number in range(1, samples + 1):
@@ -716,10 +773,12 @@ def settled_runs(folder, taus, samples=4, seeds=None):
         seed = number if seeds is None else seeds[number - 1]
         (run / "run.sp").write_text(f"* run at ss_hot_low\n.option seed={seed} \n.temp 125\n")
         finals = [1e-3 * (1 + 0.01 * ((number + index) % 3)) for index in range(4)]
-        columns = [0.5 - final * numpy.where(time < ton, 0.0, 1 - numpy.exp(-(time - ton) / tau))
-                   for final, tau in zip(finals, taus)]
+        columns = []
+        for final, tau, tail in zip(finals, taus, tails):
+            shape = (1 - tail) * (1 - numpy.exp(-(time - ton) / tau)) + tail * (1 - numpy.exp(-(time - ton) / (4 * tau)))
+            columns.append(0.5 - final * numpy.where(time < ton, 0.0, shape))
         write_video(run, time, columns)
-        write_schedule(run, frequency=FREQUENCY, pin=-40, ton=ton, tstop=tstop, periods=5)
+        write_schedule(run, frequency=FREQUENCY, pin=-40, ton=ton, fstart=60e-9, tstop=tstop, periods=5)
     return folder
 
 
@@ -728,16 +787,18 @@ def four_samples(monkeypatch):
     monkeypatch.setattr(windows.compare, "SAMPLES", 4)
 
 
-def test_window_of_detectors_that_settle_alike_holds_early(tmp_path, four_samples):
-    worst = windows.study(settled_runs(tmp_path, [10e-9] * 4), "ss_hot_low", [20])
-    assert worst[20] < 1e-6
+@pytest.mark.parametrize("taus", [(5e-9, 5e-9, 5e-9, 5e-9), (4e-9, 5e-9, 6e-9, 7e-9), (7e-9, 6e-9, 5e-9, 4e-9)])
+def test_window_of_detectors_of_one_time_constant_each_holds_early(tmp_path, four_samples, taus):
+    worst = windows.study(settled_runs(tmp_path, list(taus)), "ss_hot_low", [20])
+    assert worst[20] < 1e-4
 
 
 @pytest.mark.parametrize("slow", [0, 3])
-def test_window_of_one_slow_detector_fails_early_and_holds_late(tmp_path, four_samples, slow):
-    taus = [10e-9] * 4
-    taus[slow] = 14e-9
-    worst = windows.study(settled_runs(tmp_path, taus), "ss_hot_low", [20, 90])
+def test_window_of_one_detector_with_a_tail_fails_early_and_holds_late(tmp_path, four_samples, slow):
+    # The fit takes each detector's own time constant, so only a second, slower part can fool it.
+    tails = [0.0] * 4
+    tails[slow] = 0.05
+    worst = windows.study(settled_runs(tmp_path, [5e-9] * 4, tails=tails), "ss_hot_low", [20, 90])
     assert not windows.holds(worst[20])
     assert windows.holds(worst[90])
     assert worst[20] > worst[90]
@@ -757,3 +818,89 @@ def test_window_study_on_damaged_runs_fails(tmp_path, four_samples, damage):
     elif damage == "garbled video":
         (run / "video.txt").write_text(" time video1\n 0 x\n")
     assert windows.main(["windows.py", str(folder), "ss_hot_low", "20"]) == 1
+
+
+# TIME STEP AGAINST 2.5 PS
+
+steps = load("steps", STUDY, "detector_window")
+
+
+def step_runs(folder, coarse, fine, corner="ss_hot_low"):
+    """post.log of each bench at its own step and at 2.5 ps, as signoff sim leaves them."""
+    for kind, table in (("step", coarse), ("fine", fine)):
+        for bench, text in table.items():
+            run = folder / f"{kind}_{bench}" / "spec" / bench / corner
+            run.mkdir(parents=True)
+            (run / "post.log").write_text(text)
+    return folder
+
+
+def logs(response_values=(5000.0,) * 4, deviations=(0.1, -0.1, 0.05, -0.05), flat=0.2):
+    return {"response": "".join(f"resp_m40 = {value!r}\n" for value in response_values),
+            "mismatch": "".join(f"{name} = {value!r}\n" for name, value in zip(mismatch.NAMES, deviations)),
+            "power": f"flat_db = {flat!r}\n"}
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+@pytest.mark.parametrize("excess, status", [(0.99e-3, 0), (1.01e-3, 1)])
+def test_response_step_just_inside_and_past_its_limit(tmp_path, worst, excess, status):
+    coarse = [5000.0] * 4
+    coarse[worst] *= 1 + excess
+    assert steps.main(step_runs(tmp_path, logs(coarse), logs()), "ss_hot_low") == status
+
+
+@pytest.mark.parametrize("worst", [0, 3])
+@pytest.mark.parametrize("excess, status", [(0.0099, 0), (0.0101, 1)])
+def test_spread_step_just_inside_and_past_its_limit(tmp_path, worst, excess, status):
+    deviations = [0.1, -0.1, 0.05, -0.05]
+    shifted = list(deviations)
+    shifted[worst] -= excess
+    assert steps.main(step_runs(tmp_path, logs(deviations=shifted), logs(deviations=deviations)), "ss_hot_low") == status
+
+
+@pytest.mark.parametrize("flat, status", [(0.2099, 0), (0.2101, 1)])
+def test_flatness_step_just_inside_and_past_its_limit(tmp_path, flat, status):
+    assert steps.main(step_runs(tmp_path, logs(flat=flat), logs()), "ss_hot_low") == status
+
+
+def test_step_comparison_takes_the_worst_sample_in_either_order(tmp_path):
+    for order, name in ((0, "first"), (1, "second")):
+        folder = tmp_path / name
+        for kind in ("step", "fine"):
+            for bench, text in logs().items():
+                if bench != "mismatch":
+                    run = folder / f"{kind}_{bench}" / "spec" / bench / "ss_hot_low"
+                    run.mkdir(parents=True)
+                    (run / "post.log").write_text(text)
+            for sample in (1, 2):
+                shifted = [0.1, -0.1, 0.05, -0.05]
+                if kind == "step" and sample == 1 + order:
+                    shifted[2] += 0.0101
+                run = folder / f"{kind}_mismatch" / "spec" / "mismatch" / f"ss_hot_low_sample_{sample}"
+                run.mkdir(parents=True)
+                (run / "post.log").write_text(logs(deviations=shifted)["mismatch"])
+        assert steps.main(folder, "ss_hot_low") == 1
+
+
+def test_step_comparison_of_other_samples_fails(tmp_path):
+    folder = step_runs(tmp_path, logs(), logs())
+    for kind, sample in (("step", 1), ("fine", 2)):
+        run = folder / f"{kind}_mismatch" / "spec" / "mismatch" / f"ss_hot_low_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(logs()["mismatch"])
+    with pytest.raises(steps.StepError, match="not the same samples"):
+        steps.main(folder, "ss_hot_low")
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "other figure"])
+def test_step_comparison_on_damaged_logs_fails(tmp_path, damage):
+    broken = logs()
+    if damage == "garbled":
+        broken["power"] = "flat_db = 0.2x\n"
+    elif damage == "other figure":
+        broken["mismatch"] = "dev_a_db = 0.1\n"
+    folder = step_runs(tmp_path, broken, logs())
+    if damage == "missing":
+        (folder / "step_response" / "spec" / "response" / "ss_hot_low" / "post.log").unlink()
+    with pytest.raises(steps.StepError):
+        steps.main(folder, "ss_hot_low")

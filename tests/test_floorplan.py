@@ -10,7 +10,7 @@ from modcellkit.describe import load
 from modcellkit.views import floorplan
 
 ROOT = Path(__file__).parent.parent
-BLOCKS = ["matched array", "loads", "followers and sinks", "input 1", "input 2", "input 3", "input 4"]
+BLOCKS = ["matched array", "loads, cascodes, followers and sinks", "input 1", "input 2", "input 3", "input 4"]
 PORTS = [f"RFIN{index}" for index in range(1, 5)] + [f"OUT{index}" for index in range(1, 5)] \
     + [f"REF{index}" for index in range(1, 5)] + ["VDD", "VSS"]
 SVG = "{http://www.w3.org/2000/svg}"
@@ -117,9 +117,24 @@ def test_larger_of_two_rings_is_the_outline_in_both_orders(order):
     for half in order:
         ring(child, activ, db.Box(-half, -half, half, half), 300)
     top.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(10000, 0))))
-    [(name, outline)] = floorplan.blocks(layout, top)
-    assert name == "input 1"
+    [(name, outline, tapped)] = floorplan.blocks(layout, top)
+    assert name == "input 1" and tapped
     assert outline.bbox() == db.Box(6000, -4000, 14000, 4000)
+
+
+def test_block_without_a_ring_is_outlined_by_its_box():
+    layout = db.Layout()
+    top = layout.create_cell("quad")
+    array = layout.create_cell("quad_array")
+    bare = layout.create_cell("quad_input2")
+    activ = layout.layer(1, 0)
+    ring(array, activ, db.Box(-1000, -1000, 1000, 1000), 300)
+    bare.shapes(layout.layer(67, 0)).insert(db.Box(0, 0, 3000, 2000))
+    top.insert(db.CellInstArray(array.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(bare.cell_index(), db.Trans(db.Vector(5000, 0))))
+    found = {name: (outline.bbox(), tapped) for name, outline, tapped in floorplan.blocks(layout, top)}
+    assert found == {"matched array": (db.Box(-1000, -1000, 1000, 1000), True),
+                     "input 2": (db.Box(5000, 0, 8000, 2000), False)}
 
 
 def test_spread_keeps_the_pitch_and_the_order():

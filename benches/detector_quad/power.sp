@@ -10,7 +10,7 @@ power: responsivity of the four detectors from -60 to -25 dBm in 5 dB steps, 5 G
 .param levels = 8
 .param pin_reference = -50
 .param ton = 1n
-.param tlevel = TLEVEL
+.param tlevel = 50n
 .param periods = 5
 .csparam frequency = {frequency}
 .csparam pin_first = {pin_first}
@@ -69,15 +69,17 @@ rs4 s4 rfin4 50
 * OUT and REF carry no load: a load capacitor changes no settled value, and without
 * the 0.5 pF the detected path settles with the load node's time constant alone.
 
-* The -60 dBm level is 3 to 10 uV. At reltol 1e-6 it read 2.5 % high at tt.
 * KLU factors the extracted quad's RC network several times faster than the default solver,
 * and it needs rshunt to stay stable: Magic joins device bulks to VSS through up to 1e15 ohm.
 * 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
-.options reltol=1e-7 vntol=1e-9 klu rshunt=1e12
+* The -60 dBm level is a drop of a few microvolts, and node voltages near 0 V converge to
+* vntol alone. At vntol 1e-9 that level of the extracted quad read 4 % high at a 5 ps step
+* and 40 % high at 1.25 ps; at 1e-12 it holds within 0.1 % from 10 ps to 2.5 ps.
+.options reltol=1e-7 vntol=1e-12 klu rshunt=1e12
 .control
 * Only the outputs are kept: the extracted quad has thousands of nodes.
 save v(out1) v(ref1) v(out2) v(ref2) v(out3) v(ref3) v(out4) v(ref4)
-tran 1p $&tstop 0 TMAX
+tran 1p $&tstop 0 5p
 let video1 = v(out1) - v(ref1)
 let video2 = v(out2) - v(ref2)
 let video3 = v(out3) - v(ref3)

@@ -40,7 +40,8 @@ rs4 s4 rfin4 50
 * KLU factors the extracted quad's RC network several times faster than the default solver,
 * and it needs rshunt to stay stable: Magic joins device bulks to VSS through up to 1e15 ohm.
 * 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
-.options reltol=1e-7 vntol=1e-9 klu rshunt=1e12
+* vntol is 1e-12, as in the power bench, whose -60 dBm level needs it.
+.options reltol=1e-7 vntol=1e-12 klu rshunt=1e12
 .control
 * Only the outputs are kept: the extracted quad has thousands of nodes.
 save v(out1) v(ref1) v(out2) v(ref2) v(out3) v(ref3) v(out4) v(ref4)

@@ -14,10 +14,11 @@ DEVICE_LAYERS = [
     ("MIM", (36, 0), "#6f86d6"),
 ]
 ACTIV = (1, 0)
-LABEL_LAYERS = [(8, 25), (10, 25), (30, 25), (67, 25), (134, 25)]
+# The ports' label layers. Inner nets are named on Metal1 and Metal2 for the benches' probes, and are left out.
+LABEL_LAYERS = [(30, 25), (50, 25), (67, 25), (134, 25)]
 RING_COLOUR = "#b9b9b9"
 
-BLOCK_NAMES = {"array": "matched array", "loads": "loads", "followers": "followers and sinks"}
+BLOCK_NAMES = {"array": "matched array", "output": "loads, cascodes, followers and sinks"}
 
 CLOSING_UM = 0.3  # gaps this small between shapes of one layer are filled
 FONT_UM = 1.8  # port names
@@ -64,15 +65,18 @@ def ring_of(layout, cell):
 
 
 def blocks(layout, top):
-    """(short name, ring polygon in the top cell's dbu) of every child that holds its own tap ring."""
+    """(short name, outline polygon in the top cell's dbu, whether it is a tap ring) of every child block.
+
+    A block with a tap ring of its own is outlined by the ring, one without (an input, which holds no
+    MOS device) by its bounding box.
+    """
     found = []
     for instance in top.each_inst():
         ring = ring_of(layout, instance.cell)
-        if ring is None:
-            continue
+        outline = ring if ring is not None else db.Polygon(instance.cell.bbox())
         for trans in instance.cell_inst.each_cplx_trans():
-            found.append((short_name(top.name, instance.cell.name), ring.transformed(trans)))
-    if not found:
+            found.append((short_name(top.name, instance.cell.name), outline.transformed(trans), ring is not None))
+    if not any(tapped for _, _, tapped in found):
         raise FloorplanError(f"{top.name} has no block subcells (children with their own Activ ring)")
     return sorted(found, key=lambda entry: entry[0])
 
@@ -213,8 +217,9 @@ def draw(gds, cell_name, command):
     dbu = layout.dbu
     found_blocks = blocks(layout, top)
     rings = db.Region()
-    for _, ring in found_blocks:
-        rings.insert(ring)
+    for _, ring, tapped in found_blocks:
+        if tapped:
+            rings.insert(ring)
     outline = top.dbbox()
     found_ports = ports(layout, top)
     depth = label_depth(name for name, _, _ in found_ports)
@@ -238,11 +243,12 @@ def draw(gds, cell_name, command):
 
     # BLOCK RINGS
     drawing.lines.append(f'<g fill="{RING_COLOUR}" stroke="#555" stroke-width="0.15" fill-rule="evenodd">')
-    for name, ring in found_blocks:
-        drawing.lines.append(f'<path d="{drawing.path(ring, dbu)}"><title>{escape(name)}</title></path>')
+    for name, ring, tapped in found_blocks:
+        shape = "" if tapped else ' fill="none" stroke-dasharray="1 0.6"'
+        drawing.lines.append(f'<path d="{drawing.path(ring, dbu)}"{shape}><title>{escape(name)}</title></path>')
     drawing.lines.append("</g>")
     drawing.lines.append('<g font-family="sans-serif" fill="#111" stroke="white" stroke-width="0.5" paint-order="stroke">')
-    for name, ring in found_blocks:
+    for name, ring, _ in found_blocks:
         ring_box = ring.bbox().to_dtype(dbu)
         size = min(3.0, 0.8 * ring_box.width() / (0.6 * len(name)))
         centre = ring_box.center()

@@ -204,12 +204,33 @@ def stopped(deck, stop_ns):
     return TRAN.sub(lambda _: f"{indent}tran {step} {stop_ns:.12g}n{rest}", deck, count=1)
 
 
-def drop_loads(deck, nets):
-    """The deck without its capacitors from each net named to ground."""
-    pattern = re.compile(rf"^[ \t]*c\S*[ \t]+({'|'.join(map(re.escape, nets))})[ \t]+0[ \t]+\S+[ \t]*\n", re.IGNORECASE | re.MULTILINE)
-    dropped = [net.lower() for net in pattern.findall(deck)]
-    if sorted(dropped) != sorted(net.lower() for net in nets):
-        raise StudyError(f"the loads found are on {', '.join(sorted(dropped)) or 'no net'}, not one on each of {', '.join(nets)}")
+def _loads(deck, nets):
+    pattern = re.compile(rf"^[ \t]*c\S*[ \t]+({'|'.join(map(re.escape, nets))})[ \t]+0[ \t]+(\S+)[ \t]*\n",
+                         re.IGNORECASE | re.MULTILINE)
+    found = pattern.findall(deck)
+    named = sorted(net.lower() for net, _ in found)
+    if found and named != sorted(net.lower() for net in nets):
+        raise StudyError(f"the loads found are on {', '.join(named)}, not one on each of {', '.join(nets)}")
+    return pattern, {value.lower() for _, value in found}
+
+
+def with_loads(deck, nets, value):
+    """The deck with a capacitor of value from each net named to ground, added where it has none."""
+    _, values = _loads(deck, nets)
+    if values:
+        if values != {value.lower()}:
+            raise StudyError(f"the deck's loads are {', '.join(sorted(values))}, not {value}")
+        return deck
+    start = re.search(r"^[ \t]*\.control\b", deck, re.IGNORECASE | re.MULTILINE)
+    if start is None:
+        raise StudyError("the deck has no .control section to put the loads before")
+    cards = "".join(f"cload_{net} {net} 0 {value}\n" for net in nets)
+    return deck[:start.start()] + cards + deck[start.start():]
+
+
+def without_loads(deck, nets):
+    """The deck without its capacitors from the nets named to ground, if it has them."""
+    pattern, _ = _loads(deck, nets)
     return pattern.sub("", deck)
 
 

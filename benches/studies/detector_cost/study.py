@@ -24,6 +24,7 @@ CORES = 2
 GROUND = "VSS"
 PROBE = "v(out1)"
 LOADS = [f"{kind}{index}" for index in range(1, 5) for kind in ("out", "ref")]
+LOAD = "0.5p"
 WINDOW_PERIODS = 1
 VARIANTS = [
     ("vss_shorted", f"{GROUND} wire resistors shorted", lambda cells: cost.join_pieces(cells, {GROUND})),
@@ -274,9 +275,10 @@ def measure(decks, benches, out, settle_ns, repeats):
                     second += pair_runs(deck, f"bench_{bench}_{corner}", repeats)
         for corner in CORNERS:
             deck = decks[(STEP_BENCH, corner, "extracted")]
-            loaded = cost.stopped(deck.text, settle_ns)
-            second.append(Run(f"settle_loaded_{corner}", deck, loaded, deck.cells, settle_ns, 4 * settle_ns))
-            second.append(Run(f"settle_unloaded_{corner}", deck, cost.drop_loads(loaded, LOADS), deck.cells, settle_ns,
+            stopped = cost.stopped(deck.text, settle_ns)
+            second.append(Run(f"settle_loaded_{corner}", deck, cost.with_loads(stopped, LOADS, LOAD), deck.cells, settle_ns,
+                              4 * settle_ns))
+            second.append(Run(f"settle_unloaded_{corner}", deck, cost.without_loads(stopped, LOADS), deck.cells, settle_ns,
                               4 * settle_ns))
         seconds.update(run_all(second, out, record))
     return seconds, steps, plans
@@ -298,7 +300,7 @@ def step_rows(seconds, steps, repeats):
 
 def settling_rows(out):
     rows, worst = [], {}
-    for load, description in (("loaded", "with 0.5 pF loads"), ("unloaded", "without loads")):
+    for load, description in (("loaded", f"with {LOAD}F loads"), ("unloaded", "without loads")):
         for corner in CORNERS:
             fits, span = cost.settling(out / "runs" / f"settle_{load}_{corner}", WINDOW_PERIODS)
             taus = [tau * 1e9 for tau, _ in fits]

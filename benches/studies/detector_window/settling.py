@@ -25,22 +25,35 @@ def settle(time, video, schedule, power, level):
     return settled, values[-1], error
 
 
-def main(response_folder, power_folder, corners):
-    print("Response at -40 dBm, detector 1, from the RF start")
-    print("| corner | value 400 ns after the RF start (V/W) | settled to 0.1 % after (ns) | error at 145 ns (%) |")
+def main(response_folder, power_folder, corners, response_end, level_length):
+    """Settling of every detector in the long runs, and the error of the benches' readings against them.
+
+    The response bench reads the average that ends at response_end (s), and the
+    power bench holds each level for level_length (s).
+    """
+    print("Response at -40 dBm, from the RF start")
+    print("| corner | settled to 0.1 % after (ns), detectors 1 to 4 | error at the bench's end, worst detector (%) "
+          "| settled value, detectors 1 to 4 (V/W) |")
     print("|---|---|---|---|")
     for corner in corners:
         folder = response_folder / corner
         schedule = read_schedule(folder / "schedule.txt", ["frequency", "pin", "ton", "tstop", "periods"])
         time, videos = read_video(folder / "video.txt")
+        power = available_power(schedule["pin"])
         level = (schedule["ton"], schedule["tstop"])
-        settled, last, error = settle(time, videos[0], schedule, available_power(schedule["pin"]), level)
-        first_end = schedule["periods"] / schedule["frequency"]
-        error_145 = error[int(round((145e-9 - first_end) / STEP))]
-        print(f"| {corner} | {last:.1f} | {settled * 1e9:.0f} | {100 * error_145:.3f} |")
+        settled, finals, errors = [], [], []
+        for video in videos:
+            after, last, _ = settle(time, video, schedule, power, level)
+            at_end = responsivity(time, video, schedule["frequency"], power, schedule["ton"],
+                                  (schedule["ton"], response_end), schedule["periods"])
+            settled.append(f"{after * 1e9:.0f}")
+            finals.append(f"{last:.1f}")
+            errors.append(abs(at_end / last - 1))
+        print(f"| {corner} | {', '.join(settled)} | {100 * max(errors):.3f} | {', '.join(finals)} |")
 
     print()
-    print("Power steps, detector 1, from each level's start: settled to 0.1 % after (ns) / error at 140 ns (%)")
+    print("Power steps, from each level's start: settled to 0.1 % after (ns), worst detector / error at the "
+          "bench's level length, worst detector (%)")
     print("| corner | " + " | ".join(f"{-60 + 5 * index} dBm" for index in range(8)) + " |")
     print("|---|" + "---|" * 8)
     for corner in corners:
@@ -51,14 +64,19 @@ def main(response_folder, power_folder, corners):
         for index in range(int(schedule["levels"])):
             pin = schedule["pin_first"] + index * schedule["pin_step"]
             start = schedule["ton"] + index * schedule["tlevel"]
-            settled, last, error = settle(time, videos[0], schedule, available_power(pin), (start, start + schedule["tlevel"]))
-            first_end = schedule["periods"] / schedule["frequency"]
-            cells.append(f"{settled * 1e9:.0f} / {100 * error[int(round((140e-9 - first_end) / STEP))]:.3f}")
+            worst_after, worst_error = 0.0, 0.0
+            for video in videos:
+                after, last, _ = settle(time, video, schedule, available_power(pin), (start, start + schedule["tlevel"]))
+                at_end = responsivity(time, video, schedule["frequency"], available_power(pin), schedule["ton"],
+                                      (start, start + level_length), schedule["periods"])
+                worst_after, worst_error = max(worst_after, after), max(worst_error, abs(at_end / last - 1))
+            cells.append(f"{worst_after * 1e9:.0f} / {100 * worst_error:.3f}")
         print(f"| {corner} | " + " | ".join(cells) + " |")
 
 
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3].split(","))
-    except RecordError as error:
+        main(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3].split(","), float(sys.argv[4]) * 1e-9,
+             float(sys.argv[5]) * 1e-9)
+    except (RecordError, IndexError, ValueError) as error:
         sys.exit(f"settling.py: {error}")

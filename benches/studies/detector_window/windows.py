@@ -6,22 +6,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "detector_quad"))
 import compare  # noqa: E402
 from compare import AGREE_DB, NAMES, StudyError, seed  # noqa: E402
-from detection import RecordError, available_power, deviations_db, read_schedule, read_video, responsivity  # noqa: E402
+from detection import RecordError, available_power, deviations_db, fitted_drop, read_schedule, read_video  # noqa: E402
+
+SPAN = 14e-9  # the bench's fit, from fstart to tstop
 
 
 def sample(folder, ends):
     """Deviations of one run at each end time and at its own end.
 
     A settled run holds the whole waveform, so the bench's reading at an earlier
-    end is the same 5-period average ending there.
+    end is its fit over the SPAN that ends there.
     """
-    schedule = read_schedule(folder / "schedule.txt", ["frequency", "pin", "ton", "tstop", "periods"])
+    schedule = read_schedule(folder / "schedule.txt", ["frequency", "pin", "ton", "fstart", "tstop", "periods"])
     time, videos = read_video(folder / "video.txt", len(NAMES))
     power = available_power(schedule["pin"])
     readings = {}
     for end in list(ends) + [schedule["tstop"]]:
-        values = [responsivity(time, video, schedule["frequency"], power, schedule["ton"], (schedule["ton"], end),
-                               schedule["periods"]) for video in videos]
+        start = schedule["fstart"] if end == schedule["tstop"] else end - SPAN
+        values = [fitted_drop(time, video, schedule["frequency"], schedule["ton"], start, end, schedule["periods"]) / power
+                  for video in videos]
         readings[end] = deviations_db(values)
     return readings, schedule["tstop"]
 

@@ -26,7 +26,7 @@ echo "rt_ohm = $&rt"
 echo "rg_ohm = $&rg"
 
 * DEVICES
-foreach device mb ms sink_ms mn m1_1 m1_2 m1_3 m1_4 m1r_1 m1r_2 m1r_3 m1r_4 sf1 sf2 sf3 sf4 sfr1 sfr2 sfr3 sfr4 sink1 sink2 sink3 sink4 sinkr1 sinkr2 sinkr3 sinkr4
+foreach device mb mcb ms sink_ms mn mc1 mc2 mc3 mc4 mcr1 mcr2 mcr3 mcr4 m1_1 m1_2 m1_3 m1_4 m1r_1 m1r_2 m1r_3 m1r_4 sf1 sf2 sf3 sf4 sfr1 sfr2 sfr3 sfr4 sink1 sink2 sink3 sink4 sinkr1 sinkr2 sinkr3 sinkr4
   foreach quantity ids gm gmb gds cgg cgsol cgdol
     let value = @n.xdut.x{$device}.nsg13_lv_nmos[{$quantity}]
     echo "{$device}_{$quantity} = $&value"
@@ -35,8 +35,8 @@ end
 
 * LOADS
 foreach index 1 2 3 4
-  let rl = (v(vdd) - v(xdut.d{$index})) / @n.xdut.xm1_{$index}.nsg13_lv_nmos[ids]
-  let rlr = (v(vdd) - v(xdut.dr{$index})) / @n.xdut.xm1r_{$index}.nsg13_lv_nmos[ids]
+  let rl = (v(vdd) - v(xdut.l{$index})) / @n.xdut.xm1_{$index}.nsg13_lv_nmos[ids]
+  let rlr = (v(vdd) - v(xdut.lr{$index})) / @n.xdut.xm1r_{$index}.nsg13_lv_nmos[ids]
   echo "rl{$index}_ohm = $&rl"
   echo "rlr{$index}_ohm = $&rlr"
 end

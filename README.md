@@ -42,7 +42,7 @@ The units of every matched device are spread over the row so that all devices sh
 
 ## Detector quad
 
-The quad holds four weak-inversion square-law detectors, each with a replica, source followers onto OUT and REF, and one shared bias whose diode runs at the detectors' drain voltage. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its seven benches (`benches/detector_quad`) run on the netlist extracted from its layout. `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the extracted run, the floorplan (`doc/detector_quad_floorplan.svg`, drawn from the GDS by `python -m modcellkit.views.floorplan`), each row extracted against schematic and every row at every corner.
+The quad holds four weak-inversion square-law detectors, each with a replica, a cascode on each of them, source followers onto OUT and REF, and one shared bias in which MB sits under a cascode of its own and so runs at the detectors' drain voltage. The cascode takes M1's drain, and the long track from the matched array, off the load node, so the detected path settles with a time constant of about 5 ns after extraction. The cascodes' gate bias VC is X through a filter of about 100 kohm and 0.5 pF, and VB is decoupled to VSS, because without them the bias loop rang for some 100 ns after the RF turned on. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its seven benches (`benches/detector_quad`) run on the netlist extracted from its layout. `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the extracted run, the floorplan (`doc/detector_quad_floorplan.svg`, drawn from the GDS by `python -m modcellkit.views.floorplan`), each row extracted against schematic and every row at every corner. It still describes the quad before the cascodes, and is written again with the corner grid.
 
 | Port | Direction | Notes |
 |---|---|---|
@@ -51,7 +51,7 @@ The quad holds four weak-inversion square-law detectors, each with a replica, so
 | REF1 to REF4 | out | replica outputs; the detected signal is OUT - REF |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
 
-The layout (`modcellkit/layout/detector_quad.py`) puts the matched devices of all four detectors (M1, M1R and MB) in one array of three rows, in which every device has one unit per row and all centroids fall on the array's centre. The inputs enter from the four sides, each with its termination and coupling capacitor beside its pin, and each gate line runs straight into the array. RFIN1 to RFIN4 are on Metal5 at the four sides, OUT, REF and VDD on Metal3 at the top edge, and VSS on TopMetal2 at the centre of a star whose arms reach every block. Each termination returns to the star on its own arm, because a shared return put the inputs' RF on the array's ground and halved the responsivity after extraction. The quad's rings have one contact row at a 2 um pitch, which keeps the extracted VSS network, and so the benches' run time, small.
+The layout (`modcellkit/layout/detector_quad.py`) puts the matched devices of all four detectors (M1, M1R and MB) in one array of two rows, in which every device has one two-finger unit per row at places turned about the centre, so all centroids fall on the array's centre, and VB's decoupling capacitor lies over the array. The loads, cascodes, followers, sinks and the bias's resistors share one block above a Metal4 channel: the loads in one row of segments placed about its centre, and under each load's end a column with its follower, cascode and sink, so that the load node runs a few micrometres on Metal1 from the resistor over the follower's gate to the cascode's drain. Every device outside the matched array is a single finger on a diffusion of its own, which keeps the extracted netlist to 68 MOS devices. The inputs enter from the four sides, each with its termination and coupling capacitor beside its pin, and each gate line runs straight into the array. RFIN1 to RFIN4 are on Metal5 at the four sides, OUT, REF and VDD on Metal4 at the top edge, and VSS on TopMetal2 at the centre of a star whose arms reach every block. Each termination returns to the star on its own arm, because a shared return put the inputs' RF on the array's ground and halved the responsivity after extraction. The inner nets that the benches probe or drive carry labels of their schematic names at a device terminal. The rings have one contact row at a 4 um pitch and the inputs, which hold no MOS device, none, which keeps the extracted VSS network, and so the benches' run time, small.
 
 ## Building your own cell
 
