@@ -32,8 +32,8 @@ Findings on the plan
      - serious
      - A quad transient at reltol 1e-7 costs 0.1 to 0.15 s of one core per simulated ns, which put CI past 60 minutes on two cores.
      - One stepped ``power`` transient, 100 ns ``response`` and ``mismatch`` runs, spread rows at tt and ff_cold_high only in CI, bench times measured on the extracted quad.
-     - ``doc/ci_time.md``, with the extracted quad's benches costed per simulated ns and the CI attempts recorded. No CI run with the extracted quad has finished. The windows grew from the extracted quad's settling (``benches/studies/detector_window``, L16), and the spread rows run at all six corners after D16. CI takes far longer than 60 minutes on two cores (L17).
-     - open
+     - ``doc/ci_time.md``, from the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes, every bench's core-seconds from ``benches/studies/detector_cost``. The transient benches were shortened by the design, not by a corner, row or sample: the cascoded quad settles with a time constant of about 5 ns, so the response runs 56 ns, each power level 50 ns and each mismatch sample 26 ns with a fitted final value (``benches/studies/detector_window``).
+     - closed
    * - D4
      - serious
      - CI ran ``make test`` and ``make signoff`` only, so on a clean clone signoff found no GDS, the failures fell under pending rows, and CI was green. A patched generator with no rebuild changed no built file.
@@ -74,8 +74,8 @@ Findings on the plan
      - minor
      - RL mismatch was left out of the spread budget. rhigh adds about 0.9 % against the quad mean, which takes the -40 C spread to 0.76 dB before the error of a 40-sample sigma.
      - Sizing includes rhigh mismatch and targets 0.6 dB at -40 C.
-     - ``spread_sigma_pct`` in ``modcellkit/sizing/detector.py`` (M1 and RL against the quad mean), and the ``spread_*`` rows at all six corners, met on the schematic in the schematic run recorded in ``doc/detector_quad.md``
-     - met on the schematic
+     - ``spread_sigma_pct`` in ``modcellkit/sizing/detector.py`` (M1 and RL against the quad mean), and the ``spread_*`` rows at all six corners after extraction in the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes: mean less and plus 3 sigma from -0.70 to +0.64 dB, widest at ss_cold_low
+     - closed
    * - D11
      - serious
      - An end dummy that shares a drain diffusion and is only gated off leaks into that drain. At ff and 125 C it gave 11.3 mV of pair offset and 6.2 % of mirror error.
@@ -110,8 +110,8 @@ Findings on the plan
      - serious
      - The specification holds the quad spread at every corner, but the locked spread rows sampled only tt and ff_cold_high. A detector whose spread fails at 125 C with wcs resistors would have passed CI.
      - The four spread rows list all six corners, with 40 samples at each in CI, and a shorter ``mismatch`` window holds the cost (D17).
-     - the locked spread rows, met on the schematic at all six corners in the schematic run recorded in ``doc/detector_quad.md``
-     - met on the schematic
+     - the locked spread rows at all six corners after extraction, 40 samples each, in the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes; the fitted window compared with settled runs as D17 asks (``benches/studies/detector_window``)
+     - closed
    * - D17
      - serious
      - The short ``mismatch`` window is not exact: each detector settles through its own poles, and a check without mismatch compares zero with zero.
@@ -140,8 +140,8 @@ Findings on the plan
      - serious
      - CI has almost no margin once the detector's benches run.
      - Every bench's cost is measured, and the two-core total is kept in ``doc/ci_time.md`` with the converter's share left open.
-     - ``doc/ci_time.md``, with every bench costed on the extracted quad and the converter's share budgeted. The total is far past 60 minutes on two cores (L17).
-     - open
+     - ``doc/ci_time.md`` with every step's wall time from the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes, and every bench's core-seconds on the extracted quad
+     - closed
    * - D22
      - serious
      - The bare sizing formula leaves out M1's output resistance and read 1.8 times a transient.
@@ -470,31 +470,31 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
      - minor
      - The gate buses and straps run in the order GR1, GR2, G1, G2, VB, G4, G3, GR3, GR4, so every RF gate has a replica gate or VB beside it (G1 to GR2 17.3 fF, G3 to GR3 17.3 fF, G2 to VB 17.9 fF). Replica 2 takes 2.1 % of input 1's power, and with all four inputs in phase detectors 2 and 3 read 3 % under detectors 1 and 4. In the receiver, detector 2's output would carry 2.1 % of input 1's power.
      - Proposed, not built: a VSS shield track between RF gate tracks, and GR1 to GR4 and VB kept apart from G1 to G4.
-     - the spread rows (the systematic part is within 0.2 dB of the quad mean); the receiver bench of milestone 0.3
+     - the spread rows (the systematic part is within 0.19 dB of the quad mean); reopened on the cascoded quad by R17-1 below, and held by the ``rf_coupling`` row of the isolation bench, not built yet
      - open
    * - L16
      - serious
      - The windows were chosen on the schematic. After extraction the drain nodes carry about 65 fF and the video pole falls from 11 MHz to about 5 MHz, so at 145 ns the response was 1.1 to 1.8 % short of its final value, and at 55 ns the mismatch bench read each detector up to 0.5 dB away from its settled deviation, because the four detectors settle at different rates. D17 had compared only the 3 sigma, and only on the schematic.
      - Windows from the extracted quad's settling (``benches/studies/detector_window``): the response ends 285 ns after the RF starts (0.1 % reached in 120 to 260 ns over the six corners), each power level lasts 280 ns, and the mismatch bench ends 160 ns after the RF starts, where every detector's mean less and plus 3 sigma came within 0.05 dB of runs to 250 ns on the same seeds at ss_hot_low (``windows.py``).
-     - ``settling.sh`` and ``run.sh`` of the study, recorded in its README
-     - fixed
+     - ``settling.sh`` and ``run.sh ss_hot_low`` of ``benches/studies/detector_window`` at commit c462775 on the cascoded quad: the response within 0.089 % at its 56 ns end at every corner, every power level within 0.105 % at 50 ns, and the mismatch bench's fit within 0.021 dB of settled runs on the same 40 seeds at ss_hot_low
+     - closed
    * - L17
      - serious
      - CI cannot end within 60 minutes on two cores. The extracted quad costs 0.6 to 0.7 s of one core per simulated ns against 0.15 s/ns assumed, so the detector's sign-off alone would take about 78 minutes on two cores with the old windows, and the longer windows of L16 add to it.
-     - Measured and written down in ``doc/ci_time.md``. No corner, row or sample count was cut. A faster video pole (less drain capacitance, or more follower current within the current row) would let the windows shrink, and is not built.
-     - ``doc/ci_time.md``
-     - open
+     - A faster detected path and a leaner extracted netlist: cascodes on M1 and M1R beside the loads, the cascodes' gates on a filtered VC, VB decoupled over the array, single-finger devices outside the matched array, and benches without the 0.5 pF loads whose windows follow the extracted settling. No corner, row or sample count was cut.
+     - the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes, green, with ``signoff run signoff/detector_quad.toml`` ending SIGNOFF PASS and every spread row from 40 samples at all six corners (``doc/ci_time.md``)
+     - closed
    * - L18
      - minor
      - The video bench divides OUT - REF by the probed gate voltage, so on the extracted quad it also reads the supply bounce. Before L14's fix it read 35 to 42 MHz at tt where a current injected at the drain gives 5.0 to 5.3 MHz, and with the fix 7.6 to 8.7 MHz, still about 1.5 times high.
-     - Proposed, not built: read the video bandwidth from a current injected at M1's drain, or from an AM transient, and compare the AM test again on the extracted quad. The row's limit of 2 MHz is met either way.
-     - ``video_bw`` (8.6 MHz least at commit ae7462b)
-     - open
+     - The ``video`` bench reads the bandwidth from a small current injected at each M1's drain against OUT - REF into 0.5 pF, with every input at rest, so nothing of the RF path or the supply enters it.
+     - the ``video`` bench injects a current at each M1's drain (``xdut.d1`` to ``xdut.d4``) against OUT - REF into 0.5 pF, 10.15 MHz least (ss_hot_low) in the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes; ``test_video_bandwidth_against_am_transient`` against an AM transient on the schematic at tt, and the review of the fast quad's AM transient on the extracted quad at ss_hot_low (10 MHz within 0.07 dB, R17 below)
+     - closed
    * - L19
      - minor
      - Drain tracks and straps sit beside other detectors' replica drains (D1 to DR1 28.3 fF, DR1 to D2 28.3 fF, DR3 to D4 27.9 fF), so at a 10 MHz IF drain 2 appears on detector 1's OUT - REF at 21.5 %, against 0.5 % on the schematic.
      - Proposed, not built: each D beside its own DR only, with a supply track between pairs, in the channel and in the straps.
-     - the receiver bench of milestone 0.3
+     - reopened on the cascoded quad by R17-2 below, and held by the ``if_crosstalk`` row of the isolation bench, not built yet
      - open
    * - L20
      - minor
@@ -510,3 +510,95 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
      - open
 
 The review found sound: all nine centroids 0.0 nm from the array's centre, a bowl gradient moving the detectors against each other by 0.017 dB per mV at the outermost gate, the loads' nested order common-centroid with jumpers of 51 to 53 ohm against 227 kohm, 61 to 76 ohm from CC to the finger gates, the four gate amplitudes within 0.05 dB of each other with VSS ideal, 18.13 uA per detector at ff_hot_high, the mismatch deck with and without ``klu rshunt=1e12`` within 1e-6 dB, the 2 um ring contact pitch within LU.d1 and no NWell in the block, and the sizing code reproducing ``blocks/detector_quad.json``. It did not run the power bench, noise, the 40-sample sweeps, the faults or inductance and substrate coupling, which Magic's rc extraction does not give, and found nothing wrong with signoff.
+
+Review of the fast quad
+-----------------------
+
+Issue 17 made the quad fast enough, and its extracted netlist lean enough, for CI to fit two cores. Each M1 and M1R sits under a cascode whose drain is the load node, beside its load resistor and follower in one block, so the long track from the matched array runs on the cascode's source. MB sits under a cascode of its own, so it still runs at M1's drain voltage. The cascodes' gates are X through a filter (RVC, about 100 kohm, and CVC, 18 um of cap_cmim), VB is decoupled by 22 um of cap_cmim drawn over the matched array, the array has two rows of two-finger units, and every device outside it is a single finger on its own diffusion. The transient benches leave the 0.5 pF loads off, the mismatch bench fits its final value, and the video bench injects a current at M1's drain. The plan's rows for this change are D27 to D31 (below). The change had one review. The reviewer was given the requirements, the plan's detector and verification sections, the issue and a description of the change, read the code, and ran its own decks on copies of the schematic and of the extracted netlist, first of the quad before the filter on the cascodes' gates (A), then of commit eb44b86 with it (B). Its scripts are not kept in the project, so its figures are quoted as the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R17-1
+     - serious
+     - The RF gates' Metal2 buses and straps in the array run beside replica gates and VB (G1 to GR2 11.5 fF, G3 to GR3 11.4 fF, G2 to VB 13.1 fF). With one input driven at 5 GHz, RFIN3 reaches GR3 at -17.8 to -19.5 dB and RFIN1 reaches GR2 at -18.3 to -20.2 dB over the six corners, against the plan's -30 dB. With -30 dBm on RFIN1 alone, detector 2 read -1.4 % of detector 1's responsivity (the schematic -0.07 %), and this coupling carries most of the systematic spread (+0.08, -0.12, -0.13, +0.16 dB).
+     - Proposed, not built: no RF gate track beside a replica gate or VB, with a VSS track between the groups. The isolation issue builds it with its bench and rows.
+     - ``detector_quad:spec:rf_coupling`` (listed in ``signoff/pending`` as a comment until its row exists); L15
+     - open
+   * - R17-2
+     - serious
+     - The drain buses run D1 DR1 D2 DR2 DB D3 DR3 D4 DR4 side by side (D4 to DR3 16.9 fF, D2 to DR1 15.4 fF). A current injected at D4 reaches detector 3's OUT - REF at -26.1 dB (ss_hot_low) to -31.8 dB (ff_hot_high), past -30 dB at four corners.
+     - Proposed, not built: a VSS track between the detectors' drain pairs, which at about 40 kohm on the cascodes' sources allows some 12 fF between drains.
+     - ``detector_quad:spec:if_crosstalk`` (listed in ``signoff/pending`` as a comment until its row exists); L19
+     - open
+   * - R17-3
+     - serious
+     - On A the D nodes put carrier onto X, 13.6 dB under the gate, and after the RF started X fell 59 uV and VB 4 uV and recovered through the bias loop over some 100 ns, so OUT - REF carried a 0.2 to 0.5 % tail and reached 0.1 % only after about 150 ns. A capacitor on X alone made VB overshoot 22 % and settle over more than 1 us.
+     - The filter on the cascodes' gates, found in this change's own runs before the review ended: X's carrier falls to 28 to 33 dB under the gate, and the response settles to 0.1 % within 50 ns at every corner.
+     - ``benches/studies/detector_window`` (settling at all six corners at commit c462775)
+     - closed
+   * - R17-4
+     - serious
+     - On A the mismatch bench's fit read the bounds up to 0.058 dB off settled runs on 40 seeds at ss_hot_low, past D17's 0.05 dB. On B it agreed within 0.012 dB.
+     - None beyond R17-3's: the fit holds because the bias no longer rings, which the window study records.
+     - ``run.sh ss_hot_low`` of ``benches/studies/detector_window`` at commit c462775 (0.021 dB)
+     - closed
+   * - R17-5
+     - serious
+     - The step cost of B is 2.8 times the schematic's at 10 ps and 3.2 times at 5 ps against the 1.5 of the plan, and on the review's arithmetic with the plan's other lines CI would take about 68 minutes on two cores. Shorting the 410 VSS resistors of the extracted netlist took 40 ns of A from 26.9 s to 18.8 s, and shorting all 781 wire resistors to 12.9 s.
+     - Measured rather than estimated: the clean-clone CI at commit c462775, pinned to two cores, took 49.6 minutes with every bench. The step cost stays about three times the schematic's (``doc/ci_time.md``); most of the rest is signoff's RC network of VSS, which the layout cut from 1267 to about 440 resistors (rings without inputs' taps, contacts at 4 um).
+     - ``doc/ci_time.md``; ``benches/studies/detector_cost``
+     - open: CI fits, the 1.5 step-cost target is not met
+   * - R17-6
+     - minor
+     - The load node, read from its admittance at 20 MHz with the devices, is 17.6 to 20.9 fF over the corners, past 20 fF at ff_hot_low, ss_hot_low and ff_hot_high for the loads farthest from the centre of the resistor row (L4, LR3, LR4), so the detectors' unloaded poles run 31.1 to 26.9 MHz at tt, 13 % apart.
+     - None yet. The wiring on each load node is 2.4 fF; the rest is the devices and the resistor, whose jumper grows with the span of its two segments. The time constant holds the 8 ns target (6.6 ns at worst).
+     - this entry
+     - open
+
+The review found sound: every operating point with headroom at every corner (M1 0.16 V against 0.145 V of saturation at ff_hot_low, the tightest), MB's drain equal to M1's within 4 uV, 6.8 to 19.5 uA per detector, start-up from supply ramps of 10 ns and 1 us, responsivity of 4012 V/W or more after settling, the unloaded path at 24.2 MHz or more and the loaded video pole at 10.15 MHz or more, the video bench within 0.07 dB of an AM transient at 10 MHz on the extracted quad at ss_hot_low, the loads changing the settled response by 0.006 % on the extracted quad, S11 of -18.0 dB or less, VB 31 to 38 dB under the driven gate, every probed name present in the extracted netlist, the array's dummies fully on VSS, and the cascodes' mismatch adding 0.18 to 0.23 % of current sigma against 1.4 to 2.8 % from M1. It did not run the power bench, noise, the faults, or the spread at corners other than ss_hot_low, and found nothing wrong with signoff.
+
+Found in this change's own runs and not by the review:
+
+- At the kit's vntol of 1e-9 the -60 dBm level of the extracted quad read 3.7 % high at 5 ps and 40 % high at 1.25 ps, and reltol moved it irregularly, while D2's guard passed on the schematic. The transient benches run at vntol 1e-12, and the guard runs on the extracted quad too (``test_first_power_level_holds_at_a_tighter_tolerance``).
+- On the schematic the response read with the 0.5 pF loads is 0.16 % under the unloaded one at tt, past D31's 0.1 %, because the schematic's load node carries more carrier and the follower rectifies it when OUT is held. On the extracted quad the two agree within 0.01 %. The schematic case stays as a listed miss (xfail) in ``test_loads_change_no_settled_value``.
+- The kit's RF model (rfmode=1) does not start a transient at its operating point, and read -2066 V/W with the RF at 1 ns; with the RF at 6 ns it reads 15 % above the plain model (``benches/studies/detector_window``).
+- The area row (stretch) reads 21232 um2 against 20000 um2: the block of loads, cascodes and followers is 57 um wide and stands out past input 1. Not yet redrawn.
+
+The plan's rows for this change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 34 8
+
+   * - ID
+     - Fix asked
+     - Covered by
+     - Status
+   * - D27
+     - The 8 ns target on the detected path that the DC benches simulate; the loaded video pole from the follower current that the current row leaves, the 2 MHz row binding and 10 MHz the aim.
+     - unloaded time constant about 5 ns at every corner (``benches/studies/detector_window`` and the review's 6.6 ns at worst); ``video_bw`` 10.15 to 20.72 MHz and ``current`` 19.48 uA at most, in the CI run at commit c462775
+     - closed
+   * - D28
+     - A cascode on M1 and M1R beside RL and the follower; the load node at 20 fF or less; RL about 200 kohm; the cascode's bias in the current row.
+     - the cascodes are built; the load node carries 2.4 fF of wiring and 17.6 to 20.9 fF in all (R17-6). RL stays at 269 to 281 kohm at tt: the bias sets I RB to VDD - V(X), so a 200 kohm RL at the same drain level would draw 1.4 times the current, and the cascode already lifts responsivity by RL / (RL || rds). MCB is in series with MB, so the cascodes' bias adds no branch.
+     - open (R17-6)
+   * - D29
+     - if_crosstalk driven by a current at one M1 drain at a time.
+     - the drains carry labels D1 to D4 and the video bench already drives them; the isolation bench is not built yet
+     - open
+   * - D30
+     - The budget in wall minutes on two pinned cores, kept in ``doc/ci_time.md``.
+     - ``doc/ci_time.md`` from the CI run at commit c462775 pinned to two cores
+     - closed
+   * - D31
+     - Probed and driven inner nets labelled at a device terminal, with a test; the load test at 0.1 % with both runs settled to ten time constants.
+     - the labels (``modcellkit/layout/detector_quad.py``), ``tests/test_detector_labels.py``, and ``test_loads_change_no_settled_value`` (extracted quad met, schematic a listed miss)
+     - closed on the extracted quad

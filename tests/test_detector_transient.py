@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy
 import pytest
 
+from cases.extracted_quad import extracted_netlist
 from modcellkit import spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,6 +108,15 @@ def post(script, folder):
 
 def printed(result, name):
     return [float(value) for found, value in FIGURE.findall(result.stdout) if found == name]
+
+
+def assert_deviations(folder, values, tolerance):
+    """mismatch.py on a run folder prints each detector's value against the mean of the four, in dB."""
+    result = post("mismatch.py", folder)
+    assert result.returncode == 0, result.stderr
+    mean = sum(values) / 4
+    for name, value in zip(mismatch.NAMES, values):
+        assert printed(result, name) == pytest.approx([20 * math.log10(value / mean)], abs=tolerance)
 
 
 # SCHEDULE AND RECORD
@@ -304,11 +314,7 @@ def test_response_prints_each_detector_in_order(tmp_path, values):
 @pytest.mark.parametrize("values", [(5200.0, 4800.0, 5100.0, 4500.0), (4500.0, 5100.0, 4800.0, 5200.0)])
 def test_mismatch_prints_each_deviation(tmp_path, values):
     response_record(tmp_path, values)
-    result = post("mismatch.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    mean = sum(values) / 4
-    for name, value in zip(mismatch.NAMES, values):
-        assert printed(result, name) == pytest.approx([20 * math.log10(value / mean)], abs=1e-6)
+    assert_deviations(tmp_path, values, 1e-6)
 
 
 @pytest.mark.parametrize("taus", [(20e-9, 10e-9, 5e-9, 3e-9), (3e-9, 5e-9, 10e-9, 20e-9)])
@@ -316,11 +322,7 @@ def test_mismatch_fits_detectors_that_have_not_settled(tmp_path, taus):
     # The fit starts at 80 ns, where a 20 ns detector is still 3 % short of its final drop.
     values = (5200.0, 4800.0, 5100.0, 4500.0)
     response_record(tmp_path, values, taus=list(taus))
-    result = post("mismatch.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    mean = sum(values) / 4
-    for name, value in zip(mismatch.NAMES, values):
-        assert printed(result, name) == pytest.approx([20 * math.log10(value / mean)], abs=1e-4)
+    assert_deviations(tmp_path, values, 1e-4)
 
 
 def test_mismatch_with_the_fit_before_the_rf_fails(tmp_path):
@@ -554,11 +556,7 @@ def test_response_deck_with_reference_shorted_to_output_reads_zero(tmp_path):
 @pytest.mark.parametrize("gains", [(104, 96, 100, 100), (100, 100, 96, 104)])
 def test_mismatch_deck_reads_deviations_from_the_mean(tmp_path, gains):
     run_deck(tmp_path, "mismatch.sp", standin(gains))
-    result = post("mismatch.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    mean = sum(gains) / 4
-    for name, gain in zip(mismatch.NAMES, gains):
-        assert printed(result, name) == pytest.approx([20 * math.log10(gain / mean)], abs=2e-4)
+    assert_deviations(tmp_path, gains, 2e-4)
 
 
 def test_power_deck_steps_every_level(tmp_path):
@@ -608,17 +606,6 @@ def test_first_power_level_holds_at_a_tighter_tolerance(tmp_path, netlist, loose
 
 
 # LOADS
-
-EXTRACTED = ROOT / "build" / "extracted" / "detector_quad.spice"
-
-
-def extracted_netlist():
-    if not EXTRACTED.is_file():
-        result = subprocess.run(["signoff", "extract", "signoff/detector_quad.toml", "detector_quad"], cwd=ROOT,
-                                capture_output=True, text=True, timeout=300, env=dict(os.environ, PDK="ihp-sg13g2"))
-        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return EXTRACTED
-
 
 @pytest.mark.parametrize("netlist", [
     pytest.param("schematic", marks=pytest.mark.xfail(strict=True, reason=(

@@ -503,45 +503,18 @@ def output_block(layout, rules, params, name):
     block.points["terminals"] = terminals
 
     # RBN: A ROW OF SEGMENTS RIGHT OF MN, ENDS ON THE VDD BUS AND DOWN TO THE VN TRACK
-    segment = snap(params["rbn_length_um"] * 1000 / params["rbn_segments"], grid)
-    column = layout.create_cell(f"{name}_rbn")
-    rbn = Segments(Canvas(layout, column, rules), "rhigh", width, segment, ["RBN"] * params["rbn_segments"],
-                   jumper=500, name=name)
     rbn_x = mn_x + 3 * COLUMN_PITCH // 2
-    rbn_y = pad_bottom - rbn.bottom_pad.bottom
-    cell.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Vector(rbn_x, rbn_y))))
-    rbn_ends = sorted(rbn.ends("RBN"))
-    if len(rbn_ends) != 2 or any(end_name != "bottom" for _, end_name in rbn_ends):
-        raise ValueError(f"{name}: RBN of {params['rbn_segments']} segments does not end at its bottom twice")
-    head_y = rbn_y + rbn.pad_y["bottom"]
-    (first, _), (last, _) = rbn_ends
-    left, right = rbn.pad_span(first)
-    canvas.rect("Metal1", rbn_x + left, vdd_y, rbn_x + right, head_y)
-    via_stack(canvas, rbn_x + rbn.centre[first], vdd_y)
-    vdd_xs.append(rbn_x + rbn.centre[first])
-    vn_x = rbn_x + rbn.centre[last]
-    left, right = rbn.pad_span(last)
-    canvas.rect("Metal1", rbn_x + left, vn_y, rbn_x + right, head_y)
-    via_stack(canvas, vn_x, vn_y)
+    rbn, rbn_y, (first, last) = bias_resistor(layout, rules, cell, name, "RBN", width, params["rbn_length_um"],
+                                              params["rbn_segments"], rbn_x, pad_bottom)
+    vdd_xs.append(lead_down(canvas, rbn, rbn_x, rbn_y, first, vdd_y))
+    vn_x = lead_down(canvas, rbn, rbn_x, rbn_y, last, vn_y)
 
     # RVC: TWO SEGMENTS RIGHT OF RBN, ENDS DOWN TO THE X AND VC TRACKS
-    segment = snap(params["vc_length_um"] * 1000 / params["vc_segments"], grid)
-    column = layout.create_cell(f"{name}_rvc")
-    rvc = Segments(Canvas(layout, column, rules), "rhigh", width, segment, ["RVC"] * params["vc_segments"],
-                   jumper=500, name=name)
     rvc_x = rbn_x + (params["rbn_segments"] + 2) * rbn.pitch + COLUMN_PITCH // 2
-    rvc_y = pad_bottom - rvc.bottom_pad.bottom
-    cell.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Vector(rvc_x, rvc_y))))
-    rvc_ends = sorted(rvc.ends("RVC"))
-    if len(rvc_ends) != 2 or any(end_name != "bottom" for _, end_name in rvc_ends):
-        raise ValueError(f"{name}: RVC of {params['vc_segments']} segments does not end at its bottom twice")
-    head_y = rvc_y + rvc.pad_y["bottom"]
-    filter_xs = {}
-    for (position, _), net, y in zip(rvc_ends, ("X", "VC"), (x_y, vc_y)):
-        left, right = rvc.pad_span(position)
-        canvas.rect("Metal1", rvc_x + left, y, rvc_x + right, head_y)
-        via_stack(canvas, rvc_x + rvc.centre[position], y)
-        filter_xs[net] = rvc_x + rvc.centre[position]
+    rvc, rvc_y, rvc_ends = bias_resistor(layout, rules, cell, name, "RVC", width, params["vc_length_um"],
+                                         params["vc_segments"], rvc_x, pad_bottom)
+    filter_xs = {net: lead_down(canvas, rvc, rvc_x, rvc_y, position, y)
+                 for position, net, y in zip(rvc_ends, ("X", "VC"), (x_y, vc_y))}
 
     # CVC OVER THE COLUMNS, VC ON ITS BOTTOM PLATE, VSS ON ITS TOP PLATE
     side = snap(params["vc_cap_side_um"] * 1000, 2 * grid)
@@ -582,6 +555,31 @@ def output_block(layout, rules, params, name):
         canvas.rect("Metal4", x - STRAP // 2, start, x + STRAP // 2, block.ring.top)
         block.exits.setdefault(net, []).append((x, block.ring.top))
     return block
+
+
+def bias_resistor(layout, rules, cell, name, label, width, length_um, count, x, pad_bottom):
+    """A row of `count` rhigh segments in series, in a cell of its own at x with its pads level with the loads'.
+
+    Returns the segments, their height offset and the places of the two free ends, both at the bottom.
+    """
+    segment = snap(length_um * 1000 / count, rules["grid"])
+    row = layout.create_cell(f"{name}_{label.lower()}")
+    segments = Segments(Canvas(layout, row, rules), "rhigh", width, segment, [label] * count, jumper=500, name=name)
+    y = pad_bottom - segments.bottom_pad.bottom
+    cell.insert(db.CellInstArray(row.cell_index(), db.Trans(db.Vector(x, y))))
+    ends = sorted(segments.ends(label))
+    if len(ends) != 2 or any(end_name != "bottom" for _, end_name in ends):
+        raise ValueError(f"{name}: {label} of {count} segments does not end at its bottom twice")
+    return segments, y, [position for position, _ in ends]
+
+
+def lead_down(canvas, segments, x, y, position, to_y):
+    """Metal1 from a bottom pad of a segment row placed at (x, y) down to a Metal2 track at to_y; returns its x."""
+    left, right = segments.pad_span(position)
+    canvas.rect("Metal1", x + left, to_y, x + right, y + segments.pad_y["bottom"])
+    centre = x + segments.centre[position]
+    via_stack(canvas, centre, to_y)
+    return centre
 
 
 def gate_pad(canvas, contact, y):

@@ -57,6 +57,11 @@ done
 python3 "$study/steps.py" "$work" "$slowest"
 
 # RF MODEL
-signoff sim signoff/detector_quad.toml response --corner tt -j "$cores" --out "$work/qs" > "$work/qs.txt"
-signoff sim "$study/nqs.toml" response --corner tt -j "$cores" --out "$work/nqs" > "$work/nqs.txt"
+# Both on the schematic, with the RF switched on at 6 ns: the NQS model does not start a
+# transient at its operating point, and its drain current needs about 4 ns to get there.
+sed -e 's/^\.param ton = 1n$/.param ton = 6n/' -e 's/^\.param tstop = 56n$/.param tstop = 61n/' \
+    benches/detector_quad/response.sp > "$work/response_late.sp"
+grep -q '^\.param ton = 6n$' "$work/response_late.sp" || { echo "run.sh: response.sp no longer starts the RF at 1n"; exit 1; }
+signoff sim "$study/qs.toml" response --corner tt -j "$cores" --out "$work/qs" > "$work/qs.txt" || true
+signoff sim "$study/nqs.toml" response --corner tt -j "$cores" --out "$work/nqs" > "$work/nqs.txt" || true
 python3 "$study/nqs.py" "$work/qs/spec/response/tt/post.log" "$work/nqs/spec/response/tt/post.log"

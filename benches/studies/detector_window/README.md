@@ -1,135 +1,77 @@
 # Detector quad: transient windows and M1's RF model
 
-These runs chose the windows of the response, power and mismatch benches (`benches/detector_quad`), and checked two simplifications: the short mismatch window (D17), and M1 simulated with the plain model. The first sections below were run on the schematic netlist, before the quad had a layout. The last section is on the netlist extracted from the layout, which `settling.toml` and `settled.toml` now take, and it set the windows the benches use today. Every run has one ngspice thread.
+These runs chose the windows and time steps of the response, power and mismatch benches (`benches/detector_quad`), and checked three simplifications: the mismatch bench's fitted final value against settled runs (D17), the benches without their 0.5 pF loads, and M1 simulated with the plain model. They run on the netlist extracted from the layout, except the RF model's comparison, which runs on the schematic. Every run has one ngspice thread.
 
 | Script | Runs |
 |---|---|
-| `settling.sh` | the response bench to 400 ns and the power bench with 200 ns levels, at all six corners (`settling.toml`), then `settling.py` |
-| `run.sh [CORNERS]` | the mismatch bench and its settled copy on 40 samples at each corner given (default `ss_hot_low`), then `compare.py`, and `windows.py`, which reads the settled runs as the bench would at shorter windows; the response bench at tt with M1 at rfmode 0 and 1 (`nqs.toml`, schematic), then `nqs.py` |
+| `settling.sh` | the response bench to 161 ns and the power bench with 100 ns levels, at all six corners (`settling.toml`), then `settling.py`, which reads each detector's settling and the error at the benches' own end and level length |
+| `run.sh [CORNERS]` | the mismatch bench and its settled copy (fit over 60 to 81 ns) on 40 samples at each corner given (default `ss_hot_low`), then `compare.py`, and `windows.py`, which reads the settled runs with the bench's 14 ns fit ending earlier or later; each transient bench at its own time step and at 2.5 ps at the first corner given (`fine.toml`), then `steps.py`; the response bench at tt with M1 at rfmode 0 and 1 on the schematic (`qs.toml`, `nqs.toml`), then `nqs.py` |
 
-Both scripts run from any folder and write into `build/studies/detector_window`. The settled mismatch deck and the NQS netlist are made there from the bench deck and from `build/netlist/detector_quad.spice`, so the cells must be built first. The results below came from `settling.sh` and `run.sh ss_hot_low,ff_hot_low` on the first sizes of the quad (RL 77 um, commit cdfe624), and from `CORES=8 run.sh ss_hot_low,ss_cold_low` on the sizes of commit 5c011cc (RL 83.1 um), which the last section gives.
+Both scripts run from any folder and write into `build/studies/detector_window`. The decks are made there from the benches' own, and the NQS netlist from `build/netlist/detector_quad.spice`, so the cells must be built first. The figures below come from `CORES=4 bash benches/studies/detector_window/settling.sh` and `CORES=4 bash benches/studies/detector_window/run.sh ss_hot_low` at commit c462775. The RF model's part of `run.sh` stopped there on a negative reading, explained below, and was run again from the script as it now stands.
 
 ## Settling
 
-The RF source starts at the peak of its sine. A sine that starts from zero puts charge on VB in its first half period, and VB, which is shared by the four detectors, takes over 150 ns to return. At -60 dBm that left the level 0.15 % short at 140 ns, so we changed every bench to the peak start, which removes the slow part.
+The RF starts at 1 ns, from a delayed sine that begins at its peak. Settling is read as the time after which the five-period average of OUT - REF stays within 0.1 % of its value at the end of the long run. The detected path settles with a time constant of about 5 ns, and the rest is the bias, which the filter on the cascodes' gates (RVC and CVC) keeps to a few hundredths of a percent.
 
-We read settling as the time after which the 25-period average of OUT - REF stays within 0.1 % of its value at the end of a much longer run. The hot corners at low supply are the slowest, with a time constant near 15 ns.
+| Corner | Response at -40 dBm: settled to 0.1 % after (ns), detectors 1 to 4 | Error at the bench's end, 55 ns after the RF start, worst detector (%) | Settled value (V/W) |
+|---|---|---|---|
+| tt | 36, 39, 43, 44 | 0.045 | 7530.5, 7363.6, 7362.7, 7600.7 |
+| ss_hot_low | 41, 43, 47, 47 | 0.035 | 4200.8, 4109.0, 4107.4, 4240.7 |
+| ff_cold_high | 33, 39, 43, 50 | 0.089 | 12054.3, 11804.5, 11804.7, 12176.9 |
+| ss_cold_low | 31, 34, 37, 38 | 0.075 | 6579.6, 6419.7, 6421.9, 6639.9 |
+| ff_hot_low | 41, 44, 48, 49 | 0.061 | 5318.4, 5215.5, 5211.2, 5373.7 |
+| ff_hot_high | 25, 29, 32, 35 | 0.064 | 4061.8, 3992.0, 3990.2, 4115.8 |
 
-| Corner | Response at -40 dBm: settled after (ns) | Power steps: slowest level settled after (ns) |
-|---|---|---|
-| tt | 79 | 78 |
-| ss_hot_low | 119 | 123 |
-| ff_cold_high | 51 | 51 |
-| ss_cold_low | 60 | 61 |
-| ff_hot_low | 124 | 131 |
-| ff_hot_high | 70 | 74 |
+The response bench therefore ends its average at 56 ns. Each power level settles to 0.1 % within 28 to 52 ns of its start. At the bench's level length of 50 ns the worst reading is 0.105 % short, on the -25 dBm level at ff_cold_high, and every other level is within 0.076 %. flat_db read from the long run with every level cut short moves from its 100 ns value by 0.0058 dB at most at 50 ns (ff_cold_high), 0.0073 dB at 40 ns and 0.036 dB at 30 ns. The levels last 50 ns, which keeps every level's own reading near 0.1 % as well.
 
-The response bench therefore ends its average 145 ns after the RF starts (tstop 150 ns). There the worst error against the 400 ns value is 0.051 %, at ff_hot_low. The power bench holds each level for 140 ns. Its worst error at the end of a level is 0.074 %, on the -60 dBm level at ff_hot_low, and every other level is within 0.036 %. The plan had assumed about 100 ns and 80 ns, which fall short at ss_hot_low and ff_hot_low.
+## D17: the mismatch window
 
-## D17: short mismatch window
+The mismatch bench stops 25 ns after the RF starts and reads each detector's final value from a fit of a + b exp(-t / tau) to its five-period averages from 12 to 26 ns (`detection.fitted_drop`). Its settled copy fits from 60 to 81 ns instead. Both ran through `signoff sim --samples 40` at ss_hot_low, the corner whose deviations settle last.
 
-The mismatch bench stops 55 ns after the RF starts (tstop 56 ns, 5-period averages). Its settled copy differs only in tstop, which is 251 ns. Both ran through `signoff sim --samples 40`, so each sample N is drawn with `.option seed=N`, and `compare.py` checks that the two sets hold the same seeds 1 to 40. A detector's 3 sigma in the short window must be within 0.05 dB of the settled one.
-
-ss_hot_low, the corner that D17 names:
-
-| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
+| Detector | Bench mean (dB) | Bench 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
 |---|---|---|---|---|---|---|
-| dev_a_db | -0.0065 | 0.1426 | -0.0036 | 0.1272 | +0.0154 | 0.0345 |
-| dev_b_db | -0.0018 | 0.1329 | -0.0045 | 0.1279 | +0.0050 | 0.0338 |
-| dev_c_db | -0.0023 | 0.1597 | -0.0014 | 0.1526 | +0.0071 | 0.0435 |
-| dev_d_db | +0.0100 | 0.1537 | +0.0090 | 0.1562 | -0.0025 | 0.0305 |
+| dev_a_db | +0.0644 | 0.2913 | +0.0533 | 0.3006 | -0.0093 | 0.0359 |
+| dev_b_db | -0.1614 | 0.3004 | -0.1597 | 0.3047 | -0.0044 | 0.0103 |
+| dev_c_db | -0.0831 | 0.2822 | -0.0896 | 0.2864 | -0.0042 | 0.0136 |
+| dev_d_db | +0.1742 | 0.2481 | +0.1897 | 0.2530 | -0.0049 | 0.0320 |
 
-ff_hot_low, which settles slowest:
+`windows.py` reads the settled runs with the bench's 14 ns fit ending elsewhere, and compares each detector's mean less and plus 3 sigma with the settled bounds:
 
-| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
-|---|---|---|---|---|---|---|
-| dev_a_db | -0.0057 | 0.1369 | -0.0036 | 0.1307 | +0.0062 | 0.0291 |
-| dev_b_db | +0.0007 | 0.1124 | -0.0015 | 0.1021 | +0.0102 | 0.0283 |
-| dev_c_db | -0.0043 | 0.0979 | -0.0035 | 0.0978 | +0.0000 | 0.0383 |
-| dev_d_db | +0.0090 | 0.0966 | +0.0084 | 0.0989 | -0.0023 | 0.0264 |
+| Fit ends at (ns) | Largest bound difference (dB) |
+|---|---|
+| 21 | 0.0498 |
+| 26 | 0.0204 |
+| 31 | 0.0165 |
+| 36 | 0.0155 |
 
-The largest difference of 3 sigma is 0.0154 dB at ss_hot_low and 0.0102 dB at ff_hot_low, so the short window meets D17 at both. A single sample moves by up to 0.044 dB, because the four detectors settle at slightly different rates. The short window mostly widens the spread, which errs on the safe side. The other four corners settle faster and were not compared.
+At the bench's 26 ns every bound is within 0.021 dB of the settled one, against D17's 0.05 dB. A plain average ending at 26 ns read up to 0.059 dB off on the same kind of run without mismatch, which is why the bench fits. The fit holds only because the bias no longer rings after the RF starts: on the quad without the filter on the cascodes' gates it read up to 0.058 dB off (design review R17-4).
 
-## M1 with rfmode=1
+## Time step
 
-`run.sh` sets `rfmode=1` on the four M1 only (the kit's `sg13g2_lv_nmos_psp_rf`, with NQS, gate and substrate resistance). Replicas, bias and followers keep the plain model. The response bench at tt and -40 dBm read:
+Each transient bench at its own time step against the same bench at 2.5 ps, at ss_hot_low (`steps.py`):
+
+| Bench | Time step | Figure | Runs | Largest difference | Limit |
+|---|---|---|---|---|---|
+| response | 5 ps | resp_m40 | 1 | 0.016 % | 0.1 % |
+| mismatch | 10 ps | each detector's deviation | 40 | 0.0020 dB | 0.01 dB |
+| power | 5 ps | flat_db | 1 | 0.0060 dB | 0.01 dB |
+
+At 10 ps the response reads about 0.4 % low, so the spread, a ratio of detectors in one run, is the only figure that takes the longer step. The benches run at vntol 1e-12. At the kit's vntol of 1e-9 the -60 dBm level of the extracted quad read 3.7 % high at 5 ps, 11 % at 2.5 ps and 40 % at 1.25 ps, and reltol moved it irregularly, because the nodes near 0 V converge to vntol alone and the level is a drop of a few microvolts. At vntol 1e-12 it agrees within 0.1 % from 10 ps down to 2.5 ps and with reltol 1e-9. `tests/test_detector_transient.py` holds the -60 dBm level against reltol 1e-9 on the schematic and on the extracted quad.
+
+## Loads
+
+The transient benches leave the 0.5 pF loads off OUT and REF. `test_loads_change_no_settled_value` runs the response bench at tt for 150 ns with and without them: on the extracted quad the two agree within 0.1 % (7528.3 against 7528.8 V/W for detector 1 in a run of ours). On the schematic the loaded reading is 0.16 % lower, because its load node carries more of the carrier than after extraction and, with OUT held by 0.5 pF, the follower rectifies it. That case is kept as a listed miss (xfail).
+
+## RF model
+
+The response bench on the schematic at tt, with M1 at rfmode 0 and 1, the RF switched on at 6 ns:
 
 | Detector | rfmode=0 (V/W) | rfmode=1 (V/W) | Ratio |
 |---|---|---|---|
-| 1 | 6751.31 | 7096.51 | 1.0511 |
-| 2 | 6751.31 | 7096.51 | 1.0511 |
-| 3 | 6751.31 | 7096.51 | 1.0511 |
-| 4 | 6751.31 | 7096.51 | 1.0511 |
+| 1 to 4 | 8161.57 | 9373.24 | 1.148 |
 
-The RF model reads 5.1 % (0.43 dB) higher, and OUT - REF at zero drive moved by less than 0.5 nV. Both runs settle alike within the 150 ns window. The benches keep rfmode 0, the model our standard nmos layout extracts to. If the RF model is the closer one, they under-read responsivity by about 5 %, which is on the safe side of the 1000 V/W bar.
+The NQS model reads 15 % higher (the quad before the cascodes read 5 % higher). If it is the closer model, the benches under-read responsivity, on the safe side of the 1000 V/W row. The RF model does not start a transient at its operating point: a lone M1 at rfmode 1 carries 2.0733 uA in the first nanosecond against 2.0595 uA at its operating point, and gets there after about 4 ns. With the bench's own start at 1 ns the NQS run read -2066 V/W, so this comparison starts the RF at 6 ns.
 
-## Rerun on the sized quad
+## Before the cascodes
 
-`CORES=8 bash benches/studies/detector_window/run.sh ss_hot_low,ss_cold_low` at commit 5c011cc, whose `blocks/detector_quad.json` is the sizing code's (RL 83.1 um). ss_cold_low has the widest spread of the six corners, so it was added to the corner that D17 names.
-
-ss_hot_low, seeds 1 to 40:
-
-| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
-|---|---|---|---|---|---|---|
-| dev_a_db | -0.0079 | 0.1487 | -0.0048 | 0.1315 | +0.0173 | 0.0369 |
-| dev_b_db | -0.0005 | 0.1322 | -0.0034 | 0.1269 | +0.0053 | 0.0362 |
-| dev_c_db | -0.0023 | 0.1607 | -0.0013 | 0.1524 | +0.0083 | 0.0463 |
-| dev_d_db | +0.0101 | 0.1570 | +0.0090 | 0.1597 | -0.0027 | 0.0325 |
-
-ss_cold_low, seeds 1 to 40:
-
-| Detector | Short mean (dB) | Short 3 sigma (dB) | Settled mean (dB) | Settled 3 sigma (dB) | Difference of 3 sigma (dB) | Largest sample difference (dB) |
-|---|---|---|---|---|---|---|
-| dev_a_db | -0.0141 | 0.3189 | -0.0135 | 0.3150 | +0.0038 | 0.0123 |
-| dev_b_db | -0.0004 | 0.3129 | -0.0008 | 0.3148 | -0.0019 | 0.0133 |
-| dev_c_db | +0.0031 | 0.2905 | +0.0030 | 0.2875 | +0.0030 | 0.0160 |
-| dev_d_db | +0.0090 | 0.3189 | +0.0090 | 0.3210 | -0.0021 | 0.0120 |
-
-The largest difference of 3 sigma is 0.0173 dB at ss_hot_low and 0.0038 dB at ss_cold_low, within the 0.05 dB of D17. The other four corners were not compared on these sizes.
-
-M1 with rfmode=1 at tt and -40 dBm read 6473.28 V/W against 6149.57 V/W with rfmode 0 on every detector, a ratio of 1.0526 (0.45 dB).
-
-## On the extracted quad
-
-The laid-out quad settles about twice as slowly as its schematic, because its drain nodes carry about 65 fF of wiring and the video pole falls from about 11 MHz to 5 MHz (design review L16). The windows above, chosen on the schematic, no longer held, so they were chosen again from runs of the extracted netlist at commit ae7462b.
-
-The response bench to 405 ns (`settling.toml`, `signoff sim ... response` at all six corners), read with `settling.settle`:
-
-| Corner | Settled to 0.1 % after (ns), detectors 1 to 4 | Value 400 ns after the RF start, detector 1 (V/W) | Error at 285 ns, worst detector (%) |
-|---|---|---|---|
-| tt | 242, 233, 235, 217 | 5867.4 | 0.029 |
-| ss_hot_low | 258, 246, 248, 230 | 3376.2 | 0.057 |
-| ff_cold_high | 189, 188, 189, 177 | 8908.9 | 0.002 |
-| ss_cold_low | 238, 232, 233, 216 | 5853.3 | 0.024 |
-| ff_hot_low | 239, 217, 219, 199 | 3487.3 | 0.046 |
-| ff_hot_high | 153, 133, 134, 120 | 2777.8 | 0.006 |
-
-The response bench now ends its average 285 ns after the RF starts (tstop 290 ns). Each power level lasts 280 ns. The power bench with 320 ns levels was started at ss_hot_low and ff_hot_low and stopped unfinished, to leave the cores to CI, so the levels rest on the response's settling and on the schematic runs above, where every level settled within 7 ns of the response.
-
-The mismatch bench's window was read from 40 runs to 251 ns at ss_hot_low on the same seeds as the bench (`signoff sim benches/studies/detector_window/settled.toml mismatch --corner ss_hot_low --samples 40`, then `windows.py`, at commit ae7462b). `windows.py` forms each run's deviations as the bench would at an earlier end time, from the 5-period average that ends there, and compares every detector's mean less and plus 3 sigma with the settled values. D17 compared only the 3 sigma, and the review of the layout showed that the mean moves too (L16).
-
-| End (ns) | Detector | Mean - 3 sigma (dB) | Mean + 3 sigma (dB) | 3 sigma (dB) | Largest bound difference (dB) |
-|---|---|---|---|---|---|
-| 56 | dev_a_db | -0.2422 | +0.0353 | 0.1387 | 0.2663 |
-| 56 | dev_b_db | -0.2314 | +0.1566 | 0.1940 | 0.1608 |
-| 56 | dev_c_db | -0.6755 | -0.3929 | 0.1413 | 0.4252 |
-| 56 | dev_d_db | +0.4949 | +0.7729 | 0.1390 | 0.5065 |
-| 160 | dev_a_db | +0.0238 | +0.2050 | 0.0906 | 0.0023 |
-| 160 | dev_b_db | -0.2986 | -0.0064 | 0.1461 | 0.0022 |
-| 160 | dev_c_db | -0.2687 | -0.0460 | 0.1113 | 0.0217 |
-| 160 | dev_d_db | +0.0894 | +0.2896 | 0.1001 | 0.0231 |
-| 251 | dev_a_db | +0.0242 | +0.2073 | 0.0915 | 0.0000 |
-| 251 | dev_b_db | -0.2967 | -0.0042 | 0.1463 | 0.0000 |
-| 251 | dev_c_db | -0.2502 | -0.0243 | 0.1130 | 0.0000 |
-| 251 | dev_d_db | +0.0674 | +0.2665 | 0.0995 | 0.0000 |
-
-| End (ns) | Largest bound difference (dB) |
-|---|---|
-| 56 | 0.5065 |
-| 100 | 0.1437 |
-| 120 | 0.0794 |
-| 140 | 0.0432 |
-| 160 | 0.0231 |
-| 180 | 0.0121 |
-
-At 56 ns, the end chosen on the schematic, detector 4's bounds sat 0.51 dB above their settled values. From 140 ns on every bound is within 0.05 dB, so the bench now ends at 161 ns (160 ns after the RF starts), 0.023 dB at worst. The other five corners were not compared on the extracted quad. ss_hot_low settles slowest of the six in the response runs above.
+The quad's first layout had a drain node of about 65 fF and a video pole near 5 MHz, so its benches ran 290 ns (response), eight levels of 280 ns (power) and 161 ns (mismatch), chosen by these scripts at commit ae7462b (design review L16). The tables of those runs are in this file's history.
