@@ -318,7 +318,7 @@ The rules that the second review put on the converter (``doc/flash_adc.md``) cha
      - open
    * - R4
      - serious
-     - ``threshold_sigma`` named no input level. The review's comparator read 8.62 mV at 0.10 V, 4.16 mV at 0.35 V and 3.19 mV at 0.45 V at tt (``runcm.sh``, 40 instances, seed 7), so a comparator that passes mid-ladder is two to three times worse at the bottom tap.
+     - ``threshold_sigma`` named no input level. The review's comparator read 8.62 mV at 0.10 V, 4.16 mV at 0.35 V and 3.19 mV at 0.45 V at tt (``runcm.sh``, 40 instances, seed 7), so a comparator that passes mid-ladder is two to three times worse at the bottom tap. The project's runner (``benches/studies/converter_review/run.sh``, run in the working tree that commit eb44b86 took in) read 7.02 mV at 0.10 V over the 32 of 40 instances whose threshold its ramp of ±12 mV found; the review's 8.62 mV came from a wider ramp that found all 40. The two figures differ in their samples, and both are past 2 mV.
      - The row is measured at each comparator's tap level, at least at both ladder ends, at all three converter corners.
      - ``flash_adc:spec:threshold_sigma``
      - open
@@ -488,7 +488,7 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
      - minor
      - The video bench divides OUT - REF by the probed gate voltage, so on the extracted quad it also reads the supply bounce. Before L14's fix it read 35 to 42 MHz at tt where a current injected at the drain gives 5.0 to 5.3 MHz, and with the fix 7.6 to 8.7 MHz, still about 1.5 times high.
      - The ``video`` bench reads the bandwidth from a small current injected at each M1's drain against OUT - REF into 0.5 pF, with every input at rest, so nothing of the RF path or the supply enters it.
-     - the ``video`` bench injects a current at each M1's drain (``xdut.d1`` to ``xdut.d4``) against OUT - REF into 0.5 pF, 10.15 MHz least (ss_hot_low) in the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes; ``test_video_bandwidth_against_am_transient`` against an AM transient on the schematic at tt, and the review of the fast quad's AM transient on the extracted quad at ss_hot_low (10 MHz within 0.07 dB, R17 below)
+     - the ``video`` bench injects a current at each M1's drain (``xdut.d1`` to ``xdut.d4``) against OUT - REF into 0.5 pF, 10.15 MHz least (ss_hot_low) in the clean-clone CI run at commit c462775 pinned to two cores (``taskset -c 0,1``), 49.6 minutes; ``test_video_bandwidth_against_am_transient`` against an AM transient on the schematic at tt, and the review of the fast quad's AM transient on the extracted quad at ss_hot_low (10 MHz within 0.07 dB, R17 below); ``benches/studies/detector_video/am.py`` on the extracted quad at tt, whose AM transient at 1 MHz and 14.37 MHz reads the roll-off 0.072 dB deeper than the bench (study README)
      - closed
    * - L19
      - minor
@@ -570,6 +570,7 @@ Found in this change's own runs and not by the review:
 - At the kit's vntol of 1e-9 the -60 dBm level of the extracted quad read 3.7 % high at 5 ps and 40 % high at 1.25 ps, and reltol moved it irregularly, while D2's guard passed on the schematic. The transient benches run at vntol 1e-12, and the guard runs on the extracted quad too (``test_first_power_level_holds_at_a_tighter_tolerance``).
 - On the schematic the response read with the 0.5 pF loads is 0.16 % under the unloaded one at tt, past D31's 0.1 %, because the schematic's load node carries more carrier and the follower rectifies it when OUT is held. On the extracted quad the two agree within 0.01 %. The schematic case stays as a listed miss (xfail) in ``test_loads_change_no_settled_value``.
 - The kit's RF model (rfmode=1) does not start a transient at its operating point, and read -2066 V/W with the RF at 1 ns; with the RF at 6 ns it reads 15 % above the plain model (``benches/studies/detector_window``).
+- CI fits 60 minutes on two cores (49.6 minutes at commit c462775), but the quad's transient lines of the plan's budget do not: response, power and faults take about 14 minutes against 10, and mismatch 24 to 26 against 15, at 11.8 to 12.9 s of one core a run against about 7.5 s. With the converter's 12 minutes CI would reach about 62 minutes (``doc/ci_time.md``). This is R17-5's miss seen in wall time, and stays open with it.
 - The area row (stretch) reads 21232 um2 against 20000 um2: the block of loads, cascodes and followers is 57 um wide and stands out past input 1. Not yet redrawn.
 
 The plan's rows for this change:

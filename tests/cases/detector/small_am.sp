@@ -27,7 +27,7 @@ xdut rfin1 rfin2 rfin3 rfin4 out1 out2 out3 out4 ref1 ref2 ref3 ref4 vdd 0 detec
 .csparam modulation = {fm}
 .csparam start = {settle}
 .csparam stop = {settle + periods / fm}
-.options reltol = 1e-7 vntol = 1e-9
+.options reltol = 1e-7 vntol = 1e-12 klu rshunt = 1e12
 
 .control
 save v(out1) v(ref1)

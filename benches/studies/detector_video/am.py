@@ -1,0 +1,104 @@
+"""The video bench's bandwidth of detector 1 against an AM transient, on any netlist of the quad.
+
+The video bench reads each detector's bandwidth from a small current injected at M1's drain.
+This study drives RFIN1 with a 5 GHz carrier at -30 dBm, modulated 50 % deep, at 1 MHz and at
+the bench's bandwidth of detector 1 (set on a whole number of carrier periods), reads the
+amplitude of OUT1 - REF1 at each, and compares their ratio with the ratio of the bench's drops
+at the same two frequencies. It is the test ``test_video_bandwidth_against_am_transient`` on the
+schematic, run here on the extracted netlist, where a run takes about 15 minutes of one core.
+
+    python benches/studies/detector_video/am.py [--corner tt] [--netlist build/extracted/detector_quad.spice] [OUT]
+
+It prints one JSON line and writes it to OUT/am_<corner>.json. Any ngspice error fails it.
+"""
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT / "tests"))
+
+from modcellkit import spice  # noqa: E402
+from test_detector_small_signal import BENCHES, CARRIER, CASES, CORNERS, single  # noqa: E402
+
+LOW_HZ = 1e6
+# A run of 1.1 us on the extracted quad takes about 15 minutes of one core
+TIMEOUT_S = 7200
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+def simulate(directory, deck, corner, netlist, params=None, before_end=()):
+    """Run a deck on the netlist at a corner, as the test does, with a longer time-out."""
+    lines = Path(deck).read_text().splitlines()
+    if before_end:
+        ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
+        if len(ends) != 1:
+            raise RuntimeError(f"{deck} holds {len(ends)} lines .endc")
+        lines[ends[0]:ends[0]] = list(before_end)
+    header = spice.corner_header(corner)
+    if params:
+        header.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
+    header.append(f".include {netlist}")
+    result = spice.run(directory, "\n".join([lines[0], *header, *lines[1:]]) + "\n", timeout=TIMEOUT_S)
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(f"{deck} at {corner['name']}: ngspice exited {result.returncode}")
+    errors = [line for line in log.splitlines() if "error" in line.lower() or "failed" in line.lower()]
+    if errors:
+        raise RuntimeError(f"{deck} at {corner['name']}: {errors[:3]}")
+    figures = {}
+    for name, value in FIGURE.findall(result.stdout):
+        figures.setdefault(name, []).append(float(value))
+    return figures
+
+
+def compare(out, corner, netlist):
+    """Bandwidths, the bench's ratio of the two drops and the transient's ratio of the two amplitudes."""
+    bandwidths = simulate(out / "video", BENCHES / "video.sp", corner, netlist)["bw_mhz"]
+    if len(bandwidths) != 4:
+        raise RuntimeError(f"the video bench printed {len(bandwidths)} bandwidths, not 4")
+    high = CARRIER / round(CARRIER / (bandwidths[0] * 1e6))
+    probe = ["setplot ac1", f"meas ac drop_low find drop at = {LOW_HZ!r}",
+             f"meas ac drop_high find drop at = {high!r}",
+             'echo "small_drop_low_db = $&drop_low"', 'echo "small_drop_high_db = $&drop_high"']
+    drops = single({name: values for name, values in simulate(
+        out / "probe", BENCHES / "video.sp", corner, netlist, before_end=probe).items() if name.startswith("small_")})
+    if set(drops) != {"small_drop_low_db", "small_drop_high_db"}:
+        raise RuntimeError(f"the probe printed {sorted(drops)}")
+    amplitudes = []
+    for frequency, periods in ((LOW_HZ, 1), (high, 2)):
+        params = {"power_dbm": -30, "depth": 0.5, "fm": repr(frequency), "settle": "100n", "periods": periods}
+        figures = single(simulate(out / f"am_{frequency:.0f}", CASES / "small_am.sp", corner, netlist, params))
+        if "am_amplitude_v" not in figures:
+            raise RuntimeError(f"no AM amplitude at {frequency:.0f} Hz")
+        amplitudes.append(figures["am_amplitude_v"])
+    bench = 10 ** ((drops["small_drop_high_db"] - drops["small_drop_low_db"]) / 20)
+    transient = amplitudes[1] / amplitudes[0]
+    return {"corner": corner["name"], "netlist": str(netlist), "bw_mhz": bandwidths, "high_hz": high,
+            "drops_db": drops, "amplitudes_v": amplitudes, "bench_ratio": bench, "transient_ratio": transient,
+            "difference_db": 20 * math.log10(transient / bench)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("out", nargs="?", type=Path, default=ROOT / "build" / "studies" / "detector_video")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--netlist", type=Path, default=ROOT / "build" / "extracted" / "detector_quad.spice")
+    args = parser.parse_args(argv)
+    corners = [corner for corner in CORNERS if corner["name"] == args.corner]
+    if len(corners) != 1:
+        parser.error(f"no corner {args.corner} in signoff/detector_quad.limits.toml")
+    if not args.netlist.is_file():
+        parser.error(f"{args.netlist} is missing")
+    args.out.mkdir(parents=True, exist_ok=True)
+    result = compare(args.out / args.corner, corners[0], args.netlist.resolve())
+    line = json.dumps(result)
+    (args.out / f"am_{args.corner}.json").write_text(line + "\n")
+    print(line)
+
+
+if __name__ == "__main__":
+    main()

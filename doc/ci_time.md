@@ -1,42 +1,62 @@
 # CI time
 
-CI must end within 60 minutes on a two-core machine. We time it on a clean clone with an empty HOME:
+CI must end within 60 minutes on a two-core machine. We time it on a clean clone with an empty HOME, pinned to two cores:
 
-    d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true bash .ci/run
+    d=$(mktemp -d) && git clone -q . $d && cd $d && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run
 
 `.ci/run` writes the time of each of its steps to `build/ci_times.txt`, and `signoff` prints the seconds of each of its checks.
 
-Since issue 11 the detector quad is judged on the netlist extracted from its layout, and CI now takes far longer than 60 minutes on two cores. No corner, row or sample count was cut to shorten it.
-
 ## Measured
 
-The clean-clone CI run at commit d892c9d ran on this machine's eight cores (`nproc` read 8), with nothing else heavy running. It was green (exit 0). The quad ended SIGNOFF PASS and the primitives SIGNOFF OPEN, because of the guard rings' `tool:` rows.
+The clean-clone CI run at commit c462775 (the fast quad of issue 17) ran pinned to cores 0 and 1 (`nproc` read 2), while other simulations used other cores of the machine. It was green (exit 0) in 49 minutes 35 seconds of wall time (`real` 2975 s, `user` 5252 s). The quad ended SIGNOFF PASS and the primitives SIGNOFF OPEN, because of the guard rings' `tool:` rows.
 
 | Step | Seconds | Contents |
 |---|---|---|
-| `make all` | 6653 | setup, cells, and both signoff runs |
-| `signoff run signoff/primitives.toml` | 77 | 42 cells: lvs 10, pex 12, drc 12, spec 25, faults 18 |
-| `signoff run signoff/detector_quad.toml` | about 6590 | drc 8, lvs 1, pex 2, spec 5858, faults 717 |
-| `make sizing-check` | 24 | |
-| `make test` | 415 | |
-| Total | 7092 | about 118 minutes on eight cores |
+| `make all` | 2437 | setup, cells, and both signoff runs |
+| `make sizing-check` | 38 | |
+| `make test` | 501 | pytest |
+| Total | 2976 | 49.6 minutes on two cores |
 
-The quad's spec check alone is 5858 s on eight cores, about 780 core-minutes. Its faults add 717 s. On two cores the whole run would take roughly four times as long, so well over five hours. The last whole run with the quad on its schematic (commit 2a8133f, two cores) took about 27 minutes.
+`signoff` printed these seconds for its checks. Its checks run side by side, so their seconds add up to more than the wall time of `make all`, and the part of `make all` that setup and the cell build take was not timed on its own.
 
-## What the extracted quad costs
+| Configuration | drc | lvs | pex | spec | faults |
+|---|---|---|---|---|---|
+| `signoff/primitives.toml` | 22 | 33 | 43 | 97 | 25 |
+| `signoff/detector_quad.toml` | 9 | 1 | 6 | 2071 | 212 |
 
-Magic's rc extraction (no simplification) gives the quad about 1700 resistors and 1700 capacitors, and every MOS finger is a device of its own. With `klu rshunt=1e12` in the transient decks, one core simulates the extracted quad at about 0.6 to 0.7 s per simulated ns, against 0.15 to 0.2 s/ns for the schematic (the response bench at tt: 90.6 s against 24.4 s for 150 ns, and one mismatch run of 55 ns 40.5 s against 10.5 s, in the layout review's measurements; 10.8 s against 2.9 s for 15 ns in ours with four runs at once). Without KLU it was 2.6 s/ns, and with the rings' first contact density (two rows at 0.36 um) 6 s/ns.
+## What each bench of the quad costs
 
-The extracted quad also settles about twice as slowly as its schematic (design review L16), so the windows grew: the response to 290 ns, each of the eight power levels to 280 ns, and each mismatch run to 161 ns (D17). The transient benches then simulate, at six corners:
+`benches/studies/detector_cost/run.sh` costs every bench of `signoff/detector_quad.toml` in seconds of one core, from one run of each bench at tt and at ss_hot_low on the extracted netlist, times the runs that a sign-off makes (its rows' corners and samples, and each fault's row again). The figures below are from its run on the quad of commit c462775 (`benches/studies/detector_cost/README.md`, "After the redesign"), not from the CI run itself.
 
-| Bench | Simulated ns | One core at 0.65 s/ns (minutes) |
-|---|---|---|
-| `response` | 6 x 290 = 1740 | 19 |
-| `power` | 6 x 2245 = 13470 | 146 |
-| `mismatch` | 240 x 161 = 38640 | 419 |
-| `replica_shorted` fault (the response row again) | up to 1740 | up to 19 |
-| `op`, `sparam`, `video`, `noise` | small-signal | under 1 |
+| Bench | One run, tt / ss_hot_low (s) | Runs in CI | Core-seconds in CI |
+|---|---|---|---|
+| `response` (56 ns) | 36.0 / 34.4 | 12 (6 rows, 6 for the fault replica_shorted) | 413 to 432 |
+| `power` (8 levels of 50 ns) | 206 / 208 | 6 | 1,233 to 1,246 |
+| `mismatch` (26 ns a sample) | 12.9 / 11.8 | 240 | 2,839 to 3,108 |
+| `op` | 0.37 / 0.36 | 6 | 2.2 |
+| `sparam` | 0.36 / 0.35 | 12 (6 rows, 6 for the fault termination_halved_s11) | 4.2 to 4.3 |
+| `video` | 6.96 / 6.54 | 6 | 39 to 42 |
+| `noise` | 0.54 / 0.53 | 6 | 3.2 |
+| All | | | 4,534 to 4,838, 38 to 40 minutes on two cores |
 
-That is about 600 minutes of one core for the quad's transients, so about 300 minutes on two cores, and with the converter's share budgeted as the plan has it (about 13 minutes on two cores) and the rest of CI (about 10 minutes), about five and a half hours. The limit is 60 minutes.
+The quad's spec and faults took 2071 s and 212 s of wall time in CI, 38 minutes, which agrees with the study's 38 to 40.
 
-What would bring it back under the limit is a faster video pole, so that all three windows shrink together: less wiring capacitance on the drains (about 65 fF now, from buses that span every row and channel tracks 0.8 um apart) or more follower current within the current row's margin (18.1 uA of 25 uA at ff_hot_high). Neither is built. The mismatch runs are two thirds of the cost, and their window is already the shortest that D17 allows on the extracted quad.
+## Against the plan's budget
+
+The plan budgets CI in wall minutes on two pinned cores (architecture, Verification; design review D30). The measured column is read from the two tables above; the steps that the run did not time on their own are marked so.
+
+| Step | Budget (min) | Measured (min) | Basis |
+|---|---|---|---|
+| setup, cells, pytest, layout check | 12 | 8.4 for pytest; setup and cells not timed on their own | `make test` 501 s |
+| primitives sign-off | 3 | at most 3.7 | the sum of its checks' seconds, which overlap |
+| detector_quad: DRC, LVS, PEX, small-signal and isolation benches | 4 | 0.3 for DRC, LVS and PEX; the small-signal benches about 0.4 | signoff's seconds; the study's core-seconds over two cores |
+| detector_quad: response, power and faults at 6 corners | 10 | 14 | the study: 413 to 432 and 1,233 to 1,246 core-seconds over two cores |
+| detector_quad: mismatch, 40 samples at 6 corners | 15 | 24 to 26 | the study: 2,839 to 3,108 core-seconds over two cores |
+| flash_adc (0.4), short form | 12 | not built | |
+| Total | 56 | 49.6 without the converter | the CI run |
+
+The whole run is within 60 minutes today, but two of the quad's lines are past their budget. A mismatch run costs 11.8 to 12.9 s of one core, where the budget allows about 7.5 s, and the power bench's 400 ns a corner is the largest single run. With the converter's 12 minutes added, CI would take about 62 minutes on two cores, past the limit. The step cost of the extracted quad is the lever: it is 3.1 to 3.3 times the schematic's, where the plan aims at 1.5 times (design review R17-5). This is a listed miss, and the converter's milestone must find its time in the design and the benches, never by cutting a corner, a row or a sample.
+
+## Before issue 17
+
+The clean-clone CI run at commit d892c9d, with the quad before its redesign, ran on this machine's eight cores and took 7092 s, about 118 minutes, of which the quad's spec check was 5858 s and its faults 717 s. The cost study at commit 10df213 put the quad's benches at 582 to 626 minutes on two cores, from a step cost of 1.0 to 1.3 s of one core per simulated ns and windows of 161 to 290 ns (`benches/studies/detector_cost/README.md`, "Before the redesign"). The redesign of issue 17 brought CI under the limit by a faster detected path and a leaner extracted netlist (design review D27 to D31), not by any cut in corners, rows or samples.

@@ -77,3 +77,54 @@ On the response deck the extracted quad costs 1.0 to 1.3 s of one core per simul
 Without its loads each detector settles as one pole of 27 to 32 ns, within 0.6 % rms. With the 0.5 pF loads a second time constant joins it, so a single exponential leaves 2 to 2.5 % rms and reads 36 to 49 ns. Detector 3 is the slowest at both corners.
 
 The mismatch bench's 240 runs are about 71 % of the total and the power bench's six runs about 22 %. An earlier run of the same command at the same commit, on a quieter machine, read each transient run 16 to 23 % lower (response 281 s and mismatch 162 s at tt, 461 to 482 minutes in all), with the same element counts and settling fits.
+
+## After the redesign
+
+`taskset -c 2,3 benches/studies/detector_cost/run.sh` made the table below in the working tree of commit c462775, the fast quad of issue 17, with the changes that commit 0f21058 then took in: the window study, two tests, and a refactor of the quad's layout script whose GDS is XOR-identical to c462775's, so the quad simulated is c462775's. It took 13 minutes of wall time on two pinned cores, while a clean-clone CI and other simulations shared the other cores.
+
+| Quantity | Value | Basis |
+|---|---|---|
+| MOS instances, schematic / extracted | 41 / 68 | sg13_lv_nmos and sg13_lv_pmos cards |
+| MOS fingers, schematic / extracted | 68 / 68 | ng times m of each instance |
+| R elements, schematic / extracted | 0 / 815 | wire resistors and Magic's 1e15 ohm ties to ground |
+| R elements on VSS, schematic / extracted | 0 / 443 | either end on a piece of VSS |
+| C elements, schematic / extracted | 0 / 1817 |  |
+| Kit resistors, schematic / extracted | 42 / 42 | rhigh, rppd, rsil |
+| Kit capacitors, schematic / extracted | 6 / 6 | cap_cmim, cap_rfcmim |
+| Nodes, schematic / extracted | 56 / 436 | inside the cell, ports included |
+| Step cost, schematic (s/ns, tt / ss_hot_low) | 0.156 / 0.156 | response deck, user CPU of 40 ns less 1 ns over the difference, median of 3 |
+| Step cost, extracted (s/ns, tt / ss_hot_low) | 0.482 / 0.515 | as above |
+| Extracted over schematic (tt / ss_hot_low) | 3.09 / 3.30 |  |
+| Step cost, extracted, VSS wire resistors shorted (s/ns, tt) | 0.434 | against 0.482 s/ns as extracted |
+| Step cost, extracted, every wire resistor shorted (s/ns, tt) | 0.321 | against 0.482 s/ns as extracted |
+| Step cost, extracted, wire capacitors removed (s/ns, tt) | 0.359 | against 0.482 s/ns as extracted |
+| Settling tau with 0.5pF loads, tt (ns, detectors 1 to 4) | 14.1, 14.0, 14.6, 14.2 | 299 ns from the RF start in 1-period windows, rms residual at most 1.89 % of the step |
+| Settling tau with 0.5pF loads, ss_hot_low (ns, detectors 1 to 4) | 18.7, 18.5, 19.3, 18.8 | 299 ns from the RF start in 1-period windows, rms residual at most 1.96 % of the step |
+| Settling tau without loads, tt (ns, detectors 1 to 4) | 6.0, 5.9, 6.6, 6.1 | 299 ns from the RF start in 1-period windows, rms residual at most 0.68 % of the step |
+| Settling tau without loads, ss_hot_low (ns, detectors 1 to 4) | 6.9, 6.7, 7.5, 6.9 | 299 ns from the RF start in 1-period windows, rms residual at most 0.81 % of the step |
+| Slowest tau with loads (ns, tt / ss_hot_low) | 14.6 / 19.3 | detector 3 / 3 |
+| Slowest tau without loads (ns, tt / ss_hot_low) | 6.57 / 7.55 | detector 3 / 3 |
+| `response`, one run (s, tt / ss_hot_low) | 36.0 / 34.4 | measured, 56 ns |
+| `response` in CI (core-s) | 413 to 432 | 12 runs (rows 6, fault replica_shorted 6) at the cheaper and at the dearer corner's cost |
+| `power`, one run (s, tt / ss_hot_low) | 206 / 208 | measured, 401 ns |
+| `power` in CI (core-s) | 1,233 to 1,246 | 6 runs (rows 6) at the cheaper and at the dearer corner's cost |
+| `mismatch`, one run (s, tt / ss_hot_low) | 12.9 / 11.8 | measured, 26 ns, sample 1 |
+| `mismatch` in CI (core-s) | 2,839 to 3,108 | 240 runs (rows 240) at the cheaper and at the dearer corner's cost |
+| `op`, one run (s, tt / ss_hot_low) | 0.370 / 0.360 | measured, small-signal, median of 3 |
+| `op` in CI (core-s) | 2.16 to 2.22 | 6 runs (rows 6) at the cheaper and at the dearer corner's cost |
+| `sparam`, one run (s, tt / ss_hot_low) | 0.360 / 0.350 | measured, small-signal, median of 3 |
+| `sparam` in CI (core-s) | 4.20 to 4.32 | 12 runs (rows 6, fault termination_halved_s11 6) at the cheaper and at the dearer corner's cost |
+| `video`, one run (s, tt / ss_hot_low) | 6.96 / 6.54 | measured, small-signal, median of 3 |
+| `video` in CI (core-s) | 39.2 to 41.8 | 6 runs (rows 6) at the cheaper and at the dearer corner's cost |
+| `noise`, one run (s, tt / ss_hot_low) | 0.540 / 0.530 | measured, small-signal, median of 3 |
+| `noise` in CI (core-s) | 3.18 to 3.24 | 6 runs (rows 6) at the cheaper and at the dearer corner's cost |
+| All benches in CI (core-s) | 4,534 to 4,838 | sum of the rows above |
+| All benches on two cores (minutes) | 38 to 40 | the limit is 60 minutes for the whole of CI |
+| Rows with no bench | iq_imbalance, iq_phase | not simulated |
+| Faults that simulate nothing | termination_halved_lvs | their rebuild and extraction are not counted |
+
+The redesign cut the extracted netlist to 68 MOS fingers, 815 resistors (443 on VSS) and 1817 capacitors, and its step cost on the response deck to 0.48 to 0.52 s/ns, 1.9 to 2.6 times less than before. Against the schematic it is still 3.1 to 3.3 times dearer per ns, where issue 17 aimed at 1.5 times (design review R17-5, a listed miss). Shorting every wire resistor would bring it to 0.32 s/ns and removing the wire capacitors to 0.36 s/ns, so neither the resistors nor the capacitors alone hold the rest.
+
+Without loads each detector now settles as one pole of 5.9 to 7.5 ns, against 26.5 to 32.1 ns before, so the windows shrank: the response to 56 ns, each power level to 50 ns and each mismatch run to 26 ns with its final value fitted (`benches/studies/detector_window/README.md`). With the 0.5 pF loads it would read 14 to 19 ns; the benches carry no loads since this redesign, and a test holds that the loads change no settled value (D31).
+
+All benches together now cost 4,534 to 4,838 core-seconds, 38 to 40 minutes on two cores, against 582 to 626 minutes before. The mismatch bench is about 63 % of it, at 11.8 to 12.9 s a run, where the plan's budget allows about 7.5 s (architecture D30, `doc/ci_time.md`).
