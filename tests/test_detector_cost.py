@@ -190,6 +190,11 @@ def test_joined_pieces_and_dropped_capacitors():
     assert cost.count_elements(cost.drop_capacitors(text))["capacitors"] == 0
 
 
+def test_netlist_that_opens_with_a_continuation_fails():
+    with pytest.raises(StudyError, match="line 2: continuation"):
+        cost.count_elements("* extracted\n+ w=1u l=1u\nX0 a b c d sg13_lv_nmos\n")
+
+
 def test_netlist_that_cannot_be_counted_fails():
     with pytest.raises(StudyError, match="R, C, M and X"):
         cost.count_elements("X0 a b c d sg13_lv_nmos w=1u l=1u\nD1 a b dantenna\n")

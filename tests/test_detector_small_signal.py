@@ -29,27 +29,27 @@ CASCODES = ["mcb"] + [f"{device}{index}" for index in range(1, 5) for device in 
 
 # RUNNING DECKS
 
-def run_deck(directory, deck, header, before_end=()):
+def run_deck(directory, deck, header, before_end=(), timeout=600):
     """Run a deck with header lines after its title; return its figures (name -> values in order) and its log."""
     lines = Path(deck).read_text().splitlines()
     if before_end:
         ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
         assert len(ends) == 1, f"{deck} holds {len(ends)} lines .endc"
         lines[ends[0]:ends[0]] = list(before_end)
-    result = spice.run(directory, "\n".join([lines[0], *header, *lines[1:]]) + "\n")
+    result = spice.run(directory, "\n".join([lines[0], *header, *lines[1:]]) + "\n", timeout=timeout)
     figures = {}
     for name, value in FIGURE.findall(result.stdout):
         figures.setdefault(name, []).append(float(value))
     return figures, result.stdout + result.stderr
 
 
-def simulate(directory, deck, corner, netlist, params=None, before_end=()):
+def simulate(directory, deck, corner, netlist, params=None, before_end=(), timeout=600):
     """Run a deck on the quad's netlist at a corner; any ngspice error fails the test."""
     header = spice.corner_header(corner)
     if params:
         header.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     header.append(f".include {netlist}")
-    figures, log = run_deck(directory, deck, header, before_end)
+    figures, log = run_deck(directory, deck, header, before_end, timeout)
     errors = [line for line in log.splitlines() if "error" in line.lower() or "failed" in line.lower()]
     assert not errors, f"{deck} at {corner['name']}: {errors[:3]}"
     return figures

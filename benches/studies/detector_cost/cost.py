@@ -11,6 +11,9 @@ import numpy
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "detector_quad"))
 from detection import read_schedule, read_video  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from modcellkit.checks.wiring import WiringError, logical_lines  # noqa: E402
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 KIT_RESISTORS = {"rhigh", "rppd", "rsil"}
 KIT_CAPACITORS = {"cap_cmim", "cap_rfcmim"}
@@ -77,18 +80,10 @@ def log_values(text, names):
 
 def cards(text):
     """The lines of a netlist with continuations joined, and without comments or blank lines."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not joined:
-                raise StudyError(f"line {number}: a continuation comes first")
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
+    try:
+        return [line for _, line in logical_lines(text)]
+    except WiringError as error:
+        raise StudyError(str(error)) from None
 
 
 def element(card):

@@ -14,50 +14,22 @@ It prints one JSON line and writes it to OUT/am_<corner>.json. Any ngspice error
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "tests"))
 
-from modcellkit import spice  # noqa: E402
-from test_detector_small_signal import BENCHES, CARRIER, CASES, CORNERS, single  # noqa: E402
+from test_detector_small_signal import BENCHES, CARRIER, CASES, CORNERS, simulate, single  # noqa: E402
 
 LOW_HZ = 1e6
 # A run of 1.1 us on the extracted quad takes about 15 minutes of one core
 TIMEOUT_S = 7200
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-
-
-def simulate(directory, deck, corner, netlist, params=None, before_end=()):
-    """Run a deck on the netlist at a corner, as the test does, with a longer time-out."""
-    lines = Path(deck).read_text().splitlines()
-    if before_end:
-        ends = [index for index, line in enumerate(lines) if line.strip() == ".endc"]
-        if len(ends) != 1:
-            raise RuntimeError(f"{deck} holds {len(ends)} lines .endc")
-        lines[ends[0]:ends[0]] = list(before_end)
-    header = spice.corner_header(corner)
-    if params:
-        header.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
-    header.append(f".include {netlist}")
-    result = spice.run(directory, "\n".join([lines[0], *header, *lines[1:]]) + "\n", timeout=TIMEOUT_S)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise RuntimeError(f"{deck} at {corner['name']}: ngspice exited {result.returncode}")
-    errors = [line for line in log.splitlines() if "error" in line.lower() or "failed" in line.lower()]
-    if errors:
-        raise RuntimeError(f"{deck} at {corner['name']}: {errors[:3]}")
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures.setdefault(name, []).append(float(value))
-    return figures
 
 
 def compare(out, corner, netlist):
     """Bandwidths, the bench's ratio of the two drops and the transient's ratio of the two amplitudes."""
-    bandwidths = simulate(out / "video", BENCHES / "video.sp", corner, netlist)["bw_mhz"]
+    bandwidths = simulate(out / "video", BENCHES / "video.sp", corner, netlist, timeout=TIMEOUT_S)["bw_mhz"]
     if len(bandwidths) != 4:
         raise RuntimeError(f"the video bench printed {len(bandwidths)} bandwidths, not 4")
     high = CARRIER / round(CARRIER / (bandwidths[0] * 1e6))
@@ -65,13 +37,13 @@ def compare(out, corner, netlist):
              f"meas ac drop_high find drop at = {high!r}",
              'echo "small_drop_low_db = $&drop_low"', 'echo "small_drop_high_db = $&drop_high"']
     drops = single({name: values for name, values in simulate(
-        out / "probe", BENCHES / "video.sp", corner, netlist, before_end=probe).items() if name.startswith("small_")})
+        out / "probe", BENCHES / "video.sp", corner, netlist, before_end=probe, timeout=TIMEOUT_S).items() if name.startswith("small_")})
     if set(drops) != {"small_drop_low_db", "small_drop_high_db"}:
         raise RuntimeError(f"the probe printed {sorted(drops)}")
     amplitudes = []
     for frequency, periods in ((LOW_HZ, 1), (high, 2)):
         params = {"power_dbm": -30, "depth": 0.5, "fm": repr(frequency), "settle": "100n", "periods": periods}
-        figures = single(simulate(out / f"am_{frequency:.0f}", CASES / "small_am.sp", corner, netlist, params))
+        figures = single(simulate(out / f"am_{frequency:.0f}", CASES / "small_am.sp", corner, netlist, params, timeout=TIMEOUT_S))
         if "am_amplitude_v" not in figures:
             raise RuntimeError(f"no AM amplitude at {frequency:.0f} Hz")
         amplitudes.append(figures["am_amplitude_v"])

@@ -6,7 +6,7 @@ The `video` bench (`benches/detector_quad/video.sp`) reads each detector's bandw
 
     python benches/studies/detector_video/am.py [--corner tt] [--netlist build/extracted/detector_quad.spice] [OUT]
 
-The extracted netlist must be built first (`signoff extract signoff/detector_quad.toml`, or any signoff run). The script writes into OUT, by default `build/studies/detector_video`, prints one JSON line and leaves it in `OUT/am_<corner>.json`. Any ngspice error, a non-zero exit or a missing figure stops it with a non-zero exit. Its four runs take about 15 minutes of one core on the extracted quad.
+The extracted netlist must be built first (`signoff extract signoff/detector_quad.toml detector_quad`, or any signoff run of the quad). The script writes into OUT, by default `build/studies/detector_video`, prints one JSON line and leaves it in `OUT/am_<corner>.json`. An error in ngspice's log or a missing figure stops it with a non-zero exit. Its four runs take about 15 minutes of one core on the extracted quad.
 
 ## Method
 
@@ -25,4 +25,4 @@ The video bench gives the bandwidth of detector 1, and a probe in the same deck 
 | Ratio, bench / transient | 0.7089 / 0.7030 |
 | Difference | -0.072 dB |
 
-The AM transient reads the roll-off at the bench's bandwidth 0.07 dB deeper than the bench, so the bench's bandwidth is within about 2 % of what a modulated carrier sees. A bandwidth off by a factor of 2 either way would show as 2 to 4 dB. Only tt and detector 1 were run.
+The AM transient reads the roll-off at the bench's bandwidth 0.07 dB deeper than the bench, so the bench's bandwidth is within about 2 % of what a modulated carrier sees. A bandwidth off by a factor of 2 either way would show as 2 to 4 dB. The same script on the schematic netlist (`--netlist build/netlist/detector_quad.spice`), after its helpers moved into the test module, read 15.91 MHz for every detector, ratios 0.7087 and 0.7015, and -0.089 dB. Only tt and detector 1 were run.
