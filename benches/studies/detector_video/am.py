@@ -1,16 +1,4 @@
-"""The video bench's bandwidth of detector 1 against an AM transient, on any netlist of the quad.
-
-The video bench reads each detector's bandwidth from a small current injected at M1's drain.
-This study drives RFIN1 with a 5 GHz carrier at -30 dBm, modulated 50 % deep, at 1 MHz and at
-the bench's bandwidth of detector 1 (set on a whole number of carrier periods), reads the
-amplitude of OUT1 - REF1 at each, and compares their ratio with the ratio of the bench's drops
-at the same two frequencies. It is the test ``test_video_bandwidth_against_am_transient`` on the
-schematic, run here on the extracted netlist, where a run takes about 15 minutes of one core.
-
-    python benches/studies/detector_video/am.py [--corner tt] [--netlist build/extracted/detector_quad.spice] [OUT]
-
-It prints one JSON line and writes it to OUT/am_<corner>.json. Any ngspice error fails it.
-"""
+"""The video bench's bandwidth of detector 1 against an AM transient, on any netlist of the quad."""
 import argparse
 import json
 import math
