@@ -11,7 +11,7 @@ Every cell is generated from code. Each cell has one description (`cells/CELL.js
 
 `make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`, and installs modcellkit into it with `pip install -e .`. It then builds the cells of `cells/`, `examples/`, `blocks/` and the range cases of `tests/cases/descriptions/built` in one process (`make cells`). Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
 
-`make all` signs off two designs, `primitives` and `detector_quad`. The detector quad is laid out and judged on the netlist extracted from its layout. In the clean-clone CI run at commit c462775, pinned to two cores, it ended `SIGNOFF PASS`: DRC, LVS and extraction passed, every row met its limit at all six corners (the spread rows from 40 samples at each), and its three planted faults were caught, and the whole CI took 49.6 minutes (`doc/ci_time.md`). Its LEF, committed views, receiver bench and isolation rows are not built yet, and a row for them would cover nothing, so they are listed as comments in `signoff/pending`. The primitives end `SIGNOFF OPEN`: signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
+`make all` signs off two designs, `primitives` and `detector_quad`. The detector quad is laid out and judged on the netlist extracted from its layout. In the clean-clone CI run at commit f2b5333, pinned to two cores, it ended `SIGNOFF PASS`: DRC, LVS and extraction passed, every row met its limit at all six corners (the spread rows from 40 samples at each), and its three planted faults were caught, and the whole CI took 50.1 minutes (`doc/ci_time.md`). Its LEF, committed views, receiver bench and isolation rows are not built yet, and a row for them would cover nothing, so they are listed as comments in `signoff/pending`. The primitives end `SIGNOFF OPEN`: signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
 
 ## Tools
 

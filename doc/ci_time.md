@@ -8,21 +8,23 @@ CI must end within 60 minutes on a two-core machine. We time it on a clean clone
 
 ## Measured
 
-The clean-clone CI run at commit c462775 (the fast quad of issue 17) ran pinned to cores 0 and 1 (`nproc` read 2), while other simulations used other cores of the machine. It was green (exit 0) in 49 minutes 35 seconds of wall time (`real` 2975 s, `user` 5252 s). The quad ended SIGNOFF PASS and the primitives SIGNOFF OPEN, because of the guard rings' `tool:` rows.
+The clean-clone CI run at commit f2b5333 ran pinned to cores 0 and 1 (`nproc` read 2), while a second clean-clone CI, pinned to cores 2 and 3, ran beside it. It was green (exit 0) in 50 minutes 7 seconds of wall time (`real` 3007 s, `user` 5385 s). The quad ended SIGNOFF PASS and the primitives SIGNOFF OPEN, because of the guard rings' `tool:` rows. The earlier run at commit c462775, the same quad and benches, took 49 minutes 35 seconds in the same way.
 
-| Step | Seconds | Contents |
-|---|---|---|
-| `make all` | 2437 | setup, cells, and both signoff runs |
-| `make sizing-check` | 38 | |
-| `make test` | 501 | pytest |
-| Total | 2976 | 49.6 minutes on two cores |
+| Step | f2b5333 (s) | c462775 (s) | Contents |
+|---|---|---|---|
+| `make all` | 2531 | 2437 | setup, cells, and both signoff runs |
+| `make sizing-check` | 30 | 38 | |
+| `make test` | 447 | 501 | pytest, then the layout check |
+| Total | 3008 | 2976 | 50.1 and 49.6 minutes on two cores |
 
 `signoff` printed these seconds for its checks. Its checks run side by side, so their seconds add up to more than the wall time of `make all`, and the part of `make all` that setup and the cell build take was not timed on its own.
 
-| Configuration | drc | lvs | pex | spec | faults |
+| Configuration, commit | drc | lvs | pex | spec | faults |
 |---|---|---|---|---|---|
-| `signoff/primitives.toml` | 22 | 33 | 43 | 97 | 25 |
-| `signoff/detector_quad.toml` | 9 | 1 | 6 | 2071 | 212 |
+| `signoff/primitives.toml`, f2b5333 | 21 | 36 | 46 | 105 | 26 |
+| `signoff/detector_quad.toml`, f2b5333 | 12 | 1 | 5 | 2180 | 185 |
+| `signoff/primitives.toml`, c462775 | 22 | 33 | 43 | 97 | 25 |
+| `signoff/detector_quad.toml`, c462775 | 9 | 1 | 6 | 2071 | 212 |
 
 ## What each bench of the quad costs
 
@@ -39,7 +41,7 @@ The clean-clone CI run at commit c462775 (the fast quad of issue 17) ran pinned 
 | `noise` | 0.54 / 0.53 | 6 | 3.2 |
 | All | | | 4,534 to 4,838, 38 to 40 minutes on two cores |
 
-The quad's spec and faults took 2071 s and 212 s of wall time in CI, 38 minutes, which agrees with the study's 38 to 40.
+The quad's spec and faults took 2071 s and 212 s of wall time in the CI run at c462775 (38 minutes) and 2180 s and 185 s at f2b5333 (39 minutes), which agrees with the study's 38 to 40.
 
 ## Against the plan's budget
 
@@ -47,13 +49,13 @@ The plan budgets CI in wall minutes on two pinned cores (architecture, Verificat
 
 | Step | Budget (min) | Measured (min) | Basis |
 |---|---|---|---|
-| setup, cells, pytest, layout check | 12 | 8.4 for pytest; setup and cells not timed on their own | `make test` 501 s |
-| primitives sign-off | 3 | at most 3.7 | the sum of its checks' seconds, which overlap |
+| setup, cells, pytest, layout check | 12 | 7.5 to 8.4 for pytest and the layout check; setup and cells not timed on their own | `make test` 447 s and 501 s |
+| primitives sign-off | 3 | at most 3.7 to 3.9 | the sum of its checks' seconds, which overlap |
 | detector_quad: DRC, LVS, PEX, small-signal and isolation benches | 4 | 0.3 for DRC, LVS and PEX; the small-signal benches about 0.4 | signoff's seconds; the study's core-seconds over two cores |
 | detector_quad: response, power and faults at 6 corners | 10 | 14 | the study: 413 to 432 and 1,233 to 1,246 core-seconds over two cores |
 | detector_quad: mismatch, 40 samples at 6 corners | 15 | 24 to 26 | the study: 2,839 to 3,108 core-seconds over two cores |
 | flash_adc (0.4), short form | 12 | not built | |
-| Total | 56 | 49.6 without the converter | the CI run |
+| Total | 56 | 49.6 and 50.1 without the converter | the two CI runs |
 
 The whole run is within 60 minutes today, but two of the quad's lines are past their budget. A mismatch run costs 11.8 to 12.9 s of one core, where the budget allows about 7.5 s, and the power bench's 400 ns a corner is the largest single run. With the converter's 12 minutes added, CI would take about 62 minutes on two cores, past the limit. The step cost of the extracted quad is the lever: it is 3.1 to 3.3 times the schematic's, where the plan aims at 1.5 times (design review R17-5). This is a listed miss, and the converter's milestone must find its time in the design and the benches, never by cutting a corner, a row or a sample.
 
