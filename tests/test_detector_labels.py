@@ -11,11 +11,11 @@ CASES = Path(__file__).parent / "cases" / "detector_labels"
 # Every inner net a bench or a study probes or drives, and the nets of the cascodes
 PROBED = ([f"{kind}{index}" for kind in ("g", "gr", "d", "dr", "l", "lr") for index in range(1, 5)]
           + ["vb", "db", "x", "vc", "vn"])
-INNER = re.compile(r"xdut\.(\w+)(\{\$index\})?", re.IGNORECASE)
+INNER = re.compile(r"xdut\.(\w+)(\{\$\w+\})?", re.IGNORECASE)
 
 
 def bench_names(folder=BENCHES):
-    """Inner net names the decks use, with a foreach's {$index} taken over the four detectors."""
+    """Inner net names the decks use, with a foreach's {$index} (or any loop name) taken over the four detectors."""
     names = set()
     for deck in sorted(Path(folder).glob("*.sp")):
         for name, indexed in INNER.findall(deck.read_text()):
@@ -67,8 +67,8 @@ def test_a_piece_of_a_net_is_not_its_name():
 
 def test_foreach_names_expand_over_the_detectors(tmp_path):
     (tmp_path / "probe.sp").write_text("probe\n.control\nforeach index 1 2 3 4\n"
-                                       "print v(xdut.gr{$index}) v(xdut.vb)\nend\n.endc\n.end\n")
-    assert bench_names(tmp_path) == {"gr1", "gr2", "gr3", "gr4", "vb"}
+                                       "print v(xdut.gr{$index}) v(xdut.vb) v(xdut.g{$other})\nend\n.endc\n.end\n")
+    assert bench_names(tmp_path) == {"gr1", "gr2", "gr3", "gr4", "vb", "g1", "g2", "g3", "g4"}
 
 
 @pytest.mark.parametrize("text", [None, "* nothing but a title\n"])

@@ -44,7 +44,10 @@ rs4 s4 rfin4 50
 * and it needs rshunt to stay stable: Magic joins device bulks to VSS through up to 1e15 ohm.
 * 1e12 ohm from every node moved resp_m40 by 2e-6 of its value on the schematic.
 * vntol is 1e-12, as in the power bench, whose -60 dBm level needs it.
-.options reltol=1e-7 vntol=1e-12 klu rshunt=1e12
+* At 10 ps the step is held by the truncation error of the gates' RF currents into
+* their shields, not by tmax, so trtol is raised from 7 to 30. The window study checks
+* each detector's deviation against 2.5 ps at trtol 7.
+.options reltol=1e-7 vntol=1e-12 klu rshunt=1e12 trtol=30
 .control
 * Only the outputs are kept: the extracted quad has thousands of nodes.
 save v(out1) v(ref1) v(out2) v(ref2) v(out3) v(ref3) v(out4) v(ref4)

@@ -6,6 +6,7 @@ from .resistor_array import Segments
 from .row import Island, draw_row_devices, strap_to_ring
 
 STRAP = 300  # Metal3 and Metal4 line width
+GATE_STRAP = 600  # RF gates, whose series resistance takes RF off M1 and sets the detectors apart
 LINE_SPACE = 300
 TRACK_PITCH = 800  # Metal4 tracks in the channel
 STRAP_PITCH = 1500  # Metal3 straps over the matched array, one rhigh pitch
@@ -39,14 +40,24 @@ def device_nets(device, index):
 
 # Metal3 straps over the array, left to right. Drains leave upward, G2 and
 # VB upward, G4 downward, G1 and G3 meet Metal4 from the sides. RG and RGR
-# sit under their gates' straps.
-ARRAY_STRAPS = ["D1", "DR1", "D2", "DR2", "GR1", "GR2", "G1", "G2", "VB", "G4", "G3", "GR3", "GR4",
-                "DB", "D3", "DR3", "D4", "DR4"]
-ARRAY_GATES = ["GR1", "GR2", "G1", "G2", "VB", "G4", "G3", "GR3", "GR4"]
-ARRAY_DRAINS = ["D1", "DR1", "D2", "DR2", "DB", "D3", "DR3", "D4", "DR4"]
-GATE_FEEDS = ["GR1", "GR2", "G1", "G2", "G4", "G3", "GR3", "GR4"]
-UP = {"D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4", "DB", "VB", "G2"}
-DOWN = {"G4"}
+# sit under their gates' straps. Every gate and every pair of drains has a
+# shield strap on either side, half a pitch away, so no detector's gate or drain
+# runs beside another detector's net, and no RF gate beside a replica gate or VB.
+# VB is every detector's own net. The shields (SHIELD) are VSS, joined to it at
+# one via only.
+ARRAY_STRAPS = ["D1", "DR1", "SHIELD", "D2", "DR2", "SHIELD", "G1", "SHIELD", "G2", "SHIELD", "GR1", "SHIELD", "GR2",
+                "VB", "GR3", "SHIELD", "GR4", "SHIELD", "G4", "SHIELD", "G3", "SHIELD", "DB", "SHIELD", "D3", "DR3",
+                "SHIELD", "D4", "DR4"]
+# Metal2 buses of each row, nearest the row first. Only the first carries the sources.
+ARRAY_GATES = ["VSS", "G1", "SHIELD", "G2", "SHIELD", "G3", "SHIELD", "G4", "SHIELD", "GR1", "SHIELD", "GR2", "VB",
+               "GR3", "SHIELD", "GR4"]
+ARRAY_DRAINS = ["VSS", "D1", "DR1", "SHIELD", "D2", "DR2", "SHIELD", "DB", "SHIELD", "D3", "DR3", "SHIELD", "D4", "DR4",
+                "SHIELD"]
+GATE_FEEDS = ["G1", "G2", "GR1", "GR2", "GR3", "GR4", "G4", "G3"]
+# Every RF gate's strap runs the array's whole height, so the four gates see the same wiring there.
+UP = {"D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4", "DB", "VB", "G1", "G2", "G3", "G4"}
+DOWN = {"G1", "G2", "G3", "G4"}
+RF_GATES = {"G1", "G2", "G3", "G4"}
 
 # OUTPUT BLOCK
 # Nine loads of two segments, each pair placed about the centre of one row,
@@ -60,7 +71,8 @@ PATHS = {  # load: (load node, M1's drain, output)
     "RB": ("X", "DB", None),
 }
 COLUMN_PITCH = 3000
-CHANNEL_NETS = ["VB", "DB", "D1", "DR1", "D2", "DR2", "D3", "DR3", "D4", "DR4"]
+CHANNEL_NETS = ["VB", "SHIELD", "DB", "SHIELD", "D1", "DR1", "SHIELD", "D2", "DR2", "SHIELD", "D3", "DR3", "SHIELD",
+                "D4", "DR4"]
 
 
 class Block:
@@ -76,10 +88,10 @@ class Block:
         self.hole = None
         self.trans = db.Trans()
 
-    def strap(self, x, y1, y2):
-        self.canvas.rect("Metal3", x - STRAP // 2, min(y1, y2), x + STRAP // 2, max(y1, y2))
+    def strap(self, x, y1, y2, width=STRAP):
+        self.canvas.rect("Metal3", x - width // 2, min(y1, y2), x + width // 2, max(y1, y2))
 
-    def close(self, params, landings, up=(), down=(), tap=True):
+    def close(self, params, landings, up=(), down=(), wide=(), tap=True):
         """Ring around what is drawn, then every strap from its landings out to the ring's edges.
 
         Without `tap` the ring is only the block's outline, for a block that holds no MOS device.
@@ -101,7 +113,7 @@ class Block:
             if net in down:
                 low = self.ring.bottom
                 self.exits.setdefault(net, []).append((x, self.ring.bottom))
-            self.strap(x, low, high)
+            self.strap(x, low, high, GATE_STRAP if net in wide else STRAP)
 
     def place(self, top, trans):
         self.trans = trans
@@ -139,8 +151,14 @@ def stack_rows(block, rows, space):
     return offsets
 
 
-def strap_places(centre, count, pitch, grid):
-    return [snap(centre + (index - (count - 1) / 2) * pitch, grid) for index in range(count)]
+def strap_places(centre, nets, pitch, grid):
+    """x of each strap, centred on `centre`: a pitch between two signal straps, half a pitch beside a shield."""
+    steps = [pitch if "SHIELD" not in pair else pitch // 2 for pair in zip(nets, nets[1:])]
+    places = [0]
+    for step in steps:
+        places.append(places[-1] + step)
+    middle = places[-1] / 2
+    return [snap(centre + place - middle, grid) for place in places]
 
 
 # BLOCKS
@@ -155,7 +173,7 @@ def matched_array(layout, rules, params, name):
                          f"{params['m1_fingers']} fingers give {units_per_device}")
 
     places = array_places()
-    tracks = {"top": ["VSS"] + ARRAY_DRAINS, "bottom": ["VSS"] + ARRAY_GATES}
+    tracks = {"top": ARRAY_DRAINS, "bottom": ARRAY_GATES}
     rows = []
     for row in range(ARRAY_ROWS):
         by_place = {offsets[row]: device_nets(*device) for device, offsets in places.items()}
@@ -166,14 +184,33 @@ def matched_array(layout, rules, params, name):
     offsets = stack_rows(block, rows, 400)
     block.points["terminals"] = unit_terminals(canvas, rows[0], offsets[0], places, track_y)
 
-    xs = dict(zip(ARRAY_STRAPS, strap_places((span[0] + span[1]) / 2, len(ARRAY_STRAPS), STRAP_PITCH, grid)))
-    landings = {net: (xs[net], []) for net in ARRAY_STRAPS}
+    places = strap_places((span[0] + span[1]) / 2, ARRAY_STRAPS, STRAP_PITCH, grid)
+    if places[0] < span[0] or places[-1] > span[1]:
+        raise ValueError(f"{name}: the array's straps span {places[-1] - places[0]} nm, its buses {span[1] - span[0]} nm")
+    xs = {net: x for net, x in zip(ARRAY_STRAPS, places) if net != "SHIELD"}
+    shields = [x for net, x in zip(ARRAY_STRAPS, places) if net == "SHIELD"]
+    # Only the shields beside a drain go on up into the channel, to its shield tracks.
+    # Those beside G2 stop at the ring, because G2 crosses the channel and each
+    # femtofarad on an RF gate takes about 0.03 dB off its detector.
+    rising = [x for index, (net, x) in enumerate(zip(ARRAY_STRAPS, places)) if net == "SHIELD"
+              and any(ARRAY_STRAPS[index + step].startswith("D") for step in (-1, 1))]
+    landings = {net: (xs[net], []) for net in xs}
     for offset in offsets:
         for (side, net), heights in track_y.items():
             if net in xs:
                 y = heights[0] + offset
                 via_stack(canvas, xs[net], y, "Metal2", "Metal3")
                 landings[net][1].append(y)
+            if net == "SHIELD":
+                for y in heights:
+                    for x in shields:
+                        via_stack(canvas, x, y + offset, "Metal2", "Metal3")
+
+    # SHIELDS ONTO VSS AT ONE VIA
+    # Tied to the sources' buses everywhere, the shields made the extracted VSS network
+    # a dense mesh among the device terminals, which doubled the transient benches' cost.
+    tie = min(shields, key=lambda x: abs(x - (span[0] + span[1]) / 2))
+    via_stack(canvas, tie, track_y[("bottom", "VSS")][0] + offsets[0], "Metal2", "Metal3")
 
     # RG AND RGR UNDER THEIR GATES' STRAPS, FED FROM A VB BUS
     width = snap(params["rhigh_width_um"] * 1000, grid)
@@ -213,13 +250,16 @@ def matched_array(layout, rules, params, name):
     side = snap(params["vb_cap_side_um"] * 1000, 2 * grid)
     cap = layout.create_cell(rules["device_cells"]["cmim"], rules["pcell_library"],
                              {"w": f"{side / 1000:.3f}u", "l": f"{side / 1000:.3f}u"})
-    centre_y = snap((offsets[0] + rows[0].bbox().top + offsets[1] + rows[1].bbox().bottom) / 2, grid)
+    centre_y = middle  # under the VSS star's arm, which lands on the top plate
     origin = db.Vector(xs["VB"] - side // 2, centre_y - side // 2)
     block.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(origin)))
     via_stack(canvas, xs["VB"], centre_y, "Metal3", "Metal5")
     block.points["top_plate"] = canvas.shapes_of(cap, "TopMetal1")[0].moved(origin)
 
-    block.close(params, landings, up=UP, down=DOWN)
+    block.close(params, landings, up=UP, down=DOWN, wide=RF_GATES)
+    for x in shields:
+        block.strap(x, block.ring.bottom, block.ring.top)
+    block.exits["SHIELD"] = [(x, block.ring.top) for x in rising]
     band = block.width // 2
     heights = []
     for offset in offsets:
@@ -622,13 +662,13 @@ def draw_detector_quad(layout, cell, params, rules):
         dx = array.box.left - GAP - ring.right if side == "left" else array.box.right + GAP - ring.left
         block.place(cell, db.Trans(ROTATIONS[index], db.Vector(dx, feed_y - gate[1])))
         x, y = block.at(block.points["gate"])
-        canvas.rect("Metal4", min(x, xs[net]), y - STRAP // 2, max(x, xs[net]), y + STRAP // 2)
+        canvas.rect("Metal4", min(x, xs[net]), y - GATE_STRAP // 2, max(x, xs[net]), y + GATE_STRAP // 2)
 
     block = inputs[4]
     gate = block.points["gate"]
     block.place(cell, db.Trans(db.Vector(xs["G4"] - gate[0], array.box.bottom - GAP - block.ring.top)))
     x, y = block.at(gate)
-    canvas.rect("Metal3", x - STRAP // 2, y, x + STRAP // 2, array.box.bottom)
+    canvas.rect("Metal3", x - GATE_STRAP // 2, y, x + GATE_STRAP // 2, array.box.bottom)
 
     # TOP ROW, ABOVE THE CHANNEL
     # The output block stands left of input 2 with its exits clear of the array's.
@@ -639,7 +679,7 @@ def draw_detector_quad(layout, cell, params, rules):
     gate = trans_point(db.Trans(ROTATIONS[2], db.Vector(0, 0)), block.points["gate"])
     block.place(cell, db.Trans(ROTATIONS[2], db.Vector(xs["G2"] - gate[0], channel_top - ring.bottom)))
     x, y = block.at(block.points["gate"])
-    canvas.rect("Metal3", x - STRAP // 2, array.box.top, x + STRAP // 2, y)
+    canvas.rect("Metal3", x - GATE_STRAP // 2, array.box.top, x + GATE_STRAP // 2, y)
 
     array_exits = sorted(x for exits in array.exits.values() for x, _ in exits)
     output_right = max(x for exits in output.exits.values() for x, y in exits if y == output.ring.bottom)
@@ -647,18 +687,34 @@ def draw_detector_quad(layout, cell, params, rules):
     output.place(cell, db.Trans(db.Vector(dx, channel_top - output.ring.bottom)))
 
     # CHANNEL TRACKS
+    # Each net's track joins its exits from the array and the output block. The
+    # shield tracks between them come up on the array's shield straps and run the
+    # whole length of the channel.
+    heights = {}
+    spans = []
     for index, net in enumerate(CHANNEL_NETS):
         y = channel_bottom + GAP + TRACK_PITCH // 2 + index * TRACK_PITCH
-        points = []
+        heights.setdefault(net, []).append(y)
+        if net == "SHIELD":
+            continue
         ends = [array.at(point) for point in array.exits.get(net, []) if point[1] == array.ring.top]
         ends += [output.at(point) for point in output.exits.get(net, []) if point[1] == output.ring.bottom]
+        if len(ends) < 2:
+            raise ValueError(f"{name}: net {net} reaches the channel from {len(ends)} place")
         for x, edge in ends:
             canvas.rect("Metal3", x - STRAP // 2, min(y, edge), x + STRAP // 2, max(y, edge))
             via_stack(canvas, x, y, "Metal3", "Metal4")
-            points.append(x)
-        if len(points) < 2:
-            raise ValueError(f"{name}: net {net} reaches the channel from {len(points)} place")
-        canvas.rect("Metal4", min(points), y - STRAP // 2, max(points), y + STRAP // 2)
+        xs_of_net = [x for x, _ in ends]
+        spans += [min(xs_of_net), max(xs_of_net)]
+        canvas.rect("Metal4", min(xs_of_net), y - STRAP // 2, max(xs_of_net), y + STRAP // 2)
+    shields = [array.at(point) for point in array.exits["SHIELD"]]
+    for x, edge in shields:
+        canvas.rect("Metal3", x - STRAP // 2, edge, x + STRAP // 2, max(heights["SHIELD"]))
+        for y in heights["SHIELD"]:
+            via_stack(canvas, x, y, "Metal3", "Metal4")
+    end = rules["via_size"] // 2 + rules["metal_over_via_end"]
+    for y in heights["SHIELD"]:
+        canvas.rect("Metal4", min(spans) - end, y - STRAP // 2, max(spans) + end, y + STRAP // 2)
 
     # PINS
     top = max(block.box.top for block in (output, inputs[2]))

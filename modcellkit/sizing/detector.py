@@ -19,6 +19,8 @@ GENERATOR = "Written by modcellkit/sizing/detector.py (make sizing); change the 
 # the quad spread near 0.5 dB (3 sigma) with the loads' mismatch included.
 # The cascodes are narrow enough to leave about 0.15 V across themselves at
 # ff_hot_low, where X sits lowest, and wide enough to leave M1 as much.
+# RG is long enough that CVB, not the gates, holds VB at 5 GHz even at
+# ff_hot_high, where rhigh is lowest.
 FIXED = {
     "rt_width_um": 10.0,
     "cc_side_um": 26.0,
@@ -26,7 +28,7 @@ FIXED = {
     "vc_cap_side_um": 18.0,
     "vc_segments": 2,
     "rhigh_width_um": 0.5,
-    "rg_length_um": 1.0,
+    "rg_length_um": 1.5,
     "m1_finger_width_um": 7.5,
     "m1_length_um": 1.0,
     "m1_fingers": 4,
@@ -357,6 +359,68 @@ def s11_db(zin):
     return 20 * math.log10(abs((zin - SOURCE_OHM) / (zin + SOURCE_OHM)))
 
 
+def positive(**values):
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not value > 0:
+            raise SizingError(f"{name} = {value} is not a positive number")
+
+
+def gate_impedance(cg, cc=None, rt=None):
+    """Impedance of one gate to VSS at 5 GHz: its Cgg and, at an RF gate, CC to RFIN on RT and the 50 ohm source."""
+    positive(cg=cg)
+    omega = 2 * math.pi * FREQUENCY
+    own = 1 / (1j * omega * cg)
+    if cc is None:
+        return own
+    positive(cc=cc, rt=rt)
+    feed = 1 / (1j * omega * cc) + rt * SOURCE_OHM / (rt + SOURCE_OHM)
+    return own * feed / (own + feed)
+
+
+def bias_node(rg, cvb, cmb, gates, driven):
+    """VB and every other gate against the driven gate at 5 GHz, and the share of VB's admittance held by CVB.
+
+    Every gate in `gates` (name and impedance) hangs on VB through its own RG,
+    and VB is held by CVB and MB's gate. The driven gate is set by its source,
+    so its branch feeds VB through RG alone. The share counts VB's admittance
+    with every source at rest, every branch RG and its gate.
+    """
+    positive(rg=rg, cvb=cvb, cmb=cmb)
+    if driven not in gates:
+        raise SizingError(f"the driven gate {driven} is not among the gates")
+    omega = 2 * math.pi * FREQUENCY
+    decoupling = 1j * omega * cvb
+    branches = {name: 1 / (rg + impedance) for name, impedance in gates.items()}
+    total = decoupling + 1j * omega * cmb + sum(branches.values())
+    vb = (1 / rg) / (1 / rg + total - branches[driven])
+    transfer = {"VB": vb}
+    for name, impedance in gates.items():
+        if name != driven:
+            transfer[name] = vb * impedance / (rg + impedance)
+    return transfer, abs(decoupling) / abs(total)
+
+
+def worst_gate_db(transfer):
+    """The largest of the other gates' transfers, VB aside, in dB."""
+    gates = [abs(value) for name, value in transfer.items() if name != "VB"]
+    if not gates:
+        raise SizingError("no other gate to read")
+    return 20 * math.log10(max(gates))
+
+
+def coupling(rt, cc, cg, rg, cvb):
+    """VB and the worst other gate against G1 in dB, and CVB's share of VB's admittance, for the quad.
+
+    MB and every M1 and M1R are one device, so each gate's Cgg is M1's. The
+    cascodes' shared gate VC is a second path from G1 to the replica gates,
+    which this leaves out. On the schematic it brings them below this figure.
+    """
+    rf, replica = gate_impedance(cg, cc, rt), gate_impedance(cg)
+    gates = {f"G{index}": rf for index in range(1, 5)} | {f"GR{index}": replica for index in range(1, 5)}
+    transfer, share = bias_node(rg, cvb, cg, gates, "G1")
+    return 20 * math.log10(abs(transfer["VB"])), worst_gate_db(transfer), share
+
+
 def video_mhz(load_tau, follower_conductance):
     """-3 dB point of the load node's pole and the follower's pole into 0.5 pF, two real poles."""
     first = 1 / (2 * math.pi * load_tau)
@@ -475,6 +539,8 @@ def predict(corner, pdk_root, sizes, libraries):
     load_tau = rl * output / (rl + output) * signal["cload"]
     cc = capacitance(corner, pdk_root, sizes["cc_side_um"])
     zin, transfer = input_network(readings["rt"], cc, signal["cgg"], rg)
+    cvb = capacitance(corner, pdk_root, sizes["vb_cap_side_um"])
+    vb_coupling, gate_coupling, share = coupling(readings["rt"], cc, signal["cgg"], rg, cvb)
 
     per_detector = 2 * state["current"] + 2 * state["follower"] + (state["current"] + 2 * state["follower"]) / 4
     return {
@@ -498,6 +564,9 @@ def predict(corner, pdk_root, sizes, libraries):
             libraries, sizes, n_vt, current_sensitivity(devices["m1"], state["vb"], rl, output)) / 100), 3),
         "s11_db": round(s11_db(zin), 1),
         "video_bw_mhz": round(video_mhz(load_tau, signal["gfollower"]), 1),
+        "vb_coupling_db": round(vb_coupling, 1),
+        "replica_coupling_db": round(gate_coupling, 1),
+        "decoupling_share": round(share, 3),
     }
 
 
@@ -509,16 +578,22 @@ ROWS = {
     "s11_db": ("max", -10),
     "video_bw_mhz": ("min", 2),
     "current_per_detector_ua": ("max", 25),
+    "vb_coupling_db": ("max", -30),  # rf_coupling
+    "replica_coupling_db": ("max", -30),  # rf_coupling
 }
 
 # Our own aims, with margin on the rows for the extracted quad: the loaded video
 # pole at 10 MHz, and the load node's time constant before its wiring, which
-# keeps the DC benches' windows short.
+# keeps the DC benches' windows short. VB keeps 6 dB from rf_coupling for the
+# wiring's direct coupling, which the sizing cannot see, and CVB rather than
+# the gates must set VB at 5 GHz.
 AIMS = {
     "resp_m40": ("min", 2500),
     "current_per_detector_ua": ("max", 23),
     "video_bw_mhz": ("min", 10),
     "load_tau_ns": ("max", 6),
+    "vb_coupling_db": ("max", -36),
+    "decoupling_share": ("min", 0.8),
 }
 
 

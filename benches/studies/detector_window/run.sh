@@ -17,10 +17,12 @@ grep -q '^\.param tstop = 26n$' benches/detector_quad/mismatch.sp || { echo "run
 sed -e 's/^\.param fstart = 12n$/.param fstart = 60n/' -e 's/^\.param tstop = 26n$/.param tstop = 81n/' \
     benches/detector_quad/mismatch.sp > "$work/mismatch_settled.sp"
 
-# DECKS AT 2.5 PS
+# DECKS AT 2.5 PS, TRTOL AT NGSPICE'S DEFAULT
 for bench in response mismatch power; do
-    sed 's/^tran 1p \$&tstop 0 [0-9.]*p$/tran 1p $\&tstop 0 2.5p/' "benches/detector_quad/$bench.sp" > "$work/${bench}_fine.sp"
+    sed -e 's/^tran 1p \$&tstop 0 [0-9.]*p$/tran 1p $\&tstop 0 2.5p/' -e '/^\.options /s/ trtol=[0-9.]*//' \
+        "benches/detector_quad/$bench.sp" > "$work/${bench}_fine.sp"
     grep -q '^tran 1p \$&tstop 0 2.5p$' "$work/${bench}_fine.sp" || { echo "run.sh: no tran line in $bench.sp"; exit 1; }
+    ! grep -v '^\*' "$work/${bench}_fine.sp" | grep -q 'trtol' || { echo "run.sh: $bench.sp sets trtol outside its options line"; exit 1; }
 done
 
 # NQS NETLIST

@@ -1,0 +1,249 @@
+"""The isolation bench's pairs against an AM transient on one input, on any netlist of the quad."""
+import argparse
+import hashlib
+import json
+import math
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[3]
+sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "benches" / "detector_quad"))
+
+from detection import RecordError, coherent_average  # noqa: E402
+from test_detector_small_signal import CARRIER, CORNERS, simulate  # noqa: E402
+
+STUDY = Path(__file__).resolve().parent
+SIGNOFF = ROOT / "build" / "signoff" / "detector_quad.sim.isolation"
+DETECTORS = range(1, 5)
+GATES = [f"g{index}" for index in DETECTORS] + [f"gr{index}" for index in DETECTORS] + ["vb"]
+COLUMNS = ["time"] + [f"video{index}" for index in DETECTORS] + GATES
+PAIR = re.compile(r"pair ([gd][1-4]) to (vb|gr?[1-4]|detector [1-4]): (\S+) dB")
+MODULATION = 10e6
+DEPTH = 0.5
+SETTLE_S = 100e-9
+TOLERANCE_DB = 2
+# A run of 200 ns on the extracted quad takes about 2.5 minutes of one core
+TIMEOUT_S = 3600
+
+
+# READING
+
+def read_pairs(path, corner, driven):
+    """The .ac figures in dB of the driven input's pairs, from the isolation bench's log.
+
+    Returns the coupling from G<driven> to every other gate, replica gate and VB, and the
+    crosstalk from D<driven> to every other detector's OUT - REF.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    text = path.read_text()
+    if not re.search(rf"^Circuit: \* run at {re.escape(corner)},", text, re.MULTILINE | re.IGNORECASE):
+        raise RecordError(f"{path}: not a run at {corner}")
+    pairs = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("pair "):
+            continue
+        match = PAIR.fullmatch(line.strip())
+        if not match:
+            raise RecordError(f"{path}:{number}: not 'pair X to Y: number dB': {line.strip()!r}")
+        source, victim, value = match.groups()
+        try:
+            decibels = float(value)
+        except ValueError:
+            raise RecordError(f"{path}:{number}: {value!r} is not a number") from None
+        if not math.isfinite(decibels):
+            raise RecordError(f"{path}:{number}: {source} to {victim} is {value} dB")
+        if (source, victim) in pairs:
+            raise RecordError(f"{path}:{number}: {source} to {victim} is given twice")
+        pairs[source, victim] = decibels
+
+    wanted = [(f"g{driven}", gate) for gate in GATES if gate != f"g{driven}"]
+    wanted += [(f"d{driven}", f"detector {index}") for index in DETECTORS if index != driven]
+    missing = [f"{source} to {victim}" for source, victim in wanted if (source, victim) not in pairs]
+    if missing:
+        raise RecordError(f"{path}: no line for {', '.join(missing)}")
+    coupling = {victim: pairs[source, victim] for source, victim in wanted if victim in GATES}
+    crosstalk = {int(victim.split()[1]): pairs[source, victim] for source, victim in wanted if victim not in GATES}
+    return coupling, crosstalk
+
+
+def read_record(path):
+    """Time and every written vector of the deck, from wrdata with one time column and names."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    with path.open() as handle:
+        header = handle.readline().split()
+        if header != COLUMNS:
+            raise RecordError(f"{path}: the header is {header}, not {COLUMNS}")
+        try:
+            table = numpy.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise RecordError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
+        raise RecordError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not numpy.all(numpy.isfinite(table)):
+        raise RecordError(f"{path}: holds nan or inf")
+    time = table[:, 0]
+    if numpy.any(numpy.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise at every row")
+    return time, dict(zip(COLUMNS[1:], table[:, 1:].T))
+
+
+# COHERENT DFT
+
+def line_amplitude(time, values, frequency, end, periods, window):
+    """Peak amplitude at frequency over `periods` periods of the window frequency that end at end.
+
+    The window's mean is taken off first, because a gate sits near half a volt while its
+    coupled carrier can be microvolts, and the trapezoid on uneven steps would leak the former.
+    """
+    cycles = periods * frequency / window
+    if round(cycles) < 1 or abs(cycles - round(cycles)) > 1e-6:
+        raise RecordError(f"{periods} periods of {window:g} Hz hold {cycles:g} periods of {frequency:g} Hz")
+    mean = coherent_average(time, values, end, periods, window)
+    phase = 2 * math.pi * frequency * time
+    in_phase = coherent_average(time, (values - mean) * numpy.cos(phase), end, periods, window)
+    quadrature = coherent_average(time, (values - mean) * numpy.sin(phase), end, periods, window)
+    return 2 * math.hypot(in_phase, quadrature)
+
+
+# COMPARISON
+
+def compare(bench, transient):
+    """Rows of pair, .ac dB, transient dB and difference, and the row that disagrees most."""
+    if sorted(bench) != sorted(transient):
+        raise RecordError(f"pairs {sorted(bench)} on the bench, {sorted(transient)} in the transient")
+    rows = [(pair, bench[pair], transient[pair], transient[pair] - bench[pair]) for pair in bench]
+    return rows, max(rows, key=lambda row: abs(row[3]))
+
+
+def agrees(worst):
+    return abs(worst[3]) <= TOLERANCE_DB
+
+
+def rf_reach_db(crosstalk_db, squared_db):
+    """Most that a second path squared_db strong can move a line crosstalk_db strong, in dB."""
+    return 20 * math.log10(1 + 10 ** ((squared_db - crosstalk_db) / 20))
+
+
+# TRANSIENT
+
+def transient(out, corner, netlist, driven, power_dbm, periods):
+    """Ratios in dB at 5 GHz of every other gate and VB to G<driven>, and at 10 MHz of every OUT - REF."""
+    params = {"driven": driven, "power_dbm": power_dbm, "depth": DEPTH, "fm": repr(MODULATION),
+              "settle": repr(SETTLE_S), "periods": periods}
+    simulate(out, STUDY / "am.sp", corner, netlist, params, timeout=TIMEOUT_S)
+    time, vectors = read_record(out / "am.txt")
+    end = SETTLE_S + periods / MODULATION
+    carrier = {gate: line_amplitude(time, vectors[gate], CARRIER, end, periods, MODULATION) for gate in GATES}
+    video = {index: line_amplitude(time, vectors[f"video{index}"], MODULATION, end, periods, MODULATION)
+             for index in DETECTORS}
+    silent = [gate for gate, amplitude in carrier.items() if not amplitude > 0]
+    silent += [f"OUT{index} - REF{index}" for index, amplitude in video.items() if not amplitude > 0]
+    if silent:
+        raise RecordError(f"no line on {', '.join(silent)}")
+
+    gate = f"g{driven}"
+    coupling = {victim: 20 * math.log10(carrier[victim] / carrier[gate]) for victim in GATES if victim != gate}
+    crosstalk = {index: 20 * math.log10(video[index] / video[driven]) for index in DETECTORS if index != driven}
+    lines = {"carrier_v": carrier, "video_v": video,
+             "gate_10mhz_v": line_amplitude(time, vectors[gate], MODULATION, end, periods, MODULATION),
+             "vb_10mhz_v": line_amplitude(time, vectors["vb"], MODULATION, end, periods, MODULATION)}
+    return coupling, crosstalk, lines
+
+
+# REPORT
+
+def report(driven, coupling_rows, coupling_worst, crosstalk_rows, crosstalk_worst, lines):
+    """The table, the largest disagreement of each figure and, where the IF one fails, what the RF path can explain."""
+    text = [f"{'pair':<20}{'.ac (dB)':>10}{'transient (dB)':>16}{'difference (dB)':>17}{'rf squared (dB)':>17}"]
+    for victim, bench, measured, difference in coupling_rows:
+        text.append(f"{f'g{driven} to {victim}':<20}{bench:>10.2f}{measured:>16.2f}{difference:>17.2f}")
+    coupling = {row[0]: row[2] for row in coupling_rows}
+    squared = {index: 2 * max(coupling[f"g{index}"], coupling[f"gr{index}"]) for index, *_ in crosstalk_rows}
+    for index, bench, measured, difference in crosstalk_rows:
+        text.append(f"{f'd{driven} to detector {index}':<20}{bench:>10.2f}{measured:>16.2f}{difference:>17.2f}"
+                    f"{squared[index]:>17.2f}")
+    text.append(f"10 MHz on OUT{driven} - REF{driven} {lines['video_v'][driven] * 1e3:.3g} mV, "
+                f"on G{driven} {lines['gate_10mhz_v'] * 1e6:.3g} uV, on VB {lines['vb_10mhz_v'] * 1e6:.3g} uV")
+
+    for figure, worst, name in [("rf_coupling", coupling_worst, f"g{driven} to {coupling_worst[0]}"),
+                                ("if_crosstalk", crosstalk_worst, f"d{driven} to detector {crosstalk_worst[0]}")]:
+        verdict = "within" if agrees(worst) else "beyond"
+        text.append(f"{figure}: largest disagreement {worst[3]:+.2f} dB ({name}), {verdict} {TOLERANCE_DB} dB")
+
+    # The rf squared column takes every responsivity as equal, so it only explains a failure, never excuses one.
+    index, bench = crosstalk_worst[0], crosstalk_worst[1]
+    reach = rf_reach_db(bench, squared[index])
+    if not agrees(crosstalk_worst) and reach > TOLERANCE_DB:
+        text.append(f"Detector {index} detects the RF coupled onto its gates at {squared[index]:.1f} dB of the "
+                    f"driven detector's line, which can move its 10 MHz line by up to {reach:.1f} dB from the .ac "
+                    f"crosstalk of {bench:.1f} dB. The transient reads both paths, so the IF figures cannot agree "
+                    f"on this layout until the RF coupling comes down.")
+    elif not agrees(crosstalk_worst):
+        text.append(f"Detector {index} detects the RF coupled onto its gates at {squared[index]:.1f} dB, which can "
+                    f"move its 10 MHz line by {reach:.2f} dB at most. The transient therefore reads a 10 MHz path "
+                    f"that the bench's current at D{driven} does not drive.")
+    return "\n".join(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("out", nargs="?", type=Path, default=ROOT / "build" / "studies" / "detector_isolation")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--netlist", type=Path, default=SIGNOFF / "netlists" / "detector_quad.spice")
+    parser.add_argument("--log", type=Path, help="the isolation bench's run.log (default: that of the signoff run)")
+    parser.add_argument("--input", type=int, choices=list(DETECTORS), default=1, help="driven input")
+    parser.add_argument("--power", type=float, default=-40, help="available power of the carrier in dBm")
+    parser.add_argument("--periods", type=int, default=1, help="modulation periods read after 100 ns")
+    args = parser.parse_args(argv)
+    corners = [corner for corner in CORNERS if corner["name"] == args.corner]
+    if len(corners) != 1:
+        parser.error(f"no corner {args.corner} in signoff/detector_quad.limits.toml")
+    if args.periods < 1:
+        parser.error("--periods must be at least 1")
+    log = args.log or SIGNOFF / "spec" / "isolation" / args.corner / "run.log"
+    for path in (args.netlist, log):
+        if not path.is_file():
+            parser.error(f"{path} is missing")
+
+    # Both inputs are copied first, because a signoff run started meanwhile rewrites them.
+    folder = args.out / args.corner / f"input{args.input}"
+    folder.mkdir(parents=True, exist_ok=True)
+    copies = [shutil.copyfile(args.netlist, folder / "detector_quad.spice"),
+              shutil.copyfile(log, folder / "isolation.log")]
+    digests = {path.name: hashlib.sha256(path.read_bytes()).hexdigest()[:12] for path in copies}
+
+    try:
+        bench_coupling, bench_crosstalk = read_pairs(copies[1], args.corner, args.input)
+        coupling, crosstalk, lines = transient(folder / "run", corners[0], copies[0].resolve(), args.input,
+                                               args.power, args.periods)
+        coupling_rows, coupling_worst = compare(bench_coupling, coupling)
+        crosstalk_rows, crosstalk_worst = compare(bench_crosstalk, crosstalk)
+    except (RecordError, AssertionError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"detector isolation study: {error}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_seconds = usage.ru_utime + usage.ru_stime
+
+    print(report(args.input, coupling_rows, coupling_worst, crosstalk_rows, crosstalk_worst, lines))
+    print(f"ngspice used {core_seconds:.0f} core-seconds")
+    result = {"corner": args.corner, "netlist": str(args.netlist), "log": str(log), "sha256": digests,
+              "input": args.input, "power_dbm": args.power, "periods": args.periods, "core_seconds": core_seconds,
+              "rf_pairs_db": {row[0]: row[1:] for row in coupling_rows},
+              "if_pairs_db": {row[0]: row[1:] for row in crosstalk_rows}, **lines}
+    (args.out / f"isolation_{args.corner}_input{args.input}.json").write_text(json.dumps(result) + "\n")
+    if not (agrees(coupling_worst) and agrees(crosstalk_worst)):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
