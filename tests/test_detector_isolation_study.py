@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import re
 import subprocess
@@ -99,16 +100,29 @@ def test_line_refuses_a_window_without_whole_periods():
 # COMPARISON
 
 @pytest.mark.parametrize("measured, agrees", [(-32.01, False), (-31.99, True), (-27.99, False), (-28.01, True)])
-def test_comparison_limit_either_side(measured, agrees):
-    _, worst = am.compare({"vb": -30.0, "g2": -50.0}, {"vb": measured, "g2": -50.5})
-    assert worst[0] == "vb"
-    assert am.agrees(worst) is agrees
+def test_figure_limit_either_side(measured, agrees):
+    result = am.figure(am.compare({"vb": -30.0, "g2": -50.0}, {"vb": measured, "g2": -50.5}))
+    assert (result.bench_pair, result.transient_pair) == ("vb", "vb")
+    assert am.agrees(result.difference_db) is agrees
+
+
+@pytest.mark.parametrize("bench, measured, bench_pair, transient_pair", [
+    ((-40.0, -45.0), (-41.0, -46.0), "g2", "g2"),
+    ((-45.0, -40.0), (-46.0, -41.0), "g3", "g3"),
+    ((-40.0, -45.0), (-47.0, -41.0), "g2", "g3"),
+    ((-45.0, -40.0), (-41.0, -47.0), "g3", "g2"),
+])
+def test_figure_is_the_worst_pair_on_each_side(bench, measured, bench_pair, transient_pair):
+    result = am.figure(am.compare(dict(zip(["g2", "g3"], bench)), dict(zip(["g2", "g3"], measured))))
+    assert (result.bench_pair, result.transient_pair) == (bench_pair, transient_pair)
+    assert (result.bench_db, result.transient_db) == (-40.0, -41.0)
+    assert result.difference_db == pytest.approx(-1.0)
 
 
 @pytest.mark.parametrize("first, second, expected", [(-41.0, -37.5, "g3"), (-37.5, -41.0, "g2")])
-def test_comparison_picks_the_largest_disagreement(first, second, expected):
-    _, worst = am.compare({"g2": -40.0, "g3": -40.0}, {"g2": first, "g3": second})
-    assert worst[0] == expected
+def test_largest_disagreement_of_the_pairs(first, second, expected):
+    rows = am.compare({"g2": -40.0, "g3": -40.0}, {"g2": first, "g3": second})
+    assert am.largest_disagreement(rows)[0] == expected
 
 
 def test_comparison_refuses_unmatched_pairs():
@@ -116,14 +130,15 @@ def test_comparison_refuses_unmatched_pairs():
         am.compare({"g2": -40.0, "g3": -40.0}, {"g2": -40.0})
 
 
-def report_for(coupling_onto_gr2, crosstalk_measured):
+def report_for(coupling_onto_gr2, crosstalk_bench, crosstalk_measured):
     coupling = {"g2": -50.0, "g3": -50.0, "g4": -50.0, "gr1": -40.0, "gr2": coupling_onto_gr2, "gr3": -50.0,
                 "gr4": -50.0, "vb": -45.0}
-    coupling_rows, coupling_worst = am.compare(coupling, coupling)
-    crosstalk_rows, crosstalk_worst = am.compare({2: -40.0, 3: -60.0, 4: -60.0},
-                                                 {2: crosstalk_measured, 3: -60.0, 4: -60.0})
     lines = {"video_v": {1: 1e-3}, "gate_10mhz_v": 1e-6, "vb_10mhz_v": 1e-6}
-    return am.report(1, coupling_rows, coupling_worst, crosstalk_rows, crosstalk_worst, lines)
+    return am.report(1, am.compare(coupling, coupling), am.compare(crosstalk_bench, crosstalk_measured), lines)
+
+
+def notes(text):
+    return [line for line in text.splitlines() if line.startswith("Detector ")]
 
 
 def test_rf_reach_of_an_equal_and_a_weaker_path():
@@ -133,15 +148,36 @@ def test_rf_reach_of_an_equal_and_a_weaker_path():
 
 @pytest.mark.parametrize("coupling_onto_gr2, note", [(-18.0, "cannot agree"), (-30.0, "does not drive")])
 def test_failed_crosstalk_names_the_rf_path_only_where_it_reaches(coupling_onto_gr2, note):
-    text = report_for(coupling_onto_gr2, -35.0)
-    assert "if_crosstalk: largest disagreement +5.00 dB (d1 to detector 2), beyond 2 dB" in text
-    assert note in text
+    text = report_for(coupling_onto_gr2, {2: -40.0, 3: -60.0, 4: -60.0}, {2: -35.0, 3: -60.0, 4: -60.0})
+    assert ("if_crosstalk: -40.00 dB on the bench, -35.00 dB in the transient, difference +5.00 dB, beyond 2 dB"
+            in text)
+    assert "pairs: largest disagreement +5.00 dB (d1 to detector 2), beyond 2 dB" in text
+    assert len(notes(text)) == 1 and note in notes(text)[0]
+
+
+@pytest.mark.parametrize("measured, difference, failing", [
+    ({2: -41.0, 3: -37.5, 4: -60.0}, "+2.50", "Detector 3 "),
+    ({2: -46.0, 3: -43.0, 4: -60.0}, "-3.00", "Detector 2 "),
+])
+def test_failed_crosstalk_notes_the_row_that_carries_it(measured, difference, failing):
+    text = report_for(-30.0, {2: -40.0, 3: -44.0, 4: -60.0}, measured)
+    assert f"difference {difference} dB, beyond 2 dB" in text
+    assert [note[:11] for note in notes(text)] == [failing]
+
+
+def test_pairs_beyond_while_the_figures_agree():
+    text = report_for(-30.0, {2: -40.0, 3: -60.0, 4: -60.0}, {2: -40.5, 3: -61.0, 4: -56.2})
+    assert "if_crosstalk: -40.00 dB on the bench, -40.50 dB in the transient, difference -0.50 dB, within 2 dB" in text
+    assert ("pairs: largest disagreement +3.80 dB (d1 to detector 4), beyond 2 dB; the figure's pairs are "
+            "d1 to detector 2 on the bench and d1 to detector 2 in the transient") in text
+    assert len(notes(text)) == 1 and "does not drive" in notes(text)[0]
 
 
 def test_agreeing_crosstalk_carries_no_note():
-    text = report_for(-18.0, -39.0)
-    assert "within 2 dB" in text.splitlines()[-1]
-    assert "cannot agree" not in text and "does not drive" not in text
+    text = report_for(-18.0, {2: -40.0, 3: -60.0, 4: -60.0}, {2: -39.0, 3: -60.0, 4: -60.0})
+    assert "difference +1.00 dB, within 2 dB" in text
+    assert "pairs: largest disagreement +1.00 dB (d1 to detector 2), within 2 dB" in text
+    assert not notes(text)
 
 
 # READING THE BENCH'S LOG
@@ -212,16 +248,30 @@ def test_netlist_without_the_quad_fails(tmp_path):
     assert "unknown subckt" in result.stderr
 
 
-@pytest.mark.parametrize("driven, shift, passes", [(1, 0, True), (3, 0, True), (3, 2.2, False)])
-def test_study_on_a_standin_quad(tmp_path, driven, shift, passes):
+@pytest.mark.parametrize("driven, name, victim, shift, passes", [
+    (1, "if_crosstalk", 2, 0, True),
+    (3, "if_crosstalk", 2, 0, True),
+    (3, "if_crosstalk", 2, 2.2, False),
+    (3, "if_crosstalk", 2, -2.2, False),
+    (3, "if_crosstalk", 4, 2.2, True),
+    (3, "rf_coupling", "gr1", 2.2, False),
+])
+def test_study_on_a_standin_quad(tmp_path, driven, name, victim, shift, passes):
     netlist = tmp_path / "detector_quad.spice"
     netlist.write_text(standin())
-    crosstalk = standin_pairs(driven)[1]
-    crosstalk[2] += shift
-    log = write_log(tmp_path / "run.log", driven, crosstalk=crosstalk)
+    coupling, crosstalk = standin_pairs(driven)
+    (crosstalk if name == "if_crosstalk" else coupling)[victim] += shift
+    log = write_log(tmp_path / "run.log", driven, coupling=coupling, crosstalk=crosstalk)
     result = run_study(tmp_path, "--input", str(driven), "--netlist", str(netlist), "--log", str(log))
     assert (result.returncode == 0) is passes, result.stdout + result.stderr
+
     verdict = "within" if passes else "beyond"
-    assert re.search(rf"^if_crosstalk: largest disagreement [-+][.\d]+ dB \(d{driven} to detector 2\), {verdict}",
-                     result.stdout, re.MULTILINE), result.stdout
-    assert (tmp_path / "out" / f"isolation_tt_input{driven}.json").is_file()
+    assert re.search(rf"^{name}: [-.\d]+ dB on the bench, [-.\d]+ dB in the transient, difference [-+][.\d]+ dB, "
+                     rf"{verdict} 2 dB$", result.stdout, re.MULTILINE), result.stdout
+    if shift:
+        pair = am.pair_name(driven, victim)
+        pairs = rf"^  pairs: largest disagreement [-+][.\d]+ dB \({pair}\), beyond 2 dB; the figure's pairs are "
+        assert re.search(pairs, result.stdout, re.MULTILINE), result.stdout
+    assert ("verdict: both figures within 2 dB" in result.stdout) is passes
+    record = json.loads((tmp_path / "out" / f"isolation_tt_input{driven}.json").read_text())
+    assert record["figures_db"]["if_crosstalk"]["bench_pair"] == f"d{driven} to detector 2"

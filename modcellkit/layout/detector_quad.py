@@ -7,6 +7,7 @@ from .row import Island, draw_row_devices, strap_to_ring
 
 STRAP = 300  # Metal3 and Metal4 line width
 GATE_STRAP = 600  # RF gates, whose series resistance takes RF off M1 and sets the detectors apart
+FEED_CLEARANCE = 600  # from the G1 and G3 feeds down to VB's capacitor
 LINE_SPACE = 300
 TRACK_PITCH = 800  # Metal4 tracks in the channel
 STRAP_PITCH = 1500  # Metal3 straps over the matched array, one rhigh pitch
@@ -244,17 +245,30 @@ def matched_array(layout, rules, params, name):
         landings[net][1].append(middle)
 
     # VB DECOUPLING OVER THE ARRAY
-    # The cap_cmim sits over the devices, VB on its bottom plate straight down to
-    # the VB strap and VSS on its top plate up to the star, so that RF coupled
-    # onto VB in the array is shunted where it arrives.
+    # The cap_cmim sits over the devices below the G1 and G3 feeds, VB on its bottom
+    # plate and VSS on its top plate up to the star, so that RF coupled onto VB in
+    # the array is shunted where it arrives. A Metal4 plate on the shields' net lies
+    # between VB's plate and the straps under it, open only along VB's own strap,
+    # which rises to the plate on a column of vias.
     side = snap(params["vb_cap_side_um"] * 1000, 2 * grid)
     cap = layout.create_cell(rules["device_cells"]["cmim"], rules["pcell_library"],
                              {"w": f"{side / 1000:.3f}u", "l": f"{side / 1000:.3f}u"})
-    centre_y = middle  # under the VSS star's arm, which lands on the top plate
-    origin = db.Vector(xs["VB"] - side // 2, centre_y - side // 2)
+    top = middle - GATE_STRAP // 2 - FEED_CLEARANCE
+    origin = db.Vector(xs["VB"] - side // 2, top - side)
     block.cell.insert(db.CellInstArray(cap.cell_index(), db.Trans(origin)))
-    via_stack(canvas, xs["VB"], centre_y, "Metal3", "Metal5")
     block.points["top_plate"] = canvas.shapes_of(cap, "TopMetal1")[0].moved(origin)
+    column = db.Box(xs["VB"] - STRAP // 2, top - side // 2 - 1000, xs["VB"] + STRAP // 2, top - side // 2 + 1000)
+    canvas.rect("Metal4", column.left, column.bottom, column.right, column.top)
+    inset = rules["metal_over_via_end"]
+    for via in ("Via3", "Via4"):
+        via_array(canvas, via, column.enlarged(-inset, -inset), rules["via_size"], rules["via_space_array"])
+    slot = STRAP // 2 + 300
+    for left, right in ((xs["VB"] - side // 2, xs["VB"] - slot), (xs["VB"] + slot, xs["VB"] + side // 2)):
+        canvas.rect("Metal4", left, top - side, right, top)
+        for x in shields:
+            if left < x < right:
+                for y in (top - side + 600, top - 600):
+                    via_stack(canvas, x, y, "Metal3", "Metal4")
 
     block.close(params, landings, up=UP, down=DOWN, wide=RF_GATES)
     for x in shields:
@@ -273,6 +287,12 @@ def matched_array(layout, rules, params, name):
         for y in heights:
             drop(canvas, x, y, "Metal2")
         canvas.rect("TopMetal2", x - ARM // 2, min(heights) - DROP // 2, x + ARM // 2, max(heights) + DROP // 2)
+
+    # THE BARS ACROSS ONTO VB'S CAPACITOR
+    plate = block.points["top_plate"]
+    inset = rules["topmetal1_over_topvia2"]
+    canvas.rect("TopMetal2", block.ring.left + band, plate.bottom, block.ring.right - band, plate.top)
+    via_array(canvas, "TopVia2", plate.enlarged(-inset, -inset), rules["topvia2_size"], rules["topvia2_space"])
     block.points["straps"] = xs
     return block
 
@@ -747,11 +767,8 @@ def draw_detector_quad(layout, cell, params, rules):
     canvas.rect("TopMetal2", corners[0][0] - DROP // 2, top_bar - DROP // 2,
                 max(corners[1][0] + DROP // 2, centre_x + half), top_bar + DROP // 2)
 
-    # THE STAR ONTO THE TOP PLATES OF VB'S AND VC'S CAPACITORS
+    # THE STAR ONTO THE TOP PLATE OF VC'S CAPACITOR
     inset = rules["topmetal1_over_topvia2"]
-    plate = array.points["top_plate"].transformed(array.trans)
-    arm = db.Box(ends[1][0], feed_y - half, ends[3][0], feed_y + half)
-    via_array(canvas, "TopVia2", (arm & plate).enlarged(-inset, -inset), rules["topvia2_size"], rules["topvia2_space"])
     plate = output.points["top_plate"].transformed(output.trans)
     strip = db.Box(plate.left + inset, top_bar - DROP // 2, plate.right - inset, plate.top - inset)
     canvas.rect("TopMetal2", strip.left, strip.bottom, strip.right, strip.top)

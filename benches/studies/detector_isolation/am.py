@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -118,16 +119,38 @@ def line_amplitude(time, values, frequency, end, periods, window):
 
 # COMPARISON
 
+class Figure(NamedTuple):
+    bench_pair: object
+    bench_db: float
+    transient_pair: object
+    transient_db: float
+    difference_db: float
+
+
 def compare(bench, transient):
-    """Rows of pair, .ac dB, transient dB and difference, and the row that disagrees most."""
+    """Rows of pair, .ac dB, transient dB and difference."""
     if sorted(bench) != sorted(transient):
         raise RecordError(f"pairs {sorted(bench)} on the bench, {sorted(transient)} in the transient")
-    rows = [(pair, bench[pair], transient[pair], transient[pair] - bench[pair]) for pair in bench]
-    return rows, max(rows, key=lambda row: abs(row[3]))
+    return [(pair, bench[pair], transient[pair], transient[pair] - bench[pair]) for pair in bench]
 
 
-def agrees(worst):
-    return abs(worst[3]) <= TOLERANCE_DB
+def largest_disagreement(rows):
+    return max(rows, key=lambda row: abs(row[3]))
+
+
+def figure(rows):
+    """The worst pair of the bench and the worst of the transient, which need not be the same pair."""
+    bench = max(rows, key=lambda row: row[1])
+    measured = max(rows, key=lambda row: row[2])
+    return Figure(bench[0], bench[1], measured[0], measured[2], measured[2] - bench[1])
+
+
+def agrees(difference):
+    return abs(difference) <= TOLERANCE_DB
+
+
+def pair_name(driven, victim):
+    return f"g{driven} to {victim}" if victim in GATES else f"d{driven} to detector {victim}"
 
 
 def rf_reach_db(crosstalk_db, squared_db):
@@ -163,36 +186,53 @@ def transient(out, corner, netlist, driven, power_dbm, periods):
 
 # REPORT
 
-def report(driven, coupling_rows, coupling_worst, crosstalk_rows, crosstalk_worst, lines):
-    """The table, the largest disagreement of each figure and, where the IF one fails, what the RF path can explain."""
+def rf_note(driven, index, bench, squared):
+    """What the RF detected on detector index's own gates can do to its 10 MHz line."""
+    reach = rf_reach_db(bench, squared)
+    if reach > TOLERANCE_DB:
+        return (f"Detector {index} detects the RF coupled onto its gates at {squared:.1f} dB of the driven "
+                f"detector's line, which can move its 10 MHz line by up to {reach:.1f} dB from the .ac crosstalk "
+                f"of {bench:.1f} dB. The transient reads both paths, so d{driven} to detector {index} cannot agree "
+                f"on this layout until the RF coupling comes down.")
+    return (f"Detector {index} detects the RF coupled onto its gates at {squared:.1f} dB, which can move its "
+            f"10 MHz line by {reach:.2f} dB at most. The transient therefore reads a 10 MHz path that the bench's "
+            f"current at D{driven} does not drive.")
+
+
+def report(driven, coupling_rows, crosstalk_rows, lines):
+    """The table, each figure with its verdict, the pairs' largest disagreement and notes on failing IF rows."""
     text = [f"{'pair':<20}{'.ac (dB)':>10}{'transient (dB)':>16}{'difference (dB)':>17}{'rf squared (dB)':>17}"]
     for victim, bench, measured, difference in coupling_rows:
-        text.append(f"{f'g{driven} to {victim}':<20}{bench:>10.2f}{measured:>16.2f}{difference:>17.2f}")
+        text.append(f"{pair_name(driven, victim):<20}{bench:>10.2f}{measured:>16.2f}{difference:>17.2f}")
     coupling = {row[0]: row[2] for row in coupling_rows}
     squared = {index: 2 * max(coupling[f"g{index}"], coupling[f"gr{index}"]) for index, *_ in crosstalk_rows}
     for index, bench, measured, difference in crosstalk_rows:
-        text.append(f"{f'd{driven} to detector {index}':<20}{bench:>10.2f}{measured:>16.2f}{difference:>17.2f}"
+        text.append(f"{pair_name(driven, index):<20}{bench:>10.2f}{measured:>16.2f}{difference:>17.2f}"
                     f"{squared[index]:>17.2f}")
     text.append(f"10 MHz on OUT{driven} - REF{driven} {lines['video_v'][driven] * 1e3:.3g} mV, "
                 f"on G{driven} {lines['gate_10mhz_v'] * 1e6:.3g} uV, on VB {lines['vb_10mhz_v'] * 1e6:.3g} uV")
 
-    for figure, worst, name in [("rf_coupling", coupling_worst, f"g{driven} to {coupling_worst[0]}"),
-                                ("if_crosstalk", crosstalk_worst, f"d{driven} to detector {crosstalk_worst[0]}")]:
-        verdict = "within" if agrees(worst) else "beyond"
-        text.append(f"{figure}: largest disagreement {worst[3]:+.2f} dB ({name}), {verdict} {TOLERANCE_DB} dB")
+    # Figures and pairs
+    failing = []
+    for name, rows in [("rf_coupling", coupling_rows), ("if_crosstalk", crosstalk_rows)]:
+        result = figure(rows)
+        verdict = "within" if agrees(result.difference_db) else "beyond"
+        text.append(f"{name}: {result.bench_db:.2f} dB on the bench, {result.transient_db:.2f} dB in the transient, "
+                    f"difference {result.difference_db:+.2f} dB, {verdict} {TOLERANCE_DB} dB")
+        worst = largest_disagreement(rows)
+        verdict = "within" if agrees(worst[3]) else "beyond"
+        text.append(f"  pairs: largest disagreement {worst[3]:+.2f} dB ({pair_name(driven, worst[0])}), {verdict} "
+                    f"{TOLERANCE_DB} dB; the figure's pairs are {pair_name(driven, result.bench_pair)} on the "
+                    f"bench and {pair_name(driven, result.transient_pair)} in the transient")
+        if name == "if_crosstalk":
+            if not agrees(result.difference_db):
+                failing.append(result.transient_pair if result.difference_db > 0 else result.bench_pair)
+            failing += [row[0] for row in rows if not agrees(row[3])]
 
     # The rf squared column takes every responsivity as equal, so it only explains a failure, never excuses one.
-    index, bench = crosstalk_worst[0], crosstalk_worst[1]
-    reach = rf_reach_db(bench, squared[index])
-    if not agrees(crosstalk_worst) and reach > TOLERANCE_DB:
-        text.append(f"Detector {index} detects the RF coupled onto its gates at {squared[index]:.1f} dB of the "
-                    f"driven detector's line, which can move its 10 MHz line by up to {reach:.1f} dB from the .ac "
-                    f"crosstalk of {bench:.1f} dB. The transient reads both paths, so the IF figures cannot agree "
-                    f"on this layout until the RF coupling comes down.")
-    elif not agrees(crosstalk_worst):
-        text.append(f"Detector {index} detects the RF coupled onto its gates at {squared[index]:.1f} dB, which can "
-                    f"move its 10 MHz line by {reach:.2f} dB at most. The transient therefore reads a 10 MHz path "
-                    f"that the bench's current at D{driven} does not drive.")
+    bench = {row[0]: row[1] for row in crosstalk_rows}
+    for index in dict.fromkeys(failing):
+        text.append(rf_note(driven, index, bench[index], squared[index]))
     return "\n".join(text)
 
 
@@ -227,21 +267,33 @@ def main(argv=None):
         bench_coupling, bench_crosstalk = read_pairs(copies[1], args.corner, args.input)
         coupling, crosstalk, lines = transient(folder / "run", corners[0], copies[0].resolve(), args.input,
                                                args.power, args.periods)
-        coupling_rows, coupling_worst = compare(bench_coupling, coupling)
-        crosstalk_rows, crosstalk_worst = compare(bench_crosstalk, crosstalk)
+        coupling_rows = compare(bench_coupling, coupling)
+        crosstalk_rows = compare(bench_crosstalk, crosstalk)
     except (RecordError, AssertionError, subprocess.TimeoutExpired) as error:
         sys.exit(f"detector isolation study: {error}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_seconds = usage.ru_utime + usage.ru_stime
 
-    print(report(args.input, coupling_rows, coupling_worst, crosstalk_rows, crosstalk_worst, lines))
+    figures = {"rf_coupling": figure(coupling_rows), "if_crosstalk": figure(crosstalk_rows)}
+    failed = [name for name, result in figures.items() if not agrees(result.difference_db)]
+
+    print(report(args.input, coupling_rows, crosstalk_rows, lines))
+    if failed:
+        print(f"verdict: {' and '.join(failed)} beyond {TOLERANCE_DB} dB")
+    else:
+        print(f"verdict: both figures within {TOLERANCE_DB} dB")
     print(f"ngspice used {core_seconds:.0f} core-seconds")
     result = {"corner": args.corner, "netlist": str(args.netlist), "log": str(log), "sha256": digests,
               "input": args.input, "power_dbm": args.power, "periods": args.periods, "core_seconds": core_seconds,
+              "figures_db": {name: {"bench_pair": pair_name(args.input, result.bench_pair),
+                                    "bench": result.bench_db,
+                                    "transient_pair": pair_name(args.input, result.transient_pair),
+                                    "transient": result.transient_db, "difference": result.difference_db}
+                             for name, result in figures.items()},
               "rf_pairs_db": {row[0]: row[1:] for row in coupling_rows},
               "if_pairs_db": {row[0]: row[1:] for row in crosstalk_rows}, **lines}
     (args.out / f"isolation_{args.corner}_input{args.input}.json").write_text(json.dumps(result) + "\n")
-    if not (agrees(coupling_worst) and agrees(crosstalk_worst)):
+    if failed:
         sys.exit(1)
 
 
