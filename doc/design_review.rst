@@ -469,9 +469,9 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
    * - L15
      - minor
      - The gate buses and straps run in the order GR1, GR2, G1, G2, VB, G4, G3, GR3, GR4, so every RF gate has a replica gate or VB beside it (G1 to GR2 17.3 fF, G3 to GR3 17.3 fF, G2 to VB 17.9 fF). Replica 2 takes 2.1 % of input 1's power, and with all four inputs in phase detectors 2 and 3 read 3 % under detectors 1 and 4. In the receiver, detector 2's output would carry 2.1 % of input 1's power.
-     - Proposed, not built: a VSS shield track between RF gate tracks, and GR1 to GR4 and VB kept apart from G1 to G4.
-     - the spread rows (the systematic part is within 0.19 dB of the quad mean); reopened on the cascoded quad by R17-1 below, and held by the ``rf_coupling`` row of the isolation bench, not built yet
-     - open
+     - Proposed here, built by the isolation change (R18 below): a VSS shield between every two gates of different detectors in the buses and straps, and GR1 to GR4 and VB kept apart from G1 to G4.
+     - ``detector_quad:spec:rf_coupling`` at every corner, -34.98 dB at worst (ff_hot_high), and the fault ``vb_undecoupled_coupling``, in ``signoff run signoff/detector_quad.toml`` at commit c13e0ab; the largest gate-to-gate coupling between detectors fell from 17.3 fF to 0.63 fF
+     - closed
    * - L16
      - serious
      - The windows were chosen on the schematic. After extraction the drain nodes carry about 65 fF and the video pole falls from 11 MHz to about 5 MHz, so at 145 ns the response was 1.1 to 1.8 % short of its final value, and at 55 ns the mismatch bench read each detector up to 0.5 dB away from its settled deviation, because the four detectors settle at different rates. D17 had compared only the 3 sigma, and only on the schematic.
@@ -493,9 +493,9 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
    * - L19
      - minor
      - Drain tracks and straps sit beside other detectors' replica drains (D1 to DR1 28.3 fF, DR1 to D2 28.3 fF, DR3 to D4 27.9 fF), so at a 10 MHz IF drain 2 appears on detector 1's OUT - REF at 21.5 %, against 0.5 % on the schematic.
-     - Proposed, not built: each D beside its own DR only, with a supply track between pairs, in the channel and in the straps.
-     - reopened on the cascoded quad by R17-2 below, and held by the ``if_crosstalk`` row of the isolation bench, not built yet
-     - open
+     - Proposed here, built by the isolation change (R18 below): each D beside its own DR only, with a VSS shield between pairs, in the array's buses, its straps and the channel.
+     - ``detector_quad:spec:if_crosstalk`` at every corner, -40.71 dB at worst (tt), and the fault ``drain_order_crosstalk``, which brings back the old order and reads -26.39 dB, in ``signoff run signoff/detector_quad.toml`` at commit c13e0ab; the largest drain-to-drain coupling between detectors fell from 28.3 fF to 0.52 fF
+     - closed
    * - L20
      - minor
      - The layout check passed the layout with L14 and L15, applies no second-moment limit to the quad (M1_1 against M1_3 would fail the primitives' 5 % rule at 6.8 %, harmless at 0.017 dB per mV of bowl gradient), and passed the array's ring with 87 of its 88 contacts removed (DRC rule LU.d1 caught it).
@@ -529,15 +529,15 @@ Issue 17 made the quad fast enough, and its extracted netlist lean enough, for C
    * - R17-1
      - serious
      - The RF gates' Metal2 buses and straps in the array run beside replica gates and VB (G1 to GR2 11.5 fF, G3 to GR3 11.4 fF, G2 to VB 13.1 fF). With one input driven at 5 GHz, RFIN3 reaches GR3 at -17.8 to -19.5 dB and RFIN1 reaches GR2 at -18.3 to -20.2 dB over the six corners, against the plan's -30 dB. With -30 dBm on RFIN1 alone, detector 2 read -1.4 % of detector 1's responsivity (the schematic -0.07 %), and this coupling carries most of the systematic spread (+0.08, -0.12, -0.13, +0.16 dB).
-     - Proposed, not built: no RF gate track beside a replica gate or VB, with a VSS track between the groups. The isolation issue builds it with its bench and rows.
-     - ``detector_quad:spec:rf_coupling`` (listed in ``signoff/pending`` as a comment until its row exists); L15
-     - open
+     - No RF gate track beside a replica gate or VB, with a VSS shield between the groups, built by the isolation change (R18 below).
+     - ``detector_quad:spec:rf_coupling``, -34.98 to -35.86 dB over the six corners at commit c13e0ab; L15
+     - closed
    * - R17-2
      - serious
      - The drain buses run D1 DR1 D2 DR2 DB D3 DR3 D4 DR4 side by side (D4 to DR3 16.9 fF, D2 to DR1 15.4 fF). A current injected at D4 reaches detector 3's OUT - REF at -26.1 dB (ss_hot_low) to -31.8 dB (ff_hot_high), past -30 dB at four corners.
-     - Proposed, not built: a VSS track between the detectors' drain pairs, which at about 40 kohm on the cascodes' sources allows some 12 fF between drains.
-     - ``detector_quad:spec:if_crosstalk`` (listed in ``signoff/pending`` as a comment until its row exists); L19
-     - open
+     - A VSS shield between the detectors' drain pairs, which at about 40 kohm on the cascodes' sources allows some 12 fF between drains, built by the isolation change (R18 below).
+     - ``detector_quad:spec:if_crosstalk``, -40.71 to -46.10 dB over the six corners at commit c13e0ab; L19
+     - closed
    * - R17-3
      - serious
      - On A the D nodes put carrier onto X, 13.6 dB under the gate, and after the RF started X fell 59 uV and VB 4 uV and recovered through the bias loop over some 100 ns, so OUT - REF carried a 0.2 to 0.5 % tail and reached 0.1 % only after about 150 ns. A capacitor on X alone made VB overshoot 22 % and settle over more than 1 us.
@@ -593,8 +593,8 @@ The plan's rows for this change:
      - open (R17-6)
    * - D29
      - if_crosstalk driven by a current at one M1 drain at a time.
-     - the drains carry labels D1 to D4 and the video bench already drives them; the isolation bench is not built yet
-     - open
+     - ``benches/detector_quad/isolation.sp`` drives D1 to D4 with every RFIN quiet; ``benches/studies/detector_isolation`` reads the same figure from an AM transient within 0.8 dB at tt. The premise that a real IF puts no 10 MHz voltage on a gate does not hold exactly (R18-2 below).
+     - closed, R18-2 open
    * - D30
      - The budget in wall minutes on two pinned cores, kept in ``doc/ci_time.md``.
      - ``doc/ci_time.md`` from the CI run at commit c462775 pinned to two cores
@@ -603,3 +603,111 @@ The plan's rows for this change:
      - Probed and driven inner nets labelled at a device terminal, with a test; the load test at 0.1 % with both runs settled to ten time constants.
      - the labels (``modcellkit/layout/detector_quad.py``), ``tests/test_detector_labels.py``, and ``test_loads_change_no_settled_value`` (extracted quad met, schematic a listed miss)
      - closed on the extracted quad
+
+Review of the isolated quad
+---------------------------
+
+Issue 18 made the four detectors deaf to each other. In the matched array every gate and every pair of drains has a shield on either side, in the Metal2 buses of both rows and in the Metal3 straps, and the channel holds a shield track between the drain pairs. GR1 to GR4 and VB lie apart from G1 to G4. The shields are VSS, joined to it at one via, so that they add no loops to the VSS network among the device terminals. The four RF gates run on 600 nm straps over the array's whole height, so that they see the same wiring. CVB sits below the G1 and G3 feeds over a Metal4 shield plate, and RG grew from 1.0 to 1.5 um so that CVB, not the gates, holds VB at 5 GHz at ff_hot_high as well. The ``isolation`` bench and its rows ``rf_coupling`` and ``if_crosstalk`` judge the result at every corner, with a planted fault for each. The change had one review. The reviewer was given the requirements and the change at commit fe5895f, built its own copy, and ran its own decks and geometry scripts. They are kept under no path of the project, so its figures are quoted as the review's. The fixes are in commit c13e0ab.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 34 27 18 8
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R18-1
+     - serious
+     - The shields were tied to the sources' buses at every crossing. In the extracted netlist VSS then held 2045 resistors among 115 nodes, against 443 among 92, and the mismatch bench took 1.65 to 1.81 times as long, which would have put CI at about 68 to 75 minutes on two cores.
+     - The shields are a net of their own in the layout code (``SHIELD``), joined to VSS at one via, which brought VSS back to 450 resistors. The mismatch bench still took 6144 steps against 4012 at ss_hot_low, because at 10 ps its step is held by the truncation error of the gates' RF currents into their shields, so it runs at trtol 30, where it takes 3847 steps.
+     - ``benches/studies/detector_window``, ``run.sh ss_hot_low`` at commit fe5895f: each detector's deviation at trtol 30 against 2.5 ps at trtol 7 on 40 samples; the clean-clone CI run in ``doc/ci_time.md``
+     - closed
+   * - R18-2
+     - moderate
+     - The AM envelope moves M1's mean gate charge as well as its drain current, so a real IF also drives a 10 MHz current at the gate (omega C' / gm', 1.6 % of the drain's at tt), which reaches every detector through RG and VB. The bench drives the drain alone. The AM transient reads the far pairs 2.3 to 3.8 dB louder than the bench (about -52 to -55 dB), while the worst pair of each driven input agrees within 0.8 dB. With that gate current added, the reviewer's deck agreed with the transient within 0.5 dB on every pair.
+     - Proposed, not built: a second source at Gk, leading the drain current by 90 degrees, at omega C' / gm' of a lone M1 at the corner's bias.
+     - ``benches/studies/detector_isolation`` at commit fe5895f, inputs 1 and 4 at tt: both figures within 0.8 dB, the far pairs beyond 2 dB
+     - open
+   * - R18-3
+     - moderate
+     - ``rf_coupling`` reads gate voltages against ground, while each device rectifies its gate against its source, and the array's VSS carries -41 to -42 dB of the driven gate at tt (-39 to -40 dB at ff_hot_high). Gate minus source of a neighbour's M1 reads -42.9 to -43.6 dB where the bench reads -53.5 to -54.2 dB, and MB's reads -37.1 dB where VB reads -41.5 dB.
+     - Proposed, not built: read gate minus source at a labelled source terminal of each matched device, or lower the array VSS's impedance to the star.
+     - the isolation bench with source probes, not built
+     - open
+   * - R18-4
+     - minor
+     - CVB's VB plate lay over all four RF gate straps and the G1 and G3 feeds, 0.96 to 1.86 fF from each RF gate to VB.
+     - CVB sits below the G1 and G3 feeds, over a Metal4 plate on the shields' net that is open only along VB's own strap. Each RF gate now sees 0.45 to 0.80 fF of VB.
+     - the ``pair gk to vb`` lines of the isolation bench, -39.9 to -40.1 dB at ff_hot_high against -37.9 dB before
+     - closed
+   * - R18-5
+     - minor
+     - CVB was reached through single cuts, about 40 ohm in series with its 44 ohm at 5 GHz, and the sizing takes CVB as ideal.
+     - VB now rises to CVB on a column of three cuts at each via level. The single via between the RG hub and VB's strap, and an ideal CVB in ``bias_node``, remain.
+     - the ``pair gk to vb`` lines of the isolation bench
+     - open
+   * - R18-6
+     - minor
+     - The fault without CVB fails its row by a thin margin, and the sizing's ``replica_coupling_db`` (-52 to -67 dB) is far from the extracted replica pairs (about -35.5 dB, own replica through the D to DR wiring that the requirement allows).
+     - The fault runs in every sign-off, so a change of RG or of VB's wiring that hides it is seen at once. The sizing figure counts the path through VB only, as its docstring says.
+     - ``vb_undecoupled_coupling``: -27.62 dB at ss_cold_low, five of the six corners past -30 dB, at commit c13e0ab
+     - closed
+   * - R18-7
+     - minor
+     - Side effects went unrecorded. The longer RG raises ``noise_1mhz`` at tt from 298.6 to 313.8 nV/sqrt(Hz). The wider gate straps between shields carry 62 fF of wiring against 46 fF, which takes about 3.7 % off responsivity and moves S11 from -20.0 to -19.0 dB at tt.
+     - Recorded here. Every row keeps its margin: ``resp_m40`` 3852 V/W at worst and S11 -17.17 dB at worst, at commit c13e0ab.
+     - ``signoff run signoff/detector_quad.toml`` at commit c13e0ab
+     - closed
+   * - R18-8
+     - minor
+     - The comment of the rows said that -30 dB leaves 0.1 % of a neighbour's detected power, which holds for a replica gate or VB. On another RF gate, whose input carries the same carrier, the cross term reaches 6 %.
+     - The comment in ``signoff/detector_quad.toml`` says both, and that both are linear and steady.
+     - the comment
+     - closed
+
+The review found sound: the bench reads every pair the requirement lists, with 50 ohm at every input and 0.5 pF on every output, and a pair it cannot read leaves a failing figure; the RF pairs within 0.04 dB of an AM transient; both rows met at tt, ss_cold_low and ff_hot_high; every coupling between detectors at 0.43 fF or less; both faults failing their rows for the right reason, each patch touching only its own files; each detector's deviation with no mismatch within 0.032 dB at tt and ss_cold_low; the sizing's VB figures against a hand calculation; and current, video bandwidth and output levels unchanged. It did not run the isolation bench at ff_cold_high and ff_hot_low, the faults at corners other than tt, the AM transient for inputs 2 and 3, or the power bench's cost, and found nothing wrong with signoff.
+
+Found in this change's own runs and not by the review:
+
+- With shields in place the detectors still differed by up to 0.074 dB with no mismatch. The four gate routes had different series resistance (CC to the gate buses 36 ohm for G4 against 53 ohm for G2), and at 5 GHz each ohm in series with CC and the gate takes about 0.02 dB off a detector. The RF gates now run on 600 nm straps over the array's whole height, each between two shields.
+- The first shielded layout left GR1 beside GR2 and GR3 beside GR4 (11.7 fF), which the requirement does not allow for a detector's gate. They have shields between them now.
+- With RG at 1.0 um the sizing put VB at -34.6 dB of the driven gate at ff_hot_high, where rhigh is lowest, against its aim of -36 dB. RG is 1.5 um, and the sizing reads -37.7 dB.
+- The area (stretch) grew from 21232 to 23905 um2 with the shields.
+- On the isolated quad the power bench at 5 ps reads flat_db 0.0146 dB under its value at 2.5 ps at ss_hot_low (0.0069 against 0.0215 dB), past the window study's own 0.01 dB, where the quad before read 0.0060 dB. The row allows 1 dB and reads 0.061 dB at worst. The bench stays at 5 ps, and this stays a listed miss (``benches/studies/detector_window``, "Time step").
+
+Each detector's deviation from the quad mean with no mismatch (``signoff sim signoff/detector_quad.toml mismatch --samples 0``), before the change at commit 68769f4 and after it at commit c13e0ab, beside the mean of the 40 samples of ``signoff run`` at c13e0ab (dB, detectors 1 to 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, no mismatch
+     - After, no mismatch
+     - After, mean of 40 samples
+   * - tt
+     - +0.085, -0.119, -0.117, +0.148
+     - +0.017, -0.020, -0.028, +0.030
+     - +0.000, +0.011, -0.033, +0.019
+   * - ss_hot_low
+     - +0.084, -0.120, -0.112, +0.145
+     - +0.019, -0.020, -0.027, +0.028
+     - +0.003, +0.006, -0.033, +0.021
+   * - ff_cold_high
+     - +0.075, -0.115, -0.114, +0.151
+     - +0.017, -0.023, -0.030, +0.035
+     - -0.000, +0.009, -0.035, +0.023
+   * - ss_cold_low
+     - +0.093, -0.130, -0.123, +0.156
+     - +0.011, -0.019, -0.027, +0.034
+     - -0.011, +0.022, -0.033, +0.015
+   * - ff_hot_low
+     - +0.071, -0.108, -0.110, +0.144
+     - +0.027, -0.022, -0.031, +0.026
+     - +0.030, -0.014, -0.039, +0.022
+   * - ff_hot_high
+     - +0.053, -0.105, -0.109, +0.158
+     - +0.027, -0.029, -0.035, +0.037
+     - +0.017, -0.012, -0.042, +0.035

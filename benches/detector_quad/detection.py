@@ -27,6 +27,17 @@ def run_folder():
     return Path(folder)
 
 
+def finite_number(text, place):
+    """The value of `text`, which must be a finite number; `place` names it in the error."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise RecordError(f"{place} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{place} is {text}")
+    return value
+
+
 def read_schedule(path, names):
     """The deck's timing and levels, written by print as name = number."""
     path = Path(path)
@@ -40,12 +51,7 @@ def read_schedule(path, names):
         if not match:
             raise RecordError(f"{path}:{number}: not 'name = number': {line.strip()!r}")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise RecordError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {name} is {text}")
+        value = finite_number(text, f"{path}:{number}: {name}")
         if name in values:
             raise RecordError(f"{path}:{number}: {name} is given twice")
         values[name] = value

@@ -191,8 +191,8 @@ def matched_array(layout, rules, params, name):
     xs = {net: x for net, x in zip(ARRAY_STRAPS, places) if net != "SHIELD"}
     shields = [x for net, x in zip(ARRAY_STRAPS, places) if net == "SHIELD"]
     # Only the shields beside a drain go on up into the channel, to its shield tracks.
-    # Those beside G2 stop at the ring, because G2 crosses the channel and each
-    # femtofarad on an RF gate takes about 0.03 dB off its detector.
+    # Those beside G2 stop at the ring, because G2 crosses the channel, and wiring
+    # that one RF gate has and the others lack sets its detector apart.
     rising = [x for index, (net, x) in enumerate(zip(ARRAY_STRAPS, places)) if net == "SHIELD"
               and any(ARRAY_STRAPS[index + step].startswith("D") for step in (-1, 1))]
     landings = {net: (xs[net], []) for net in xs}

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "benches" / "detector_quad"))
 
-from detection import RecordError, coherent_average  # noqa: E402
+from detection import RecordError, coherent_average, finite_number  # noqa: E402
 from test_detector_small_signal import CARRIER, CORNERS, simulate  # noqa: E402
 
 STUDY = Path(__file__).resolve().parent
@@ -56,12 +56,7 @@ def read_pairs(path, corner, driven):
         if not match:
             raise RecordError(f"{path}:{number}: not 'pair X to Y: number dB': {line.strip()!r}")
         source, victim, value = match.groups()
-        try:
-            decibels = float(value)
-        except ValueError:
-            raise RecordError(f"{path}:{number}: {value!r} is not a number") from None
-        if not math.isfinite(decibels):
-            raise RecordError(f"{path}:{number}: {source} to {victim} is {value} dB")
+        decibels = finite_number(value, f"{path}:{number}: {source} to {victim} (dB)")
         if (source, victim) in pairs:
             raise RecordError(f"{path}:{number}: {source} to {victim} is given twice")
         pairs[source, victim] = decibels

@@ -11,7 +11,7 @@ Every cell is generated from code. Each cell has one description (`cells/CELL.js
 
 `make all` first creates `.venv-hdl21`, a Python 3.11 venv of its own with ihp-hdl21 and the other pinned packages of `requirements.txt`, and installs modcellkit into it with `pip install -e .`. It then builds the cells of `cells/`, `examples/`, `blocks/` and the range cases of `tests/cases/descriptions/built` in one process (`make cells`). Every target sets `PDK=ihp-sg13g2`, because the machine's default kit is sky130A.
 
-`make all` signs off two designs, `primitives` and `detector_quad`. The detector quad is laid out and judged on the netlist extracted from its layout. In the clean-clone CI run at commit f2b5333, pinned to two cores, it ended `SIGNOFF PASS`: DRC, LVS and extraction passed, every row met its limit at all six corners (the spread rows from 40 samples at each), and its three planted faults were caught, and the whole CI took 50.1 minutes (`doc/ci_time.md`). Its LEF, committed views, receiver bench and isolation rows are not built yet, and a row for them would cover nothing, so they are listed as comments in `signoff/pending`. The primitives end `SIGNOFF OPEN`: signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
+`make all` signs off two designs, `primitives` and `detector_quad`. The detector quad is laid out and judged on the netlist extracted from its layout. In the clean-clone CI run at commit c13e0ab, pinned to two cores, it ended `SIGNOFF PASS`: DRC, LVS and extraction passed, every row met its limit at all six corners (the spread rows from 40 samples at each), among them our own isolation rows `rf_coupling` and `if_crosstalk`, and its five planted faults were caught, and the whole CI took 51.1 minutes (`doc/ci_time.md`). Its LEF, committed views and receiver bench are not built yet, and a row for them would cover nothing, so they are listed as comments in `signoff/pending`. The primitives end `SIGNOFF OPEN`: signoff's lvs stops on a schematic that holds no device, and the three guard ring cells hold none because their taps are wires, so those three lvs items stand in `signoff/pending` as `tool:` rows with our layout check of the closed ring in their place. Every other check passes. OPEN exits 0, while FAIL or ERROR (a check failing that no pending row covers) stops `make all` with an error.
 
 ## Tools
 
@@ -42,7 +42,7 @@ The units of every matched device are spread over the row so that all devices sh
 
 ## Detector quad
 
-The quad holds four weak-inversion square-law detectors, each with a replica, a cascode on each of them, source followers onto OUT and REF, and one shared bias in which MB sits under a cascode of its own and so runs at the detectors' drain voltage. The cascode takes M1's drain, and the long track from the matched array, off the load node, so the detected path settles with a time constant of about 5 ns after extraction. The cascodes' gate bias VC is X through a filter of about 100 kohm and 0.5 pF, and VB is decoupled to VSS, because without them the bias loop rang for some 100 ns after the RF turned on. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its seven benches (`benches/detector_quad`) run on the netlist extracted from its layout. `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the extracted run, the floorplan (`doc/detector_quad_floorplan.svg`, drawn from the GDS by `python -m modcellkit.views.floorplan`), each row extracted against schematic and every row at every corner. It still describes the quad before the cascodes, and is written again with the corner grid.
+The quad holds four weak-inversion square-law detectors, each with a replica, a cascode on each of them, source followers onto OUT and REF, and one shared bias in which MB sits under a cascode of its own and so runs at the detectors' drain voltage. The cascode takes M1's drain, and the long track from the matched array, off the load node, so the detected path settles with a time constant of about 5 ns after extraction. The cascodes' gate bias VC is X through a filter of about 100 kohm and 0.5 pF, and VB is decoupled to VSS, because without them the bias loop rang for some 100 ns after the RF turned on. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its eight benches (`benches/detector_quad`) run on the netlist extracted from its layout. Shields lie between every two detectors' gates and drains in the matched array and the channel, so the `isolation` bench reads every other gate, replica gate and VB at least 30 dB under a driven gate at 5 GHz, and every other detector's output at least 30 dB under a driven one at 10 MHz. `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the extracted run, the floorplan (`doc/detector_quad_floorplan.svg`, drawn from the GDS by `python -m modcellkit.views.floorplan`), each row extracted against schematic and every row at every corner. It still describes the quad before the cascodes, and is written again with the corner grid.
 
 | Port | Direction | Notes |
 |---|---|---|

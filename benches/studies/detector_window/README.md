@@ -35,6 +35,8 @@ The mismatch bench stops 25 ns after the RF starts and reads each detector's fin
 | dev_c_db | -0.0831 | 0.2822 | -0.0896 | 0.2864 | -0.0042 | 0.0136 |
 | dev_d_db | +0.1742 | 0.2481 | +0.1897 | 0.2530 | -0.0049 | 0.0320 |
 
+On the isolated quad (commit fe5895f, the same command) the bench and its settled copy on seeds 1 to 40 at ss_hot_low agree as well: the means of the four detectors are -0.0003, +0.0062, -0.0339 and +0.0257 dB against +0.0006, +0.0062, -0.0335 and +0.0244 dB, the 3 sigma differ by 0.0058 dB at most, and one sample by 0.0135 dB at most.
+
 `windows.py` reads the settled runs with the bench's 14 ns fit ending elsewhere, and compares each detector's mean less and plus 3 sigma with the settled bounds:
 
 | Fit ends at (ns) | Largest bound difference (dB) |
@@ -44,17 +46,19 @@ The mismatch bench stops 25 ns after the RF starts and reads each detector's fin
 | 31 | 0.0165 |
 | 36 | 0.0155 |
 
-At the bench's 26 ns every bound is within 0.021 dB of the settled one, against D17's 0.05 dB. A plain average ending at 26 ns read up to 0.059 dB off on the same kind of run without mismatch, which is why the bench fits. The fit holds only because the bias no longer rings after the RF starts: on the quad without the filter on the cascodes' gates it read up to 0.058 dB off (design review R17-4).
+At the bench's 26 ns every bound is within 0.021 dB of the settled one, against D17's 0.05 dB, and within 0.0067 dB on the isolated quad at fe5895f (21 ns: 0.0192, 31 ns: 0.0055, 36 ns: 0.0053 dB). A plain average ending at 26 ns read up to 0.059 dB off on the same kind of run without mismatch, which is why the bench fits. The fit holds only because the bias no longer rings after the RF starts: on the quad without the filter on the cascodes' gates it read up to 0.058 dB off (design review R17-4).
 
 ## Time step
 
-Each transient bench at its own time step against the same bench at 2.5 ps, at ss_hot_low (`steps.py`):
+Each transient bench at its own time step against the same bench at 2.5 ps and ngspice's default trtol of 7, at ss_hot_low (`steps.py`):
 
-| Bench | Time step | Figure | Runs | Largest difference | Limit |
-|---|---|---|---|---|---|
-| response | 5 ps | resp_m40 | 1 | 0.016 % | 0.1 % |
-| mismatch | 10 ps | each detector's deviation | 40 | 0.0020 dB | 0.01 dB |
-| power | 5 ps | flat_db | 1 | 0.0060 dB | 0.01 dB |
+| Bench | Time step | Figure | Runs | Largest difference, c462775 | Largest difference, fe5895f | Limit |
+|---|---|---|---|---|---|---|
+| response | 5 ps | resp_m40 | 1 | 0.016 % | 0.039 % | 0.1 % |
+| mismatch | 10 ps (trtol 30 at fe5895f) | each detector's deviation | 40 | 0.0020 dB | 0.0004 dB | 0.01 dB |
+| power | 5 ps | flat_db | 1 | 0.0060 dB | 0.0146 dB | 0.01 dB |
+
+The shields of the isolated quad (commit fe5895f, `CORES=3 bash benches/studies/detector_window/run.sh ss_hot_low`) put more of the gates' RF current into wiring capacitance to VSS. At 10 ps and trtol 7 the mismatch bench then took 6144 steps where it had taken 4012, its step held by the truncation error, so it runs at trtol 30 (3847 steps), checked here against 2.5 ps at trtol 7. The power bench at 5 ps now reads flat_db 0.0146 dB under its 2.5 ps value (0.0069 against 0.0215 dB), past this study's 0.01 dB. The row allows 1 dB and reads 0.061 dB at worst, so the bench stays at 5 ps and the miss is listed. Its step is held by tmax (the response bench took 11,492 steps for 56 ns), so 4 ps would cost about a quarter more. `steps.py` exits non-zero on it, so `run.sh` stopped there and the RF model's runs were not repeated at fe5895f.
 
 At 10 ps the response reads about 0.4 % low, so the spread, a ratio of detectors in one run, is the only figure that takes the longer step. The benches run at vntol 1e-12. At the kit's vntol of 1e-9 the -60 dBm level of the extracted quad read 3.7 % high at 5 ps, 11 % at 2.5 ps and 40 % at 1.25 ps, and reltol moved it irregularly, because the nodes near 0 V converge to vntol alone and the level is a drop of a few microvolts. At vntol 1e-12 it agrees within 0.1 % from 10 ps down to 2.5 ps and with reltol 1e-9. `tests/test_detector_transient.py` holds the -60 dBm level against reltol 1e-9 on the schematic and on the extracted quad.
 
