@@ -61,21 +61,20 @@ def read_schedule(path, names):
     return values
 
 
-def read_video(path, detectors=DETECTORS):
-    """Time and V(OUTk) - V(REFk) of each detector, from wrdata with one time column and names."""
+def read_record(path, columns):
+    """Time and every other named column, from wrdata with one time column and names."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    expected = ["time"] + [f"video{index}" for index in range(1, detectors + 1)]
-    if not lines or lines[0].split() != expected:
+    if not lines or lines[0].split() != columns:
         found = lines[0].split() if lines else "nothing"
-        raise RecordError(f"{path}: the header is {found}, not {expected}")
+        raise RecordError(f"{path}: the header is {found}, not {columns}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         words = line.split()
-        if len(words) != len(expected):
-            raise RecordError(f"{path}:{number}: {len(words)} columns, not {len(expected)}")
+        if len(words) != len(columns):
+            raise RecordError(f"{path}:{number}: {len(words)} columns, not {len(columns)}")
         try:
             rows.append([float(word) for word in words])
         except ValueError:
@@ -88,7 +87,14 @@ def read_video(path, detectors=DETECTORS):
     time = table[:, 0]
     if numpy.any(numpy.diff(time) <= 0):
         raise RecordError(f"{path}: time does not rise at every row")
-    return time, table[:, 1:].T
+    return time, dict(zip(columns[1:], table[:, 1:].T))
+
+
+def read_video(path, detectors=DETECTORS):
+    """Time and V(OUTk) - V(REFk) of each detector."""
+    names = [f"video{index}" for index in range(1, detectors + 1)]
+    time, vectors = read_record(path, ["time"] + names)
+    return time, [vectors[name] for name in names]
 
 
 # AVERAGES

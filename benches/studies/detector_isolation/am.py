@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "benches" / "detector_quad"))
 
-from detection import RecordError, coherent_average, finite_number  # noqa: E402
+from detection import RecordError, coherent_average, finite_number, read_record as detection_record  # noqa: E402
 from test_detector_small_signal import CARRIER, CORNERS, simulate  # noqa: E402
 
 STUDY = Path(__file__).resolve().parent
@@ -72,26 +72,8 @@ def read_pairs(path, corner, driven):
 
 
 def read_record(path):
-    """Time and every written vector of the deck, from wrdata with one time column and names."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    with path.open() as handle:
-        header = handle.readline().split()
-        if header != COLUMNS:
-            raise RecordError(f"{path}: the header is {header}, not {COLUMNS}")
-        try:
-            table = numpy.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise RecordError(f"{path}: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != len(COLUMNS):
-        raise RecordError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
-    if not numpy.all(numpy.isfinite(table)):
-        raise RecordError(f"{path}: holds nan or inf")
-    time = table[:, 0]
-    if numpy.any(numpy.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not rise at every row")
-    return time, dict(zip(COLUMNS[1:], table[:, 1:].T))
+    """Time and every written vector of the deck."""
+    return detection_record(path, COLUMNS)
 
 
 # COHERENT DFT
