@@ -505,7 +505,7 @@ Issue 11 laid the quad out (``modcellkit/layout/detector_quad.py``). The matched
    * - L21
      - minor
      - ``doc/detector_quad.md`` still said the layout was not built and gave the old sizes.
-     - The writer and its study notes follow the layout and the new windows (``modcellkit/views/detector.py``), and the floorplan figure is drawn again from the GDS. The document itself is not written again yet: its schematic runs were stopped to leave the cores to the extracted runs.
+     - The writer and its study notes follow the layout and the new windows (``modcellkit/views/detector.py``), and the floorplan figure is drawn again from the GDS. The document itself is not written again yet: its schematic runs were stopped to leave the cores to the extracted runs. Its schematic section says that its figures are of the quad before the cascodes, and gives the extracted quad's worst noise and spread from the run at commit 3851f14.
      - ``doc/detector_quad.md``, ``make detector-doc``
      - open
 

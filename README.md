@@ -42,7 +42,7 @@ The units of every matched device are spread over the row so that all devices sh
 
 ## Detector quad
 
-The quad holds four weak-inversion square-law detectors, each with a replica, a cascode on each of them, source followers onto OUT and REF, and one shared bias in which MB sits under a cascode of its own and so runs at the detectors' drain voltage. The cascode takes M1's drain, and the long track from the matched array, off the load node, so the detected path settles with a time constant of about 5 ns after extraction. The cascodes' gate bias VC is X through a filter of about 100 kohm and 0.5 pF, and VB is decoupled to VSS, because without them the bias loop rang for some 100 ns after the RF turned on. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its eight benches (`benches/detector_quad`) run on the netlist extracted from its layout. Shields lie between every two detectors' gates and drains in the matched array and the channel, so the `isolation` bench reads every other gate, replica gate and VB at least 30 dB under a driven gate at 5 GHz, and every other detector's output at least 30 dB under a driven one at 10 MHz. `doc/detector_quad.md`, written by `make detector-doc` from a clean tree, gives the circuit, the sizing's predictions against the extracted run, the floorplan (`doc/detector_quad_floorplan.svg`, drawn from the GDS by `python -m modcellkit.views.floorplan`), each row extracted against schematic and every row at every corner. It still describes the quad before the cascodes, and is written again with the corner grid.
+The quad holds four weak-inversion square-law detectors, each with a replica, a cascode on each of them, source followers onto OUT and REF, and one shared bias in which MB sits under a cascode of its own and so runs at the detectors' drain voltage. The cascode takes M1's drain, and the long track from the matched array, off the load node, so the detected path settles with a time constant of about 5 ns after extraction. The cascodes' gate bias VC is X through a filter of about 100 kohm and 0.5 pF, and VB is decoupled to VSS, because without them the bias loop rang for some 100 ns after the RF turned on. Its sizes are written by `modcellkit/sizing/detector.py` (`make sizing`) into `blocks/detector_quad.json`, from small runs of the kit's models at every locked corner, and `make sizing-check` repeats the sizing and compares. Its eight benches (`benches/detector_quad`) run on the netlist extracted from its layout. Shields lie between every two detectors' gates and drains in the matched array and the channel, so the `isolation` bench reads every other gate, replica gate and VB at least 30 dB under a driven gate at 5 GHz, and every other detector's output at least 30 dB under a driven one at 10 MHz. `doc/detector_quad.md` still gives the schematic run of the quad before its cascodes, with the extracted quad's worst noise and spread beside it. `doc/detector_quad_floorplan.svg` is still the layout before the cascodes.
 
 | Port | Direction | Notes |
 |---|---|---|

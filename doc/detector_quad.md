@@ -1,4 +1,4 @@
-<!-- Written by modcellkit/views/detector.py (make detector-doc) from its sizing and one signoff run; do not edit. -->
+<!-- Written by an earlier modcellkit/views/detector.py (make detector-doc) from its sizing and one signoff run, except the paragraph under "Schematic figures", which was changed since to give the extracted quad's worst noise and spread. -->
 
 # Detector quad
 
@@ -42,7 +42,7 @@ M1 is simulated as the plain sg13_lv_nmos (rfmode 0), the device our standard nm
 
 ## Schematic figures
 
-Every figure below comes from `signoff run signoff/detector_quad.toml` at commit 7545e33, whose verdict was SIGNOFF OPEN. The layout is not built yet, so every row was run on the schematic netlist, without parasitics. Where a bench prints one figure per detector the worst of the four is shown.
+Every figure below comes from `signoff run signoff/detector_quad.toml` at commit 7545e33, whose verdict was SIGNOFF OPEN. That run is of the schematic of the quad before its cascodes and isolation shields, so these figures, and the output levels below, do not describe the shipped quad. Where a bench prints one figure per detector the worst of the four is shown. After extraction its output noise at 1 MHz reaches 341.9 nV/sqrt(Hz) (ff_cold_high) and its spread bounds reach -0.577 to +0.606 dB (ss_cold_low) (`signoff run signoff/detector_quad.toml` at commit 3851f14).
 
 | Row (limit) | tt | ss_hot_low | ff_cold_high | ss_cold_low | ff_hot_low | ff_hot_high |
 |---|---|---|---|---|---|---|
